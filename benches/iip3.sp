@@ -1,0 +1,42 @@
+* gazlna iip3 bench: two tones at 2.44 and 2.45 GHz
+* ------------------------------------------------------------------------
+* iip3.sp  two-tone intermodulation at two input levels
+* ------------------------------------------------------------------------
+
+.include ../spice/gazlna.spice
+.include fixtures.spice
+
+.param vdd=1.2
+
+* ------------------------------------------------------------- supplies
+vdd   vdd  0   {vdd}
+vref  vddr 0   {vdd}
+ven   en0  0   {vdd}
+ren   en0  en  1k
+vlo   lo   0   {vdd/2}
+vcm   cm   0   {vdd/2}
+
+* ------------------------------------------------------------- source
+* Two tones of -35 dBm and then -27 dBm each, available from 50 ohm.
+vs1   src  mid sin(0 5.623m 2.44g)
+vs2   mid  0   sin(0 5.623m 2.45g)
+rs    src  rfin 50
+
+* ------------------------------------------------------------- circuit
+xdut   rfin rfout iref en vdd 0 gazlna
+xref   iref vddr 0 iref_mirror
+xmixer rfout lo cm 0 mixer_fixture
+
+.control
+save v(rfin) v(rfout) v(xdut.d1) v(xdut.d2)
+tran 4p 0.4u 0 8p
+write iip3_lo.raw v(rfin) v(rfout) v(xdut.d1) v(xdut.d2)
+alter @vs1[sin] = [ 0 14.13m 2.44g ]
+alter @vs2[sin] = [ 0 14.13m 2.45g ]
+tran 4p 0.4u 0 8p
+write iip3_hi.raw v(rfin) v(rfout) v(xdut.d1) v(xdut.d2)
+echo "lo 5.623e-3" > iip3_levels.txt
+echo "hi 14.13e-3" >> iip3_levels.txt
+.endc
+
+.end
