@@ -35,8 +35,9 @@ carries no DC current.
 With an NMOS alone between the replica and vb1, its resistance at ss_cold
 was so high that Cin charged over microseconds. The supply current still
 rose from 1.58 to 1.77 mA between 0.8 and 4 us, inside the window of the
-tran bench. A PMOS was added to make a transmission gate, and the current
-settles within 0.54 us at ss_cold (wake transient without the RF tone).
+tran bench (a 4 us transient of the tran deck without its tone, run by
+hand at ss_cold). A PMOS was added to make a transmission gate, and the tran
+bench now gives wake_us = 0.53 at ss_cold.
 
 1.4 Slow wake-up
 ----------------
@@ -44,7 +45,8 @@ settles within 0.54 us at ss_cold (wake transient without the RF tone).
 The first tran run woke in 0.78 us, after the DFT window had started. The
 10 uA vb2 branch charged a 5 pF Cbyp and the 10 uA reference charged a
 5 pF Cin. Cin and Cbyp were cut to 3 pF and the vb2 branch raised to 20 uA,
-which gives wake_us = 0.46 at tt.
+which gives wake_us = 0.46 at tt and 0.44 to 0.53 over the corners, near
+the 0.5 us target.
 
 1.5 Negative input conductance below the band
 ---------------------------------------------
@@ -80,21 +82,27 @@ are listed in signoff/pending. No limit of the specification is missed.
 - vb2 at ss_cold is 0.98 V against vdd - 0.2 V = 0.88 V. At 10 A/m the VGS
   of M2 is near 0.65 V there, so a VDS1 of 0.3 V needs vb2 near 1 V. The
   PMOS mirror output then has about 0.1 V and runs below 20 uA.
+- VDS of M1 at ss_cold is 0.30 V, and 0.28 V in the worst of the 30
+  mismatch samples, against 0.3 V. It is bounded by vb2, above.
+- Wake-up takes 0.53 us at ss_cold and 0.51 us at ss_hot against 0.5 us.
+- One tran run takes 180 s of one core against 120 s. A 16 ps step limit
+  took as long, so the step is set by the error control of ngspice.
 
 3 Interstage inductor
 =====================
 
 ``make lm-sweep`` sweeps Lm from 0 to 30 nH with Cd1 and Cs2 in place and
 matches Lg and Ls again at each value. The least noise figure, 2.99 dB, is at
-6 nH, where the pi resonates at 2.58 GHz (interstage bench at tt with coil_lm = 6n,
-Lg and Ls at their design values). Lm = 8.05 nH was chosen because
-it puts the pi resonance at 2.42 GHz at tt (2.32 to 2.53 GHz over the
-corners, project row interstage) and the cascode share near its least.
+6 and 7 nH, where the pi resonates above the band (2.58 GHz at 6 nH, from the
+interstage bench at tt with coil_lm = 6n and Lg and Ls at their design
+values). Lm = 8.05 nH was chosen because it puts the pi resonance at
+2.42 GHz at tt (2.32 to 2.53 GHz over the corners, project row interstage)
+with the cascode share near its least (0.21 at 7 nH, 0.22 at 8.05 nH).
 
 Against Lm shorted with the capacitors in place (the ablation), the
 resonant Lm gains 2.1 dB of noise figure and 2.8 dB of gain. Against a plain
 cascode with neither Lm nor the capacitors (``--without-pi``), it loses
-0.44 dB of noise figure and 1.8 dB of gain. The resistance of a Q = 10
+0.46 dB of noise figure and 1.9 dB of gain. The resistance of a Q = 10
 coil in the signal path costs more than the cascode noise that the
 resonance removes, because the interstage capacitance of sg13_lv devices is
 small (about 0.15 pF at each node).

@@ -33,7 +33,7 @@ named in the README (section 4), unless a row says otherwise.
        of gate resistance per instance and its noise.
      - blocks nf
      - M1 and M2 use rfmode = 1, and M1 is eight instances (5 ohm).
-     - ac bench prints nf_share_gate: 0.056 at tt, 0.061 at ss_hot. The
+     - ac bench prints nf_share_gate: 0.050 at tt, 0.055 at ss_hot. The
        extracted netlist is not read yet, because the core is not drawn.
    * - R3
      - The load's noise share is 1 / (Rs Gm Av), 0.16 to 0.24 at 16 dB.

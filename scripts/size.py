@@ -36,9 +36,9 @@ I_VB2         = 20e-6
 FT_MIN        = 5 * F0
 RG_TARGET     = 5.0
 C_TOTAL       = 0.5e-12
-PI_MIM_SHARE  = 0.8
+PI_MIM_SHARE  = 0.85
 D1_GAIN_AIM   = 2.0
-D1_GAIN_SIM   = 4.8        # rfin to d1, simulated at Lm = 10.9 nH
+D1_GAIN_SIM   = 3.9        # rfin to d1, simulated at Lm = 8.05 nH
 GAIN_DB       = 19.0
 TANK_Q        = 4.0
 CC_REACTANCE  = 13.0
@@ -344,7 +344,7 @@ def derive(netlist):
     add("Cdd1", cdd1, "fF", "Cdb1 + Cgd1 at d1")
     add("Css2", css2, "fF", "Cgs2 + Csb2 at s2")
     add("Cd1", c_pi, "pF", f"cap_cmim {micron(pi_side)} um square, MIM "
-        f"{PI_MIM_SHARE:.0%} of the node so the pi follows cap_cmim, not bias", compare=True)
+        f"{PI_MIM_SHARE:.0%} of the node, small Lm keeps K above 5 with Lm 20 % off", compare=True)
     add("Cs2", c_pi, "pF", "equal to Cd1", compare=True)
     add("Lm", lm, "nH", f"(C_d1 + C_s2)/(w0^2 C_d1 C_s2), C_d1 = {c_d1 * 1e15:.0f} fF, "
         f"C_s2 = {c_s2 * 1e15:.0f} fF", compare=True)
