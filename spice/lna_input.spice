@@ -6,7 +6,7 @@
 
 * input coupling and gate bias
 xcin  lg  g1  cap_cmim w=45u l=45u            $ 3 pF, small enough to charge within 0.5 us from 10 uA
-xrb   vb1 g1  vss rppd w=0.5u l=38u b=0        $ 20 kohm, bias share of NF near 0.02
+xrb   vb1 g1  vss rppd w=0.5u l=38u b=0        $ 20 kohm, with lna_bias a noise share under 0.01
 xcex  g1  ls  cap_cmim w=14u l=14u            $ 0.3 pF, brings Cgs1 + Cex to 0.5 pF
 
 * M1, 176 fingers of 1 um in eight instances, so RGO (40 ohm each) gives 5 ohm

@@ -103,7 +103,7 @@ The benches are plain ngspice decks in benches/, and the figures that need spect
 | iip3 | two tones at -35 and -27 dBm, 0.4 us each | iip3_dbm, im3_slope, swing at d1 and d2 | 145 s |
 | interstage | .ac of the impedance at s2 | fint_ghz | 1 s |
 
-The tran bench takes 180 s against a budget of 120 s. The whole `signoff run` took 3.3 minutes on 8 cores.
+The tran bench takes 180 s against a budget of 120 s. The whole `signoff run` took 3.3 minutes on 8 cores, and the whole of `.ci/run` on a clean clone took 5.7 minutes.
 
 The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, every pick of a worst value in both orders, and missing or garbled raw files.
 
