@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac sp tran iip3 interstage
+BENCHES := ac sp tran iip3 interstage model
 
 .PHONY: setup run test pytest signoff sizing lm-sweep layout extract clean
 
@@ -82,3 +82,16 @@ headroom: setup
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- datasheet
+.PHONY: datasheet
+
+DATASHEET_RUN   ?= build/signoff/gazlna
+DATASHEET_MODEL ?= $(DATASHEET_RUN)
+
+# The extracted view is read from the last sign-off run, while the schematic
+# view is simulated afresh on every call (about 5 minutes on 3 cores).
+datasheet: setup
+	@test -f $(DATASHEET_RUN)/spec/values.csv || { echo "$(DATASHEET_RUN) holds no sign-off run: run make test or make signoff first"; exit 1; }
+	signoff sim -j 3 signoff/gazlna.toml $(BENCHES) --schematic --out build/datasheet/schematic
+	$(PY) scripts/datasheet.py --extracted $(DATASHEET_RUN) --model $(DATASHEET_MODEL) --schematic build/datasheet/schematic

@@ -1,11 +1,12 @@
 * gazlna interstage bench: resonance of the Cd1-Lm-Cs2 pi
 * ------------------------------------------------------------------------
-* interstage.sp  impedance at s2 from 1 to 5 GHz
+* interstage.sp  impedance at s2 from 1 to 20 GHz
 * ------------------------------------------------------------------------
 * The top is built here from lna_core and the coils of gazlna, so that a
 * test current can be fed into s2. Below the pi resonance the Lm branch is
 * inductive and the impedance at s2 leads; the resonance is where its
-* phase falls through zero.
+* phase falls through zero. The sweep reaches 20 GHz, so that a pi whose Lm
+* has shrunk towards a wire still gives a figure, which the row then fails.
 
 .include ../spice/gazlna.spice
 .include fixtures.spice
@@ -32,7 +33,7 @@ xmixer rfout lo cm 0 mixer_fixture
 itest 0    s2  dc 0 ac 1
 
 .control
-ac lin 801 1g 5g
+ac lin 3801 1g 20g
 let phase_s2 = ph(v(s2))
 meas ac fint_hz when phase_s2=0 fall=last
 let fint_ghz = fint_hz / 1e9

@@ -187,6 +187,29 @@ supply current still crept up after 0.6 us, so a short tran window read
 the power 0.4 % low. post_tran now fails when the supply current or vb2
 settles inside the window.
 
+1.18 Interstage bench blind to a shrunk Lm
+------------------------------------------
+
+With Lm written as 0.7 nH in place of 7 nH, the pi resonates near 9.9 GHz,
+outside the bench's sweep of 1 to 5 GHz, so the interstage row had no
+figure at any corner (``signoff sim`` of interstage on a copy with the
+slip). A row without a figure fails the sign-off, but it gives no figure
+to read and a planted fault of that kind counts as a crash. The sweep now
+runs from 1 to 20 GHz in the same 5 MHz steps. The clean circuit gives the
+same resonance as before (2.682, 2.606 and 2.766 GHz at tt, ss_hot and
+ff_cold), and the 0.7 nH slip gives 9.889 GHz at tt, which the row misses.
+
+1.19 Model blind to slips in the top
+------------------------------------
+
+The first model bench wired Lg, Ls, Lm and Ld into its block decks itself
+and took only the operating point from the whole amplifier. With Ls
+returned to vdd (F1) the transistors read 26.6 dB of noise figure at tt and
+the model 4.53 dB, so a slip in spice/gazlna.spice reached only one side of
+the comparison. gazlna/cut.py now cuts gazlna itself, coils included, so
+the block decks take every coil and node from the same file as the whole
+amplifier. Under F1 the model then gives 26.68 dB against 26.61 dB at tt.
+
 2 Budget misses
 ===============
 
@@ -451,3 +474,130 @@ against 0.403 V static and 0.151 V of saturation voltage. M1 stays in
 saturation at -27 dBm. The slope above 3 shows a higher-order term at the
 upper level, and an intercept taken from the -27 dBm level alone reads
 0.84 dB lower. The extracted core gives -2.22 dBm in the sign-off run.
+
+7 Block-cascade model
+=====================
+
+gazlna/model_bench.py runs as the command bench ``model`` of
+signoff/gazlna.toml at every corner. It simulates the whole amplifier
+first (.op, .ac and .noise from 2.3 to 2.6 GHz in 10 MHz steps, the ac
+bench's circuit), then three blocks on their own, each through ``.sp``
+with its noise flag on the same grid:
+
+- input: Lg, Ls and the core's devices on lg, ls and M1's gate, with the
+  bias network, from rfin to d1;
+- cascode: Lm and the core's devices on s2, with the bias network, from d1
+  to d2;
+- tank: Ld, Rdeq, Ct, Cc and the mixer fixture, from d2 to rfout.
+
+The blocks are cut by gazlna/cut.py from gazlna itself, its coils and the
+same lna_core netlist that the whole amplifier simulates, so model and
+transistors are compared on one view and a slip in either file reaches
+both. On the extraction the flat core is cut at d1 and d2, with s2 inside
+the cascode block. The schematic core is flattened first with the
+extraction's net names (xinput_g1, xbias_nt), so that both views cut the
+same way. Every
+device goes to the block whose nets it touches. The bias network goes
+whole into the runs of the input and the cascode, because M1 and M2 need
+vb1 and vb2 from it, and a wiring capacitor that joins two blocks away from
+d1 and d2 is split into a capacitor to vss at each end. On the extraction
+that is 0.021 fF in all. d1 and d2 are held at the whole amplifier's
+operating point through an ideal bias tee (1 H, 1 F), so each block runs
+at the bias that it has in the amplifier and the ports carry no DC drop.
+
+gazlna/model.py converts each block's short-circuit noise correlation
+C_Y to the chain form C_A = T C_Y T^H with T = [[0, B], [1, D]], builds a
+noisy scikit-rf two-port, cascades the three and takes the noise figure
+for a 50 ohm source at 290 K. ngspice's C_Y is the physical noise at the
+circuit's temperature, so referring to 290 K happens in the noise figure
+alone. Its own NF output takes the source at the circuit's temperature and
+is not used. On the whole amplifier at tt and ss_hot, the NF from its C_Y
+equals the .noise NF within 0.0001 dB (2.2742 and 2.7639 dB). The gain is
+1/A of the cascade, the open-circuit voltage gain to rfout with the mixer
+as the only load, as in the ac bench.
+
+IIP3 takes M1 alone at its operating point, drain and source held, and
+sweeps its gate 120 mV either side in 1 mV steps. A fifth-order polynomial
+over 60 mV either side gives gm, gm2 and gm3 (ids = I0 + gm v + gm2 v^2 +
+gm3 v^3). The gate amplitude at the intercept is sqrt(4/3 |gm/gm3|), which
+is referred to the source by the voltage gain vgs/Vs of the input match,
+found by superposition from two .ac runs of the input block (1 V at each
+port with the other shorted) and the load that the rest of the cascade
+presents at d1. Left out are the feedback of Ls on the gate-source swing,
+the gm2 products that it returns, and the nonlinearity of M1's output
+conductance, the cascode and the load.
+
+The table below was printed by the model bench on the extraction
+(``signoff sim signoff/gazlna.toml model`` at each corner, the run folders
+of build/model_tt and build/probe/model_*).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - NF, model (dB)
+     - NF, transistors (dB)
+     - error at 2.44 GHz (dB)
+     - largest error, 2.3 to 2.6 GHz (dB)
+     - gain, model (dB)
+     - gain error (dB)
+     - IIP3, model (dBm)
+   * - tt
+     - 2.2737
+     - 2.2742
+     - 0.0005
+     - 0.0007
+     - 21.968
+     - 0.020
+     - -1.43
+   * - ss_cold
+     - 2.0070
+     - 2.0070
+     - 0.00004
+     - 0.0002
+     - 21.709
+     - 0.013
+     - -1.05
+   * - ss_hot
+     - 2.7637
+     - 2.7639
+     - 0.0002
+     - 0.0004
+     - 21.226
+     - 0.015
+     - -1.19
+   * - ff_cold
+     - 1.8829
+     - 1.8837
+     - 0.0008
+     - 0.0009
+     - 22.497
+     - 0.021
+     - -0.93
+
+The model meets model_nf (0.5 dB) and its 0.3 dB target with more than two
+orders of magnitude to spare, as a cascade of linear two-ports with their
+full noise correlation must, because it leaves out only the coupling
+through the shared bias network and the split wiring capacitance. The
+gain error of 0.013 to 0.021 dB comes from the same coupling: vb2 couples
+to vb1 and the gate through 14 fF and 40 fF of wiring on the extraction,
+and the cascade breaks that path. On the schematic the model gives 2.4935
+dB against 2.4931 dB at tt and 3.0028 dB against 3.0023 dB at ss_hot.
+
+The model's IIP3 at tt is -1.43 dBm on the extraction against -2.22 dBm
+from the iip3 bench, and -0.85 dBm against -0.80 dBm on the schematic.
+The 0.8 dB on the extraction was not traced further. The bench's IM3 slope
+of 3.22 shows a term above the third order at -27 dBm, which the cubic
+model leaves out, and the extraction raises vgs/Vs from 0.640 to 0.683 and
+with it the swing at d1, where the output conductance that the model also
+leaves out acts.
+
+A model run at one corner takes 1.6 s of ngspice for the blocks, M1's
+sweep and the match, against 0.43 s for the whole amplifier's ac and noise
+over the same 31 points, so for gain and noise figure the model is about
+four times slower than the transistors that it is compared with. It pays
+where the transistor record is a transient: the iip3 bench takes 50.6 s at
+tt for two levels on the extraction (``signoff sim`` of iip3 at tt), 25 s a
+level, so the model's two-tone curve of 51 levels from -50 to 0 dBm
+stands in for about 21 minutes of transients, a ratio of about 800 to its
+1.6 s.

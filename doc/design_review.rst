@@ -27,7 +27,10 @@ named in the README, unless a row says otherwise.
      - The source resistor is noiseless (``noisy=0``) and ``gazlna.noise``
        adds 4 k 290 K 50 ohm, so F = 1 + S_in / (4 k T0 Rs).
      - ``tests/test_noise.py``: a 3.01 dB pad reads 3.01 dB at 16.85 C and
-       3.49 dB at 85 C, within 0.02 dB, from ngspice.
+       3.49 dB at 85 C, within 0.02 dB, from ngspice. ``tests/test_model.py``:
+       the model reads the same pad's ``.sp`` noise correlation as 3.01 and
+       3.49 dB within 0.002 dB. Row model_nf on the extraction (model bench,
+       0.0008 dB at most over the corners).
    * - R2
      - sg13_lv_nmos defaults to rfmode = 0, which leaves out about 40 ohm
        of gate resistance per instance and its noise.
@@ -103,7 +106,8 @@ named in the README, unless a row says otherwise.
      - Wake within 0.5 us (0.39 to 0.41 us on the extraction), tran of
        0.75 us with the DFT over 0.6 to 0.75 us, iip3 of 0.2 us a level
        with the DFT over 0.1 to 0.2 us, no planted fault on tran or iip3.
-     - Times per bench from signoff's logs in the README (section 6).
+     - Times per bench in the README (section 6). The planted circuit
+       faults F1 and F2 are caught on the sp and ac benches.
    * - R11
      - M1 leaves saturation near -24 dBm per tone when VDS1 is 0.25 V.
      - costs margin on iip3

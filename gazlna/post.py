@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gazlna import MeasurementError
+from gazlna import MeasurementError, print_figures
 from gazlna.noise import noise_breakdown
 from gazlna.rawfile import need, read_raw
 from gazlna.spectrum import (gain_db, im3_slope, peak_swing, running_mean, settle_time,
@@ -240,20 +240,13 @@ def run(bench, folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
+
+    def measure():
         if len(argv) != 1:
             raise MeasurementError(f"usage: python -m gazlna.post {{{'|'.join(BENCHES)}}}")
-        figures = run(argv[0], os.environ.get(ENV_DIR) or ".")
-    except MeasurementError as error:
-        print(f"Error: {error}")
-        return 1
-    except Exception as error:
-        print(f"Error: {type(error).__name__}: {error}")
-        return 1
+        return run(argv[0], os.environ.get(ENV_DIR) or ".")
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(measure)
 
 
 if __name__ == "__main__":

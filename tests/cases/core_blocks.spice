@@ -1,0 +1,48 @@
+* ----------------------------------------------------------------------------
+* core_blocks.spice: small gazlna with a hierarchical core
+* ----------------------------------------------------------------------------
+
+.subckt stage_input lg ls d1 vb1 vss
+xcin lg g1 cap_cmim w=10u l=10u
+xrb  vb1 g1 vss rppd w=0.5u l=38u b=0       $ gate bias
+xm1a d1 g1 ls vss sg13_lv_nmos w=8u l=0.13u ng=2
+xm1b d1 g1 ls vss sg13_lv_nmos w=8u l=0.13u
++ ng=2
+xcd1 d1 vss cap_cmim w=5u l=5u
+.ends stage_input
+
+.subckt stage_cascode s2 d2 vb2 vss
+xm2  d2 vb2 s2 vss sg13_lv_nmos w=16u l=0.13u ng=4
+xcs2 s2 vss cap_cmim w=5u l=5u
+.ends stage_cascode
+
+.subckt stage_tank d2 rfout vdd vss
+xrd  vdd d2 vss rppd w=4u l=8u b=0
+xcc  d2 rfout cap_cmim w=20u l=20u
+.ends stage_tank
+
+.subckt stage_bias iref en vb1 vb2 vdd vss
+xmr  iref iref nr vss sg13_lv_nmos w=4u l=1u
+xmsw nr en vss vss sg13_lv_nmos w=4u l=0.13u
+xrl  vb1 vb2 vss rppd w=0.5u l=10u b=0
+.ends stage_bias
+
+.subckt lna_core lg ls d1 s2 d2 rfout iref en vdd vss
+xinput   lg ls d1 vb1 vss        stage_input
+xcascode s2 d2 vb2 vss           stage_cascode
+xtank    d2 rfout vdd vss        stage_tank
+xbias    iref en vb1 vb2 vdd vss stage_bias
+.ends lna_core
+
+.subckt coil a b l=1n
+l1 a mid {l}
+r1 mid b {2*3.14159265*2.44e9*l/10}
+.ends coil
+
+.subckt gazlna rfin rfout iref en vdd vss
+xlg   rfin lg  coil l=5n
+xls   ls   vss coil l=1.75n
+xlm   d1   s2  coil l=7n
+xld   vdd  d2  coil l=4n
+xcore lg ls d1 s2 d2 rfout iref en vdd vss lna_core
+.ends gazlna

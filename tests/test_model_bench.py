@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py: deck writing and output reading of the model bench
+# ----------------------------------------------------------------------------
+
+import shutil
+
+import pytest
+
+from gazlna import MeasurementError
+from gazlna import model_bench
+
+
+def test_printed_values_are_read_and_missing_ones_fail():
+    output = "op_d1 = 4.567e-01\nop_d2 = 1.1\nop_d1x = 9\n"
+    values = model_bench.printed(output, ("op_d1", "op_d2"), "whole.log")
+    assert values == {"op_d1": pytest.approx(0.4567), "op_d2": pytest.approx(1.1)}
+    with pytest.raises(MeasurementError, match="op_ls was not printed"):
+        model_bench.printed(output, ("op_ls",), "whole.log")
+
+
+def test_top_file_drops_the_cells_that_signoff_supplies(tmp_path, monkeypatch):
+    top = tmp_path / "gazlna.spice"
+    top.write_text(".include coil.spice\n.include lna_core.spice\n.param coil_lg = 5n\n")
+    monkeypatch.setattr(model_bench, "TOP", top)
+    written = model_bench.top_file(tmp_path).read_text()
+    assert ".include" not in written and ".param coil_lg = 5n" in written
+
+    top.write_text(".include other.spice\n")
+    with pytest.raises(MeasurementError, match="not a listed cell"):
+        model_bench.top_file(tmp_path)
+
+
+def test_settings_need_signoff(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert model_bench.corner_settings()["vdd"] == pytest.approx(1.08)
+    monkeypatch.setenv("SIGNOFF_VDD", "low")
+    with pytest.raises(MeasurementError, match="not a number"):
+        model_bench.corner_settings()
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(MeasurementError, match="SIGNOFF_HEADER is not set"):
+        model_bench.corner_settings()
+
+
+def test_bias_tee_holds_the_node_without_a_port_drop():
+    text = model_bench.tee("d1", 2, 0.4125)
+    assert "vfeed_d1 feed_d1 0 dc 0.4125" in text
+    assert "portnum 2 z0 50" in text and "cport_d1 d1 p2 1" in text
+
+
+def test_ngspice_error_fails_the_run(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = "* broken\nr1 a 0 1k\nx1 a nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(MeasurementError):
+        model_bench.run(tmp_path, "broken", deck)

@@ -41,7 +41,7 @@ Two commands do all the set-up on a fresh machine. Both install the Python packa
 | `make run` | draws and extracts the core, simulates every bench of the whole amplifier at tt and prints the results table |
 | `make test` | runs pytest, draws the core, runs the rule script, extracts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff` judges every row of the specification at every corner, and DRC, LVS and extraction of the drawn core; only its verdict SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that all that failed is listed in signoff/pending. CI runs `.ci/run`, which calls `make test`. The Python packages are scikit-rf, spicelib, numpy, scipy, matplotlib, pytest, gdstk and klayout, pinned in requirements.txt, all served as named.
+The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff` judges every row of the specification at every corner, and DRC, LVS and extraction of the drawn core; only its verdict SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that all that failed is listed in signoff/pending. CI runs `.ci/run`, which calls `make test`. The Python packages are scikit-rf, spicelib, numpy, scipy, matplotlib, pillow, pytest, gdstk and klayout, pinned in requirements.txt, all served as named.
 
 The other targets are listed below.
 
@@ -54,6 +54,7 @@ The other targets are listed below.
 | `make headroom` | saturation margins of M1, its replica and vb2's source over 30 samples at ss_cold, on the schematic |
 | `make sizing` | gm/ID tables and first-cut sizes |
 | `make lm-sweep` | the interstage sweep of section 5 |
+| `make datasheet` | simulates every bench on the schematic, then scripts/datasheet.py writes the plots in doc/plots/ and the results tables of doc/datasheet.rst from that run and the last sign-off run (about 5 minutes) |
 | `make clean` | removes build/ |
 
 ## 3 Results
@@ -73,13 +74,13 @@ The table below gives every row at the four locked corners. The extracted figure
 | function_tt, tran gain (dB) | at least 10 | 21.88 / 20.09 | | | |
 | function, tran gain (dB) | at least 10 | 21.88 / 20.09 | 21.52 / 19.89 | 21.07 / 19.56 | 22.41 / 20.34 |
 | nf_stretch (dB) | at most 3.5 | 2.27 / 2.49 | | | |
-| model_nf (dB) | at most 0.5 | not built | | | |
+| model_nf (dB) | at most 0.5 | 0.0005 / 0.0004 | 0.00004 / 0.0004 | 0.0002 / 0.0004 | 0.0008 / 0.0007 |
 | interstage resonance (GHz), own row | 2.45 to 2.8 | 2.68 / 2.66 | 2.61 / 2.58 | 2.61 / 2.59 | 2.77 / 2.75 |
 | re_zin at 2.44 GHz (ohm), own row | at least 40 | 46.9 / 50.2 | 45.9 / 49.9 | 43.3 / 48.2 | 48.5 / 50.4 |
 | idd_spread, sigma/mean of 30 samples, own row | at most 0.05 | 0.036 / 0.029 | | | |
 | nf_mismatch, mean plus 3 sigma of 30 samples (dB), own row | at most 4.5 | | | 2.88 / 3.10 | |
 
-The last verdict is SIGNOFF OPEN, with model_nf open because the model is not built. The extraction raises the gain by about 1.8 dB and lowers the noise figure by about 0.2 dB, mostly because each extracted finger is simulated as a one-finger RF device with less gate resistance (section 4). The same ac bench with one device a PCell gives 2.46 dB at tt and 2.97 dB at ss_hot, so both views meet every noise row.
+The model_nf row compares the noise figure of the block-cascade model (section 6) with the whole amplifier's at each corner on the same view. The extraction raises the gain by about 1.8 dB and lowers the noise figure by about 0.2 dB, mostly because each extracted finger is simulated as a one-finger RF device with less gate resistance (section 4). The same ac bench with one device a PCell gives 2.46 dB at tt and 2.97 dB at ss_hot, so both views meet every noise row.
 
 The noise factor (F - 1) splits as follows on the schematic, from the schematic run above (nf_share figures of the ac bench). The shares cannot be grouped on the extraction, whose devices are renamed.
 
@@ -135,13 +136,18 @@ The benches are plain ngspice decks in benches/, and the figures that need spect
 | sp | .sp from 0.1 to 10 GHz, port 2 at vdd/2 | s11_db (Gamma_in with port 2 open), k_min, delta_max, delta_low | 1 s |
 | tran | en at 50 ns, -40 dBm tone at 2.44 GHz, 0.75 us, DFT over 0.6 to 0.75 us | gain_db, power_mw, wake_us, idd_off_ua | 80 s |
 | iip3 | two tones at -35 and -27 dBm, 0.2 us each, DFT over 0.1 to 0.2 us | iip3_dbm, im3_slope, swings at d1 and d2, vds_m1_min_v | 50 s |
-| interstage | .ac of the impedance at s2 | fint_ghz | 1 s |
+| interstage | .ac of the impedance at s2 from 1 to 20 GHz | fint_ghz | 1 s |
+| model | command bench: the whole amplifier's .ac and .noise, then the input, cascode and tank blocks through .sp with noise, cascaded in scikit-rf, and a DC sweep of M1 | nf_db, gain_db, iip3_dbm, nf_error_db, the transistors' figures, band errors from 2.3 to 2.6 GHz | 2 s |
 | headroom | .op, schematic only, run by `make headroom` | VDS against VDsat of M1, its replica and vb2's source | not in that run |
 
 signoff/gazlna.toml simulates the core from build/extracted/lna_core_merged.spice, which layout/merge_fingers.py writes from Magic's netlist with each set of parallel fingers as one device with m. It agrees with Magic's finger-by-finger netlist within 0.0001 dB on the ac and sp figures, and a 0.15 us transient takes 18 s on it against 326 s on Magic's netlist (doc/design_notes.rst, section 4). signoff/lna_core.toml simulates Magic's own netlist.
 
-The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the finger merge against ngspice, every pick of a worst value in both orders, and missing or garbled raw, GDS and netlist files.
+The model bench (gazlna/model_bench.py, equations in gazlna/model.py) cuts gazlna, coils included, into its input, cascode and tank blocks at d1 and d2 (gazlna/cut.py), runs each block's `.sp` with noise at the corner, cascades the noisy two-ports in scikit-rf and compares the noise figure and gain with the whole amplifier's on the same netlist. It agrees within 0.001 dB of noise figure and 0.03 dB of gain from 2.3 to 2.6 GHz at every corner, and takes IIP3 from a DC sweep of M1 (-1.43 dBm at tt on the extraction, against -2.22 dBm from the iip3 bench). doc/design_notes.rst (section 7) gives its method, what each equation leaves out and its time against the transistor runs.
+
+Two planted circuit faults in spice/gazlna.spice are [[fault]] entries of signoff/gazlna.toml. F1 (tests/faults/f1_ls_to_vdd.patch) returns Ls to vdd, so M1 carries no current, and the sp bench fails s11 at every corner (-2.6 to -2.0 dB). F2 (tests/faults/f2_lg_decimal.patch) writes Lg as 49.6 nH, and the ac bench fails nf at every corner (15.0 to 17.7 dB), while the model's noise figure rises with the transistors' and nf_error_db stays below 0.001 dB. A slip inside lna_core's schematic does not reach the benches, because the drawn wiring does not follow the netlist. signoff then refuses the extraction as not of that cell, and LVS in signoff/lna_core.toml judges the slip.
+
+The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the finger merge against ngspice, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables and noise shares, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
 
 The whole of `.ci/run` on a clean clone took 3.6 minutes on 8 cores, with an empty HOME.
 
-doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met or not built: the model, the datasheet, the circuit faults F1 and F2, a tool gap in the kit's DRC deck and two budget misses.
+doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: a tool gap in the kit's DRC deck and two budget misses. doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
