@@ -129,7 +129,7 @@ their SPICE model. The schematic figures come from ``signoff sim
 signoff/gazlna.toml --schematic`` in ``make datasheet``, with no wire
 loads. The model figures are printed by the model bench in each of those
 runs. The tables are written by scripts/datasheet.py from those runs'
-values, and section 13 names the runs of this issue of the datasheet.
+values, and section 13 names the runs behind them.
 
 .. include:: datasheet_results.rst
 
@@ -174,9 +174,11 @@ each tone at tt, with the bench's points on the extraction.
 
 .. image:: plots/two_tone.png
 
-On the extraction the bench gives -2.22 dBm and the model -1.43 dBm. The
-model takes gm and gm3 of M1 from a DC sweep at its bias and leaves out the
-degeneration's feedback and the output conductance, so it reads high.
+On the extraction the bench gives -2.22 dBm and the model -1.43 dBm, and
+on the schematic -0.80 and -0.85 dBm. The model takes gm and gm3 of M1
+from a DC sweep at its bias and leaves out the feedback of Ls, the terms
+above the third order and the output conductance. The bench's IM3 slope is
+3.22 on the extraction.
 
 8 Stability
 ===========
@@ -260,7 +262,7 @@ lna_bias, so there is no SystemVerilog, no logic flow and no logic fault.
 13 Verification
 ===============
 
-The figures of this issue come from the runs below.
+The figures of this datasheet come from the runs below.
 
 .. list-table::
    :header-rows: 1
@@ -268,13 +270,26 @@ The figures of this issue come from the runs below.
    * - view
      - run
    * - extracted
-     - ``signoff run signoff/gazlna.toml`` in .ci/run on a clean clone
+     - ``signoff run signoff/gazlna.toml`` in ``.ci/run`` on a clean clone
+       of commit 27fe147, verdict SIGNOFF PASS
    * - schematic
      - ``signoff sim signoff/gazlna.toml --schematic`` in ``make datasheet``
+       in the same clone, after that run
    * - model
      - the model bench in both runs
+   * - layout
+     - ``signoff run signoff/lna_core.toml`` in the same ``.ci/run``,
+       verdict SIGNOFF PASS
 
-Planted faults show that the sign-off catches slips. F1 and F2 are circuit
-slips in spice/gazlna.spice that the ac or sp bench catches, and F3 is a
-layout slip that the kit's DRC deck and layout/rules.py both catch.
-signoff/pending lists what is not met.
+Planted faults show that the sign-off catches slips. F1 returns Ls to vdd
+and fails s11 at every corner (-2.57 to -1.96 dB). F2 writes Lg as 49.6 nH
+and fails nf at every corner (15.0 to 17.7 dB), while the model's noise
+figure follows the transistors'. F3 draws two Metal4 tracks 0.2 um apart,
+which the kit's DRC deck and layout/rules.py both catch.
+
+signoff/pending lists what is not met. No row of the specification is
+missed. The kit's DRC deck does not flag the wide-line space rules, so
+layout/rules.py stands in for it. abs(delta) from 1 to 10 GHz misses its
+design target of 0.9 (0.962 to 0.967, against the row's limit of 1), and
+vb2's current source is 45 mV above its saturation voltage in the worst
+of 30 samples at ss_cold, against a target of 50 mV.

@@ -519,7 +519,7 @@ as the only load, as in the ac bench.
 IIP3 takes M1 alone at its operating point, drain and source held, and
 sweeps its gate 120 mV either side in 1 mV steps. A fifth-order polynomial
 over 60 mV either side gives gm, gm2 and gm3 (ids = I0 + gm v + gm2 v^2 +
-gm3 v^3). The gate amplitude at the intercept is sqrt(4/3 |gm/gm3|), which
+gm3 v^3). The gate amplitude at the intercept is sqrt(4/3 abs(gm / gm3)), which
 is referred to the source by the voltage gain vgs/Vs of the input match,
 found by superposition from two .ac runs of the input block (1 V at each
 port with the other shorted) and the load that the rest of the cascade
@@ -527,9 +527,9 @@ presents at d1. Left out are the feedback of Ls on the gate-source swing,
 the gm2 products that it returns, and the nonlinearity of M1's output
 conductance, the cascode and the load.
 
-The table below was printed by the model bench on the extraction
-(``signoff sim signoff/gazlna.toml model`` at each corner, the run folders
-of build/model_tt and build/probe/model_*).
+The table below was printed by the model bench on the extraction in the
+sign-off run of ``.ci/run`` on a clean clone of commit 27fe147 (its
+command.log at each corner).
 
 .. list-table::
    :header-rows: 1

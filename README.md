@@ -59,7 +59,7 @@ The other targets are listed below.
 
 ## 3 Results
 
-The table below gives every row at the four locked corners. The extracted figures come from `signoff run signoff/gazlna.toml` (the run that `make test` makes), with lna_core simulated from its extraction and the coils from their SPICE model. signoff's own table calls these rows "met on the schematic", because the coils have no layout. The schematic figures come from `signoff sim signoff/gazlna.toml ac sp tran iip3 interstage --schematic`, which drops the extraction and has no wire loads. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). Each cell gives the extracted figure first and the schematic one after the slash.
+The table below gives every row at the four locked corners. The extracted figures come from `signoff run signoff/gazlna.toml` in the clean-clone run of `.ci/run` on commit 27fe147 (SIGNOFF PASS), with lna_core simulated from its extraction and the coils from their SPICE model. signoff's own table calls these rows "met on the schematic", because the coils have no layout. The schematic figures come from `signoff sim signoff/gazlna.toml ac sp tran iip3 interstage model --schematic`, run by `make datasheet` in the same clone, which drops the extraction and has no wire loads. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). Each cell gives the extracted figure first and the schematic one after the slash.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -148,6 +148,6 @@ Two planted circuit faults in spice/gazlna.spice are [[fault]] entries of signof
 
 The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the finger merge against ngspice, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables and noise shares, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
 
-The whole of `.ci/run` on a clean clone took 3.6 minutes on 8 cores, with an empty HOME.
+The whole of `.ci/run` on a clean clone took 4.2 minutes on 8 cores, with an empty HOME (commit 27fe147, both configurations SIGNOFF PASS).
 
 doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: a tool gap in the kit's DRC deck and two budget misses. doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
