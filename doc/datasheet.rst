@@ -10,7 +10,7 @@ gazlna datasheet
 gazlna is a low-noise amplifier hard block for the 2.40 to 2.48 GHz band
 of an IEEE 802.15.4 receiver. It is an inductively degenerated cascode of
 thin-oxide NMOS (sg13_lv_nmos with rfmode = 1) that draws 1.96 mA from
-1.2 V and drives the sources of a passive mixer's four switches through a
+1.2 V (extracted, section 9) and drives the sources of a passive mixer's four switches through a
 coupling capacitor. A series inductor Lm between the drain of the input
 device and the source of the cascode forms a pi with two cap_cmim
 capacitors and resonates just above the band, so the cascode adds little
@@ -161,8 +161,9 @@ bias, 1.02 in all (3.05 dB).
 
 The extraction gives 0.2 dB less noise figure than the schematic, mostly
 because each extracted finger is a one-finger RF device with less gate
-resistance. With one device a PCell the extraction gives 2.46 dB at tt and
-2.97 dB at ss_hot, so both views meet every noise row.
+resistance. With one device a PCell (``layout/merge_fingers.py
+--as-pcells``, ac bench on the final layout) the extraction gives 2.46 dB
+at tt and 2.97 dB at ss_hot, so both views meet every noise row.
 
 7 Linearity
 ===========
@@ -192,11 +193,14 @@ corner, so the amplifier is unconditionally stable over that range.
 9 Supply current and enable
 ===========================
 
-At tt the block draws 1.96 mA (2.35 mW), of which 151 uA is bias. Over 30
-mismatch samples at tt the supply current spreads by 3.6 % (sigma over the
-mean) on the extraction and 2.9 % on the schematic. After en rises the
-gain settles within 0.40 us at tt (0.40 to 0.41 us at the other corners),
-and with en low the block draws less than 0.01 uA with iref at 1.2 V.
+The figures below are from the extracted sign-off run of section 13 (ac and
+tran benches, row idd_spread), with the schematic's spread from the
+schematic run. At tt the block draws 1.96 mA (2.35 mW), of which 151 uA is
+bias. Over 30 mismatch samples at tt the supply current spreads by 3.6 %
+(sigma over the mean) on the extraction and 2.9 % on the schematic. After
+en rises the supply current and vb2 settle within 0.40 us at tt and within
+0.39 to 0.41 us at the other corners, and with en low the block draws
+less than 0.01 uA with iref at 1.2 V.
 
 10 Interstage inductor
 ======================
