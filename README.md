@@ -94,7 +94,7 @@ The noise factor (F - 1) splits as follows on the schematic, from the schematic 
 | bias (Rb, lna_bias, reference) | 0.008 | 0.010 | 0.03 |
 | total | 0.775 (2.49 dB) | 0.996 (3.00 dB) | 1.02 (3.05 dB) |
 
-Further figures of the extracted run at tt are a supply current of 1.96 mA, of which 151 uA is bias, wake-up 0.40 us after en rises (0.40 to 0.41 us at the other corners), an off current below 0.01 uA with iref at 1.2 V, VDS of M1 of 0.40 V, d(vb2)/d(vdd) of 0.146, an IM3 slope of 3.22, a least VDS of M1 of 0.283 V during the -27 dBm tones, and peak swings of 0.134 V at d1 and 0.342 V at d2 at -27 dBm per tone. `make headroom` gives VDS of M1 at least 0.311 V and vb2's source at least 45 mV above its saturation voltage over 30 samples at ss_cold, on the schematic.
+Further figures of the extracted run at tt are a supply current of 1.96 mA, of which 151 uA is bias, wake-up 0.40 us after en rises (0.39 to 0.41 us at the other corners), an off current below 0.01 uA with iref at 1.2 V, VDS of M1 of 0.40 V, d(vb2)/d(vdd) of 0.146, an IM3 slope of 3.22, a least VDS of M1 of 0.283 V during the -27 dBm tones, and peak swings of 0.134 V at d1 and 0.342 V at d2 at -27 dBm per tone. `make headroom` gives VDS of M1 at least 0.311 V and vb2's source at least 45 mV above its saturation voltage over 30 samples at ss_cold, on the schematic.
 
 ## 4 Layout
 
