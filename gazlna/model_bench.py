@@ -249,7 +249,7 @@ def measure(settings):
     cells.update(read_file(top))
     pieces = cut(flatten(cells, "gazlna", leaves={"coil"}))
     core_path = folder / "blocks.spice"
-    texts = [subckt_text(cell, f"{name} block of lna_core, cut by gazlna.cut")
+    texts = [subckt_text(cell, f"{name} block of gazlna, cut by gazlna.cut")
              for name, cell in pieces.blocks.items()]
     m1_cell = Subckt("core_m1", ["d1", pieces.gate, pieces.source, "vss"], pieces.m1)
     texts.append(subckt_text(m1_cell, "M1 of lna_core"))
