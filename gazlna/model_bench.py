@@ -302,10 +302,10 @@ def measure(settings):
     blocks_s = time.perf_counter() - started
 
     # cascade
-    amplifier = model.cascade(networks)
+    rest = model.cascade(networks[1:])
+    amplifier = model.cascade([networks[0], rest])
     nf_model = model.noise_figure_db(amplifier)
     gain_model = model.voltage_gain_db(amplifier)
-    rest = model.cascade(networks[1:])
     drive = model.gate_drive(networks[0], rest, h["in"], h["d1"])
 
     index = int(np.argmin(np.abs(freqs - F_RF)))
