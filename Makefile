@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac sp tran iip3 interstage model
+BENCHES := ac sp tran iip3 interstage model compression mode
 
 .PHONY: setup run test pytest signoff sizing lm-sweep layout extract clean
 
@@ -57,10 +57,13 @@ lm-sweep: setup
 layout: setup
 	$(PY) layout/lna_core.py
 
-# Magic's finger-by-finger netlist, then the same with parallel fingers
-# merged, which signoff/gazlna.toml simulates.
+# Magic's finger-by-finger netlist, then the same fingers written back as
+# the schematic's devices, one line per PCell with its ng, which is the
+# view the kit's RF model describes. The view with parallel fingers merged
+# by m is kept for comparison.
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
+	$(PY) layout/merge_fingers.py --as-pcells build/extracted/lna_core.spice build/extracted/lna_core_pcells.spice
 	$(PY) layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
 
 # ---------------------------------------------------------------- own checks

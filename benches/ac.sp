@@ -1,6 +1,6 @@
 * gazlna ac bench: gain, noise figure and its shares at 2.44 GHz
 * ------------------------------------------------------------------------
-* ac.sp  gain, noise figure and operating point at 2.44 GHz
+* ac.sp  gain, noise figure and operating point at 2.44 GHz, both modes
 * ------------------------------------------------------------------------
 
 .include ../spice/gazlna.spice
@@ -13,6 +13,8 @@ vdd   vdd  0   {vdd}
 vref  vddr 0   {vdd}
 ven   en0  0   {vdd}
 ren   en0  en  1k
+vhg   hg0  0   {vdd}
+rhg   hg0  hg  1k
 vlo   lo   0   {vdd/2}
 vcm   cm   0   {vdd/2}
 
@@ -23,7 +25,7 @@ vs    src  0   dc 0 ac 1
 rs    src  rfin 50 noisy=0
 
 * ------------------------------------------------------------- circuit
-xdut   rfin rfout iref en vdd 0 gazlna
+xdut   rfin rfout iref en hg vdd 0 gazlna
 xref   iref vddr 0 iref_mirror
 xmixer rfout lo cm 0 mixer_fixture
 
@@ -66,9 +68,30 @@ let re_zin    = real(zin)
 let im_zin    = imag(zin)
 let s11_ac_db = db((zin - 50) / (zin + 50))
 print gain_db gain_d1 re_zin im_zin s11_ac_db
+set gain_high = $&gain_db
 
 noise v(rfout) vs lin 1 2.44g 2.44g 1
 write ac_noise.raw all
+
+* low gain
+* The high-gain gain is kept in a variable above, because each analysis
+* starts a new plot.
+alter vhg dc = 0
+op
+let idd_low_ma = -i(vdd) * 1000
+print idd_low_ma
+
+ac lin 1 2.44g 2.44g
+let gain_low_db   = db(v(rfout) / v(rfin))
+let step_db       = $gain_high - gain_low_db
+let zin_low       = 50 * v(rfin) / (1 - v(rfin))
+let re_zin_low    = real(zin_low)
+let im_zin_low    = imag(zin_low)
+let s11_ac_low_db = db((zin_low - 50) / (zin_low + 50))
+print gain_low_db step_db re_zin_low im_zin_low s11_ac_low_db
+
+noise v(rfout) vs lin 1 2.44g 2.44g 1
+write ac_noise_low.raw all
 .endc
 
 .end

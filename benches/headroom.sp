@@ -15,12 +15,14 @@ vdd   vdd  0   {vdd}
 vref  vddr 0   {vdd}
 ven   en0  0   {vdd}
 ren   en0  en  1k
+vhg   hg0  0   {vdd}
+rhg   hg0  hg  1k
 vlo   lo   0   {vdd/2}
 vcm   cm   0   {vdd/2}
 
 * ------------------------------------------------------------- circuit
 rs    rfin 0   50
-xdut   rfin rfout iref en vdd 0 gazlna
+xdut   rfin rfout iref en hg vdd 0 gazlna
 xref   iref vddr 0 iref_mirror
 xmixer rfout lo cm 0 mixer_fixture
 

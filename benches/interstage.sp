@@ -18,6 +18,8 @@ vdd   vdd  0   {vdd}
 vref  vddr 0   {vdd}
 ven   en0  0   {vdd}
 ren   en0  en  1k
+vhg   hg0  0   {vdd}
+rhg   hg0  hg  1k
 vlo   lo   0   {vdd/2}
 vcm   cm   0   {vdd/2}
 
@@ -27,7 +29,7 @@ xlg   rfin lg  coil l={coil_lg}
 xls   ls   0   coil l={coil_ls}
 xlm   d1   s2  coil l={coil_lm}
 xld   vdd  d2  coil l={coil_ld}
-xcore lg ls d1 s2 d2 rfout iref en vdd 0 lna_core
+xcore lg ls d1 s2 d2 rfout iref en hg vdd 0 lna_core
 xref   iref vddr 0 iref_mirror
 xmixer rfout lo cm 0 mixer_fixture
 itest 0    s2  dc 0 ac 1

@@ -210,6 +210,95 @@ the comparison. gazlna/cut.py now cuts gazlna itself, coils included, so
 the block decks take every coil and node from the same file as the whole
 amplifier. Under F1 the model then gives 26.68 dB against 26.61 dB at tt.
 
+1.20 Group gates behind a weak transmission gate
+------------------------------------------------
+
+The first lna_step passed vb2 to the gates of the high-gain units through
+an NMOS of 20 um and a PMOS of 40 um. With vb2 near 0.91 V the NMOS is
+near threshold and the PMOS has about 100 ohm, so the five high-gain units
+had no AC ground at their gates. A copy of the ac bench with a low-gain
+pass, run on the schematic at tt, gave 17.72 dB and NF = 3.34 dB in high
+gain against 19.88 dB and 2.55 dB with vbh tied to vb2 in the same deck,
+and a step of only 13.3 dB. An ideal resistor in place of the gate cost
+0.02 dB of noise figure at 5 ohm, 0.11 dB at 20 ohm and 0.27 dB at 50 ohm.
+The PMOS halves were widened to 300 um (NF = 2.65 dB). 800 um gave
+2.60 dB, but its gate charge moved vb2 further at an hg edge.
+
+1.21 Cascode starved at an hg edge
+----------------------------------
+
+With 2 um pull-downs on the group gates, the outgoing group turned off
+within a few nanoseconds while the incoming group was still charging from
+Cbyp, so M1's current had only the main unit to flow through. In a
+transient of the same deck without a tone (hg falling at 50 ns, 3 pF Cbyp,
+800 um PMOS halves) s2 fell to 0.02 V and vb2 to 0.39 V, 57 % below its
+value. The pull-downs are now 0.5 um by 4 um (about 10 uA), so the
+outgoing group hands its current over, and Cbyp was raised to 6.5 pF, ten
+times a group's gate charge. vb2 then moves by 7.4 % and 8.6 % at the two
+edges in the same transient.
+
+1.22 Wake-up with the larger Cbyp
+---------------------------------
+
+With Cbyp at 6.5 pF and the 20 uA vb2 branch on its 20 kohm level shift,
+the tran bench found the supply current and vb2 settling at 0.609 us, inside
+its window (``signoff sim`` of the tran bench on the schematic at tt). The
+branch now carries 40 uA through 10 kohm, the same shift with half the
+time constant, and the bench gives wake_us = 0.42 at tt. The bias current
+rose from 151 to 173 uA, within the 200 uA allowed for the gain step.
+
+1.23 Pi moved by the off units
+------------------------------
+
+Eleven units of M2 on s2 against eight before add the source capacitance
+of the five off units to the pi. With Cs2 unchanged at 0.60 pF the step
+was 14.9 dB and the high-gain gain 20.35 dB. With the first gates
+(section 1.20) Cs2 sides of 8 to 40 um were swept in the same deck: more
+Cs2 raises the gain and the step but lowers Re(Zin), to 29 ohm at 40 um,
+and the high-gain noise figure rises from 32 um on. With the final gates,
+sides of 20, 24 and 28 um gave steps of 14.86, 15.05 and 15.29 dB and
+Re(Zin) of 48.1, 45.3 and 41.6 ohm. Cs2 = 24 um (0.87 pF) gives a step of
+15.06 dB at tt (14.96 dB at ss_hot) and the interstage resonance at
+2.63 GHz, on the schematic. ``make lm-sweep`` was run again on the new
+cascode (section 3).
+
+1.24 Transient benches in both modes
+------------------------------------
+
+Each transient bench now runs both modes, so its time per mode had to
+fall. The tran deck starts its tone at 0.55 us, after the wake-up, and
+runs with ``trtol=2`` and the step left to the truncation error in place
+of a fixed 10 ps step, which takes a third of the time and moves the
+high-gain gain from 20.66 to 20.63 dB on the schematic at tt. The
+compression and mode decks run with ``reltol=1e-3``, which gives the same
+gain at -20 dBm as 1e-4 within 0.001 dB. With its 20 ps step the mode
+bench reads the gain about 0.7 dB low in both modes. Its settle time is
+taken against the run's own final gain, so the offset does not enter it.
+Above -20 dBm the gain of the compression bench still creeps by a few
+tenths of a dB within its window, from the current that M1 rectifies, so
+the settling check holds only up to -20 dBm and the largest creep is
+printed as gain_drift_max_db.
+
+1.25 Transients stalled at -20 C
+--------------------------------
+
+The first sign-off run of the two-mode benches on the extraction left the
+tran bench at ss_cold and ff_cold and the low-to-high run of the mode
+bench at ss_cold unfinished after 30 minutes each. The same tran deck on
+the schematic at ss_cold stepped in about 1 ps from 0.26 us on, with no
+tone yet and nothing ringing, and finished in 4 s with the five steering
+units left out. The kit's RF model (rfmode = 1) is non-quasi-static with
+five collocation points, and the off units' internal charge nodes held
+the truncation-error step down at -20 C. Other settings were tried on the
+same deck: trtol of 1, 2 and 7, maxord = 2, rshunt and a fixed 10 ps or
+20 ps step still stalled, and the trapezoidal method passed the wake-up
+but stalled once the tone began. With chgtol = 1e-12 C the tran bench
+runs in 59 to 103 s a corner and the mode bench in 169 to 177 s, with the
+mode figures at tt unchanged. The tran gain then reads 0.33 dB low in
+high gain and 0.8 dB low in low gain at tt against the default, which the
+function rows (at least 10 dB) can carry, while power and wake-up do not
+move.
+
 2 Budget misses
 ===============
 
@@ -244,8 +333,8 @@ already loads s2. Variants with one shunt capacitor or none gave 3.07 to
 3.73 dB at ss_hot.
 
 The table below was printed by ``make lm-sweep`` at tt and by the same
-script with ``--corner ss_hot`` (Lg and Ls matched at tt), before Rdeq was
-cut (section 1.14).
+script with ``--corner ss_hot`` (Lg and Ls matched at tt), on the cascode
+of eleven units with Cs2 = 0.87 pF and Cbyp = 6.5 pF.
 
 .. list-table::
    :header-rows: 1
@@ -256,27 +345,32 @@ cut (section 1.14).
      - NF at ss_hot (dB)
      - gain at ss_hot (dB)
    * - chosen pi, Lm = 7 nH
-     - 2.452
-     - 21.45
-     - 2.955
-     - 21.14
+     - 2.779
+     - 20.08
+     - 3.386
+     - 19.43
    * - ablation, Lm shorted, Lg and Ls matched again
-     - 3.189
-     - 19.84
-     - 4.023
-     - 18.32
+     - 4.213
+     - 18.60
+     - 5.473
+     - 17.16
    * - plain cascode, no Lm, Cd1 or Cs2
-     - 2.412
-     - 21.61
-     - 2.928
-     - 20.45
+     - 2.689
+     - 20.10
+     - 3.310
+     - 19.46
 
-Against the ablation the resonant Lm gains 0.74 dB of noise figure and
-1.6 dB of gain at tt, and 1.07 dB and 2.8 dB at ss_hot. Against the plain
-cascode it loses 0.04 dB of noise figure and 0.17 dB of gain at tt, and at
-ss_hot loses 0.03 dB of noise figure but gains 0.69 dB of gain. With the
-first bias and 1 um fingers the loss against the plain cascode was
-0.46 dB.
+Against the ablation the resonant Lm gains 1.43 dB of noise figure and
+1.5 dB of gain at tt, and 2.09 dB and 2.3 dB at ss_hot. Against the plain
+cascode it now loses 0.09 dB of noise figure at tt and 0.08 dB at ss_hot,
+where eight units lost 0.04 and 0.03 dB. The off units add their source
+capacitance at s2, which the plain cascode carries as well, but the pi
+with Cs2 also sets the step (section 1.23). The sweep is flat from 7 to
+8 nH at tt (2.779 and 2.762 dB), so Lm stays at 7 nH. The same runs
+matched Lg to 4.70 nH and Ls to 2.09 nH at Lm = 7 nH. The coils stay at
+4.96 and 1.75 nH, because the extracted Re(Zin) is 45 ohm and S11 is
+below -20 dB at every corner with them. With the first bias and 1 um
+fingers the loss against the plain cascode was 0.46 dB.
 
 4 Extracted view
 ================

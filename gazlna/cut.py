@@ -4,10 +4,12 @@
 # The signal passes the input (Lg, Ls and M1 with its match), the cascode
 # (Lm, M2 and Cs2) and the tank (Ld and the load), which meet at d1 and d2.
 # Every device of gazlna, with lna_core flattened under its instance xcore
-# and the coils kept whole, goes to one block by the nets it touches. The bias network goes whole into the
-# runs of both blocks that it biases; its noise then reaches each block's
-# output by that block's own path, and only the correlation between the two
-# paths is lost. A capacitor that joins two blocks other than at d1 or d2
+# and the coils kept whole, goes to one block by the nets it touches. The
+# bias network, with the gain-step switches that pass vb2 to the cascode
+# groups, goes whole into the runs of both blocks that it biases; its noise
+# then reaches each block's output by that block's own path, and only the
+# correlation between the two paths is lost. The steering units of M2 go
+# to the cascode, because their drains sit on vdd. A capacitor that joins two blocks other than at d1 or d2
 # cannot sit in a cascade, so it is split into a capacitor to vss at each
 # end, and the total so split is reported.
 
@@ -25,15 +27,15 @@ NET_CLASSES = (
     ("input",   r"^(rfin|lg|ls|xcore_xinput_.*)$"),
     ("cascode", r"^(s2|xcore_xcascode_.*)$"),
     ("tank",    r"^(rfout|xcore_xtank_.*)$"),
-    ("bias",    r"^(iref|en|xcore_(vb1|vb2|xbias_.*))$"),
+    ("bias",    r"^(iref|en|hg|xcore_(vb1|vb2|vbh|vbl|xbias_.*|xstep_.*))$"),
 )
 
 # cut nets, the blocks on either side, and the block that takes a shunt
 CUTS  = {"d1": ("input", "cascode"), "d2": ("cascode", "tank")}
 SHUNT = {"d1": "input", "d2": "tank"}
 
-PORTS = {"input":   ["rfin", "d1", "iref", "en", "vdd", "vss"],
-         "cascode": ["d1", "d2", "iref", "en", "vdd", "vss"],
+PORTS = {"input":   ["rfin", "d1", "iref", "en", "hg", "vdd", "vss"],
+         "cascode": ["d1", "d2", "iref", "en", "hg", "vdd", "vss"],
          "tank":    ["d2", "rfout", "vdd", "vss"]}
 
 CAPACITORS = ("cap_cmim", "cap_rfcmim")
@@ -144,7 +146,7 @@ def end_block(net, classes):
 
 def cut(top):
     """Split the flat gazlna into its input, cascode and tank blocks."""
-    missing = [p for p in ("rfin", "rfout", "iref", "en", "vdd", "vss") if p not in top.ports]
+    missing = [p for p in ("rfin", "rfout", "iref", "en", "hg", "vdd", "vss") if p not in top.ports]
     nets = {net for device in top.devices for net in device.nets}
     missing += [net for net in CUTS if net not in nets]
     if missing:
@@ -176,8 +178,9 @@ def cut(top):
             parts[part].append(Device(f"{device.name}_{end}", [net, "vss"], "", list(device.params)))
 
     # M1: the input block's transistors on d1
-    result.m1 = [d for d in parts["input"] if d.model in MOS and d.nets[0] == "d1"]
-    terminals = {(d.nets[1], d.nets[2]) for d in result.m1}
+    # The extraction may write drain and source the other way round.
+    result.m1 = [d for d in parts["input"] if d.model in MOS and "d1" in (d.nets[0], d.nets[2])]
+    terminals = {(d.nets[1], d.nets[2] if d.nets[0] == "d1" else d.nets[0]) for d in result.m1}
     if len(terminals) != 1:
         raise MeasurementError(f"M1 (drain d1) has {len(terminals)} gate and source pairs: "
                                f"{sorted(terminals)}")

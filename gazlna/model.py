@@ -150,6 +150,17 @@ def iip3_dbm(gm, gm3, drive, rs=RS):
     return float(available_dbm(iip3_gate_v(gm, gm3) / abs(drive), rs))
 
 
+def tone_gate_amplitude(levels_dbm, drive, rs=RS):
+    emf = np.sqrt(8.0 * rs * 1e-3 * 10.0 ** (np.asarray(levels_dbm, dtype=float) / 10.0))
+    return abs(drive) * emf
+
+
+def one_tone(levels_dbm, gm, gm3, drive, transfer, rs=RS):
+    """Fundamental at the output for one tone: drain current gm A + 3/4 gm3 A^3."""
+    a = tone_gate_amplitude(levels_dbm, drive, rs)
+    return abs(transfer) * np.abs(gm * a + 3.0 / 4.0 * gm3 * a ** 3)
+
+
 def two_tone(levels_dbm, gm, gm3, drive, transfer, rs=RS):
     """Fundamental and IM3 amplitude at the output for two equal tones.
 
@@ -158,8 +169,7 @@ def two_tone(levels_dbm, gm, gm3, drive, transfer, rs=RS):
     and transfer is the output volts per ampere of drain current (gain over
     gm drive). Same omissions as iip3_gate_v.
     """
-    emf = np.sqrt(8.0 * rs * 1e-3 * 10.0 ** (np.asarray(levels_dbm, dtype=float) / 10.0))
-    a = abs(drive) * emf
+    a = tone_gate_amplitude(levels_dbm, drive, rs)
     fundamental = abs(transfer) * np.abs(gm * a + 9.0 / 4.0 * gm3 * a ** 3)
     im3 = abs(transfer) * 3.0 / 4.0 * abs(gm3) * a ** 3
     return fundamental, im3

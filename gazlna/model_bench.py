@@ -40,12 +40,16 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 # ---------------------------------------------------------------- decks
+# Every deck that holds the bias drives hg high, because the model and its
+# row judge the high-gain mode.
 
 SUPPLIES = """\
 vdd   vdd  0   {vdd}
 vref  vddr 0   {vdd}
 ven   en0  0   {vdd}
 ren   en0  en  1k
+vhg   hg0  0   {vdd}
+rhg   hg0  hg  1k
 vlo   lo   0   {vdd_half}
 vcm   cm   0   {vdd_half}
 xref  iref vddr 0 iref_mirror
@@ -99,7 +103,7 @@ def whole_deck(vdd):
     body = SUPPLIES.format(vdd=vdd, vdd_half=vdd / 2) + """\
 vs    src  0   dc 0 ac 1
 rs    src  rfin 50 noisy=0
-xdut   rfin rfout iref en vdd 0 gazlna
+xdut   rfin rfout iref en hg vdd 0 gazlna
 xmixer rfout lo cm 0 mixer_fixture
 """
     control = f"""\
@@ -123,10 +127,10 @@ def block_decks(bias):
     return {
         "input": supplies + """\
 vp1   rfin 0 dc 0 ac 1 portnum 1 z0 50
-xblk  rfin d1 iref en vdd 0 g1 s1 core_input
+xblk  rfin d1 iref en hg vdd 0 g1 s1 core_input
 """ + tee("d1", 2, d1),
         "cascode": supplies + tee("d1", 1, d1) + """\
-xblk  d1 d2 iref en vdd 0 core_cascode
+xblk  d1 d2 iref en hg vdd 0 core_cascode
 """ + tee("d2", 2, d2),
         "tank": supplies + tee("d2", 1, d2) + f"""\
 xblk  d2 rfout vdd 0 core_tank
@@ -141,7 +145,7 @@ def match_deck(bias):
     vdd = bias["vdd"]
     body = SUPPLIES.format(vdd=vdd, vdd_half=vdd / 2) + f"""\
 vin   rfin 0 dc 0 ac 1
-xblk  rfin d1 iref en vdd 0 g1 s1 core_input
+xblk  rfin d1 iref en hg vdd 0 g1 s1 core_input
 vd1   d1   0 dc {bias["op_d1"]:.9g} ac 0
 """
     control = f"""\
@@ -319,8 +323,9 @@ def measure(settings):
     emf_gain = z1 / (z1 + model.RS) * model.voltage_gain(amplifier)[index]
     transfer = emf_gain / (gm * drive[index])
     fundamental, im3 = model.two_tone(TWO_TONE_DBM, gm, gm3, drive[index], transfer)
+    single = model.one_tone(TWO_TONE_DBM, gm, gm3, drive[index], transfer)
 
-    write_curves(folder, freqs, gain_model, nf_model, gain_ref, nf_ref, fundamental, im3)
+    write_curves(folder, freqs, gain_model, nf_model, gain_ref, nf_ref, fundamental, im3, single)
 
     return {"nf_db":              float(nf_model[index]),
             "gain_db":            float(gain_model[index]),
@@ -340,14 +345,16 @@ def measure(settings):
             "blocks_s":           blocks_s}
 
 
-def write_curves(folder, freqs, gain_model, nf_model, gain_ref, nf_ref, fundamental, im3):
+def write_curves(folder, freqs, gain_model, nf_model, gain_ref, nf_ref, fundamental, im3,
+                 single):
     with open(folder / "model_band.csv", "w") as out:
         out.write("frequency_ghz,model_gain_db,model_nf_db,transistor_gain_db,transistor_nf_db\n")
         for row in zip(freqs / 1e9, gain_model, nf_model, gain_ref, nf_ref):
             out.write(",".join(f"{value:.6g}" for value in row) + "\n")
     with open(folder / "model_two_tone.csv", "w") as out:
-        out.write("tone_dbm,fundamental_dbv,im3_dbv\n")
-        for row in zip(TWO_TONE_DBM, 20 * np.log10(fundamental), 20 * np.log10(im3)):
+        out.write("tone_dbm,fundamental_dbv,im3_dbv,one_tone_dbv\n")
+        for row in zip(TWO_TONE_DBM, 20 * np.log10(fundamental), 20 * np.log10(im3),
+                       20 * np.log10(single)):
             out.write(",".join(f"{value:.6g}" for value in row) + "\n")
 
 

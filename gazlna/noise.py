@@ -23,29 +23,32 @@ SUM_TOLERANCE = 1e-3             # relative, device totals against onoise_spectr
 # pattern matches a device total takes the whole device.
 
 DEFAULT_GROUPS = (
-    ("match",   r"\.xdut\.(xlg|xls)\."),
-    ("match",   r"\.xdut\.xcore\.xinput\.(xcin|xcex)\."),
-    ("input",   r"\.xdut\.xcore\.xinput\.xm1_\d+\."),
-    ("cascode", r"\.xdut\.xcore\.xcascode\."),
-    ("cascode", r"\.xdut\.xlm\."),
-    ("cascode", r"\.xdut\.xcore\.xinput\.xcd1\."),
-    ("load",    r"\.xdut\.xld\."),
-    ("load",    r"\.xdut\.xcore\.xtank\."),
-    ("load",    r"\.xdut\.xwire[^.]*\."),
-    ("load",    r"\.xmixer\."),
-    ("bias",    r"\.xdut\.xcore\.xbias\."),
-    ("bias",    r"\.xdut\.xcore\.xinput\.xrb\."),
-    ("bias",    r"\.xref\."),
-    ("bias",    r"^onoise_ren$"),
+    ("match",     r"\.xdut\.(xlg|xls)\."),
+    ("match",     r"\.xdut\.xcore\.xinput\.(xcin|xcex)\."),
+    ("input",     r"\.xdut\.xcore\.xinput\.xm1_\d+\."),
+    ("steering",  r"\.xdut\.xcore\.xcascode\.xm2_s\d+\."),
+    ("cascode",   r"\.xdut\.xcore\.xcascode\."),
+    ("cascode",   r"\.xdut\.xlm\."),
+    ("cascode",   r"\.xdut\.xcore\.xinput\.xcd1\."),
+    ("load",      r"\.xdut\.xld\."),
+    ("load",      r"\.xdut\.xcore\.xtank\."),
+    ("load",      r"\.xdut\.xwire[^.]*\."),
+    ("load",      r"\.xmixer\."),
+    ("bias",      r"\.xdut\.xcore\.xbias\."),
+    ("bias",      r"\.xdut\.xcore\.xinput\.xrb\."),
+    ("bias",      r"\.xref\."),
+    ("bias",      r"^onoise_ren$"),
+    ("step",      r"\.xdut\.xcore\.xstep\."),
+    ("step",      r"^onoise_rhg$"),
 )
 
 # A sub-part that matches one of these moves from the group of its device
 # total to the named group.
 DEFAULT_SUBPARTS = (
-    ("gate",    r"\.xdut\.xcore\.xinput\.xm1_\d+\.[^.]*_rgate$"),
+    ("gate",      r"\.xdut\.xcore\.xinput\.xm1_\d+\.[^.]*_rgate$"),
 )
 
-DEFAULT_ORDER = ("match", "gate", "input", "cascode", "load", "bias")
+DEFAULT_ORDER = ("match", "gate", "input", "cascode", "steering", "load", "bias", "step")
 
 
 # ---------------------------------------------------------------- noise figure

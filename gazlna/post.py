@@ -2,6 +2,7 @@
 # post.py: signoff figures from the bench raw files
 # ----------------------------------------------------------------------------
 
+import csv
 import math
 import os
 import sys
@@ -13,19 +14,28 @@ import numpy as np
 from gazlna import MeasurementError, print_figures
 from gazlna.noise import noise_breakdown
 from gazlna.rawfile import need, read_raw
-from gazlna.spectrum import (gain_db, im3_slope, peak_swing, running_mean, settle_time,
-                             two_tone, window_mean, window_min)
+from gazlna.spectrum import (gain_db, im3_slope, peak_swing, phasor, running_mean,
+                             running_phasor, settle_time, two_tone, window_mean, window_min)
 from gazlna.twoport import (delta_at_lowest, largest_delta, least_k, network,
                             worst_s11_db)
 
 # ---------------------------------------------------------------- files and vectors
 
 AC_NOISE_RAW  = "ac_noise.raw"
+AC_LOW_RAW    = "ac_noise_low.raw"
 SP_RAW        = "sp.raw"
+SP_LOW_RAW    = "sp_low.raw"
 TRAN_RAW      = "tran.raw"
+TRAN_LOW_RAW  = "tran_low.raw"
 IIP3_LO_RAW   = "iip3_lo.raw"
 IIP3_HI_RAW   = "iip3_hi.raw"
+IIP3_LOW_RAW  = "iip3_low.raw"
 IIP3_LEVELS   = "iip3_levels.txt"
+COMP_RUNS     = "compression_runs.txt"
+COMP_RAW      = "compression_hg{hg}_{index}.raw"
+COMP_CSV      = "compression_levels.csv"
+MODE_DOWN_RAW = "mode_down.raw"
+MODE_UP_RAW   = "mode_up.raw"
 
 FREQUENCY     = "frequency"
 TIME          = "time"
@@ -33,6 +43,7 @@ S_PARAMETERS  = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
 V_RFIN        = "v(rfin)"
 V_RFOUT       = "v(rfout)"
 V_VB2         = "v(xdut.xcore.vb2)"
+V_S2          = "v(xdut.s2)"
 V_D1          = "v(xdut.d1)"
 V_D2          = "v(xdut.d2)"
 V_LS          = "v(xdut.ls)"
@@ -55,42 +66,83 @@ IIP3_WINDOW   = (0.1e-6, 0.2e-6)       # s, one period of the tone spacing
 SMOOTH_CYCLES = 10                     # RF cycles in the supply current mean
 IDD_BAND      = 0.02                   # relative
 VB2_BAND      = 0.01                   # relative
+MODES         = {1: "high", 0: "low"}  # hg level, mode
+
+COMP_WINDOW   = (12 / F_RF, 24 / F_RF) # s, whole cycles after the tone has settled
+COMP_DRIFT    = 0.05                   # dB, largest gain change between the window halves
+COMP_DROP     = 1.0                    # dB, compression point
+COMP_SMALL    = -30.0                  # dBm, small-signal level
+COMP_DROP_AT  = -20.0                  # dBm, level of the gain drop figure
+
+MODE_EDGE     = 50e-9                  # s, hg edge
+MODE_BEFORE   = (25e-9, 50e-9)         # s, 61 cycles before the edge
+MODE_FINAL    = (1.1e-6, 1.2e-6)       # s, 244 cycles at the end of the run
+MODE_CYCLES   = 10                     # RF cycles in the sliding gain
+MODE_BAND     = 0.5                    # dB, settled gain
+MODE_STEP     = 3.0                    # dB, least gain step that proves the edge
 
 
 # ---------------------------------------------------------------- benches
 
 def post_ac(folder):
-    path = folder / AC_NOISE_RAW
-    vectors, _ = read_raw(path)
-    result = noise_breakdown(vectors, F_RF, source=str(path))
-    figures = {"nf_db": result.nf_db}
-    for group, share in result.shares.items():
-        figures[f"nf_share_{group}"] = share
+    figures = {}
+    for mode, name in (("", AC_NOISE_RAW), ("_low", AC_LOW_RAW)):
+        path = folder / name
+        vectors, _ = read_raw(path)
+        result = noise_breakdown(vectors, F_RF, source=str(path))
+        figures[f"nf{mode}_db"] = result.nf_db
+        for group, share in result.shares.items():
+            figures[f"nf{mode}_share_{group}"] = share
     return figures
 
 
 def post_sp(folder):
-    path = folder / SP_RAW
-    vectors, _ = read_raw(path)
-    freqs = need(vectors, FREQUENCY, str(path))
-    s = [need(vectors, name, str(path)) for name in S_PARAMETERS]
-    with naming(path):
-        ntw = network(freqs, *s)
+    ntw = sp_network(folder / SP_RAW)
+    low = sp_network(folder / SP_LOW_RAW)
+    with naming(folder / SP_RAW):
         s11, s11_freq     = worst_s11_db(ntw)
         k, k_freq         = least_k(ntw)
         delta, delta_freq = largest_delta(ntw)
         delta_low, _      = delta_at_lowest(ntw)
-    return {"s11_db":         s11,
-            "s11_freq_ghz":   s11_freq / 1e9,
-            "k_min":          k,
-            "k_freq_ghz":     k_freq / 1e9,
-            "delta_max":      delta,
-            "delta_freq_ghz": delta_freq / 1e9,
-            "delta_low":      delta_low}
+    with naming(folder / SP_LOW_RAW):
+        s11_l, s11_l_freq     = worst_s11_db(low)
+        k_l, k_l_freq         = least_k(low)
+        delta_l, delta_l_freq = largest_delta(low)
+    return {"s11_db":             s11,
+            "s11_freq_ghz":       s11_freq / 1e9,
+            "k_min":              k,
+            "k_freq_ghz":         k_freq / 1e9,
+            "delta_max":          delta,
+            "delta_freq_ghz":     delta_freq / 1e9,
+            "delta_low":          delta_low,
+            "s11_low_db":         s11_l,
+            "s11_low_freq_ghz":   s11_l_freq / 1e9,
+            "k_low_min":          k_l,
+            "k_low_freq_ghz":     k_l_freq / 1e9,
+            "delta_low_max":      delta_l,
+            "delta_low_freq_ghz": delta_l_freq / 1e9}
+
+
+def sp_network(path):
+    vectors, _ = read_raw(path)
+    freqs = need(vectors, FREQUENCY, str(path))
+    s = [need(vectors, name, str(path)) for name in S_PARAMETERS]
+    with naming(path):
+        return network(freqs, *s)
 
 
 def post_tran(folder):
-    path = folder / TRAN_RAW
+    high = tran_figures(folder / TRAN_RAW)
+    low  = tran_figures(folder / TRAN_LOW_RAW)
+    return {"gain_db":      high["gain_db"],
+            "power_mw":     high["power_mw"],
+            "wake_us":      high["wake_us"],
+            "gain_low_db":  low["gain_db"],
+            "power_low_mw": low["power_mw"],
+            "wake_low_us":  low["wake_us"]}
+
+
+def tran_figures(path):
     source = str(path)
     vectors, _ = read_raw(path)
     time  = need(vectors, TIME, source)
@@ -155,15 +207,236 @@ def post_iip3(folder):
     v_d2 = need(runs["hi"], V_D2, str(path))
     v_ls = need(runs["hi"], V_LS, str(path))
     with naming(path):
-        return {"iip3_dbm":     results["lo"].iip3_dbm,
-                "iip3_hi_dbm":  results["hi"].iip3_dbm,
-                "im3_slope":    im3_slope(results["lo"], results["hi"]),
-                "swing_d1_v":   peak_swing(time, v_d1, t0, t1),
-                "swing_d2_v":   peak_swing(time, v_d2, t0, t1),
-                "vds_m1_min_v": window_min(time, v_d1 - v_ls, t0, t1)}
+        figures = {"iip3_dbm":     results["lo"].iip3_dbm,
+                   "iip3_hi_dbm":  results["hi"].iip3_dbm,
+                   "im3_slope":    im3_slope(results["lo"], results["hi"]),
+                   "swing_d1_v":   peak_swing(time, v_d1, t0, t1),
+                   "swing_d2_v":   peak_swing(time, v_d2, t0, t1),
+                   "vds_m1_min_v": window_min(time, v_d1 - v_ls, t0, t1)}
+
+    # low gain at the lo level
+    path = folder / IIP3_LOW_RAW
+    low, _ = read_raw(path)
+    time  = need(low, TIME, str(path))
+    v_out = need(low, V_RFOUT, str(path))
+    with naming(path):
+        figures["iip3_low_dbm"] = two_tone(time, v_out, F_TONE1, F_TONE2, t0, t1,
+                                           levels["lo"]).iip3_dbm
+    return figures
 
 
-BENCHES = {"ac": post_ac, "sp": post_sp, "tran": post_tran, "iip3": post_iip3}
+def post_compression(folder):
+    runs = compression_runs(folder)
+    rows = {hg: [compression_level(folder, hg, index, level, emf)
+                 for index, level, emf in runs[hg]] for hg in MODES}
+    write_compression_csv(folder / COMP_CSV, rows)
+
+    figures = {}
+    for hg, suffix in ((1, ""), (0, "_low")):
+        levels = [row["level_dbm"] for row in rows[hg]]
+        gains  = [row["gain_db"] for row in rows[hg]]
+        small  = gains[levels.index(COMP_SMALL)]
+        figures[f"drop20{suffix}_db"] = small - gains[levels.index(COMP_DROP_AT)]
+        p1db, above = compression_point(levels, gains, COMP_DROP)
+        figures[f"p1db{suffix}_dbm"]         = p1db
+        figures[f"p1db{suffix}_above_range"] = float(above)
+
+    low_at = [row["level_dbm"] for row in rows[0]].index(COMP_DROP_AT)
+    figures["swing_rfout_low_20_v"] = rows[0][low_at]["swing_rfout_v"]
+    figures["vds_m1_min_v"] = min(row["vds_m1_min_v"] for hg in MODES for row in rows[hg])
+    figures["gain_drift_max_db"] = max(abs(row["drift_db"]) for hg in MODES for row in rows[hg])
+
+    for high, low in zip(rows[1], rows[0]):
+        tag = level_tag(high["level_dbm"])
+        figures[f"gain_db_{tag}"]           = high["gain_db"]
+        figures[f"gain_low_db_{tag}"]       = low["gain_db"]
+        figures[f"vds_m1_min_{tag}"]        = high["vds_m1_min_v"]
+        figures[f"vds_m1_min_low_{tag}"]    = low["vds_m1_min_v"]
+        figures[f"swing_d1_{tag}"]          = high["swing_d1_v"]
+        figures[f"swing_d1_low_{tag}"]      = low["swing_d1_v"]
+        figures[f"swing_rfout_{tag}"]       = high["swing_rfout_v"]
+        figures[f"swing_rfout_low_{tag}"]   = low["swing_rfout_v"]
+    return figures
+
+
+def compression_runs(folder):
+    """(index, level in dBm, EMF amplitude in V) of each run, by hg level."""
+    path = folder / COMP_RUNS
+    if not path.is_file():
+        raise MeasurementError(f"{path}: run list not found")
+
+    runs = {hg: [] for hg in MODES}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith(("#", "*")):
+            continue
+        try:
+            hg, level, emf = int(fields[0]), float(fields[1]), float(fields[2])
+        except (ValueError, IndexError):
+            raise MeasurementError(f"{path}:{number}: expected 'hg level_dbm emf', "
+                                   f"got {line!r}") from None
+        if len(fields) != 3 or hg not in MODES or not emf > 0:
+            raise MeasurementError(f"{path}:{number}: expected 'hg level_dbm emf', got {line!r}")
+        runs[hg].append((len(runs[hg]) + 1, level, emf))
+
+    levels = {hg: [level for _, level, _ in runs[hg]] for hg in MODES}
+    if levels[1] != levels[0]:
+        raise MeasurementError(f"{path}: the two modes ran different levels")
+    if len(levels[1]) < 2 or np.any(np.diff(levels[1]) <= 0):
+        raise MeasurementError(f"{path}: levels {levels[1]} do not rise")
+    for level in (COMP_SMALL, COMP_DROP_AT):
+        if level not in levels[1]:
+            raise MeasurementError(f"{path}: no run at {level:g} dBm")
+    return runs
+
+
+def compression_level(folder, hg, index, level, emf):
+    """Gain, least VDS of M1 and swings of one run, over COMP_WINDOW."""
+    path = folder / COMP_RAW.format(hg=hg, index=index)
+    source = str(path)
+    vectors, _ = read_raw(path)
+    time  = need(vectors, TIME, source)
+    v_out = need(vectors, V_RFOUT, source)
+    v_d1  = need(vectors, V_D1, source)
+    v_ls  = need(vectors, V_LS, source)
+    t0, t1 = COMP_WINDOW
+    middle = (t0 + t1) / 2
+
+    with naming(path):
+        # The gain is taken against the available input, half the EMF.
+        halves = [abs(phasor(time, v_out, F_RF, start, stop)) / (emf / 2)
+                  for start, stop in ((t0, middle), (middle, t1))]
+        # Deep in compression the rectified current of M1 still moves the
+        # gain, so the settled gain is demanded up to the drop level only.
+        drift = float(20.0 * np.log10(halves[1] / halves[0]))
+        if level <= COMP_DROP_AT and abs(drift) > COMP_DRIFT:
+            raise MeasurementError(f"gain at {level:g} dBm moves by {drift:.3g} dB "
+                                   "between the halves of the window")
+        gain = float(20.0 * np.log10(abs(phasor(time, v_out, F_RF, t0, t1)) / (emf / 2)))
+        return {"level_dbm":     level,
+                "mode":          MODES[hg],
+                "gain_db":       gain,
+                "pout_dbm":      level + gain,
+                "vds_m1_min_v":  window_min(time, v_d1 - v_ls, t0, t1),
+                "swing_d1_v":    peak_swing(time, v_d1, t0, t1),
+                "swing_rfout_v": peak_swing(time, v_out, t0, t1),
+                "drift_db":      drift}
+
+
+def compression_point(levels, gains, drop=COMP_DROP):
+    """Input level at which the gain has fallen by drop from the first level.
+
+    Interpolated linearly in dB between levels. Returns (level, False), or
+    (last level, True) when the gain has not fallen that far.
+    """
+    falls = gains[0] - np.asarray(gains, dtype=float)
+    for index in range(1, len(levels)):
+        if falls[index] >= drop:
+            share = (drop - falls[index - 1]) / (falls[index] - falls[index - 1])
+            return float(levels[index - 1] + share * (levels[index] - levels[index - 1])), False
+    return float(levels[-1]), True
+
+
+def level_tag(level):
+    """Figure suffix of a level in dBm: -27.5 gives m27p5."""
+    sign = "m" if level < 0 else "p"
+    return sign + f"{abs(level):g}".replace(".", "p")
+
+
+def write_compression_csv(path, rows):
+    columns = ["level_dbm", "mode", "gain_db", "pout_dbm", "vds_m1_min_v",
+               "swing_d1_v", "swing_rfout_v"]
+    with open(path, "w", newline="") as stream:
+        stream.write("# generated by python -m gazlna.post compression; "
+                     "pout_dbm is the fundamental at rfout in 50 ohm\n")
+        writer = csv.writer(stream)
+        writer.writerow(columns)
+        for hg in MODES:
+            for row in rows[hg]:
+                writer.writerow([row["mode"] if name == "mode" else f"{row[name]:.6g}"
+                                 for name in columns])
+
+
+def post_mode(folder):
+    edges = {"down": mode_edge(folder / MODE_DOWN_RAW), "up": mode_edge(folder / MODE_UP_RAW)}
+    figures = {}
+    for key, unit in (("settle", "us"), ("droop_vb2", "pct"), ("droop_s2", "pct"),
+                      ("idd_overshoot", "pct")):
+        figures[f"{key}_{unit}"] = max(edge[key] for edge in edges.values())
+        for direction, edge in edges.items():
+            figures[f"{key}_{direction}_{unit}"] = edge[key]
+    return figures
+
+
+def mode_edge(path):
+    """Settle time, droops of vb2 and s2 and supply overshoot of one hg edge."""
+    source = str(path)
+    vectors, _ = read_raw(path)
+    time  = need(vectors, TIME, source)
+    v_in  = need(vectors, V_RFIN, source)
+    v_out = need(vectors, V_RFOUT, source)
+    v_b2  = need(vectors, V_VB2, source)
+    v_s2  = need(vectors, V_S2, source)
+    i_vdd = need(vectors, I_VDD, source)
+    t_end = MODE_FINAL[1]
+
+    with naming(path):
+        before = gain_db(time, v_in, v_out, F_RF, *MODE_BEFORE)
+        final  = gain_db(time, v_in, v_out, F_RF, *MODE_FINAL)
+        if abs(final - before) < MODE_STEP:
+            raise MeasurementError(f"the hg edge steps the gain by {final - before:.3g} dB, "
+                                   f"under {MODE_STEP:g} dB")
+
+        centres, x_in  = running_phasor(time, v_in, F_RF, MODE_CYCLES, t_end)
+        _,       x_out = running_phasor(time, v_out, F_RF, MODE_CYCLES, t_end)
+        gain = 20.0 * np.log10(np.abs(x_out) / np.abs(x_in))
+        settled = settle_after(centres, gain, final, MODE_BAND, MODE_EDGE)
+        if settled > MODE_FINAL[0]:
+            raise MeasurementError(f"gain leaves its {MODE_BAND:g} dB band at "
+                                   f"{settled * 1e6:.4g} us, inside the final window")
+
+        return {"settle":        (settled - MODE_EDGE) * 1e6,
+                "droop_vb2":     droop_pct(time, v_b2, MODE_BEFORE, MODE_EDGE, t_end),
+                "droop_s2":      droop_pct(time, v_s2, MODE_BEFORE, MODE_EDGE, t_end),
+                "idd_overshoot": overshoot_pct(time, -np.asarray(i_vdd), MODE_EDGE, MODE_FINAL)}
+
+
+def settle_after(time, values, final, band, t_start):
+    """Last time after t_start at which values lie more than band from final."""
+    time   = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    outside = (time >= t_start) & (np.abs(values - final) > band)
+    if not np.any(outside):
+        return float(t_start)
+    return float(time[np.nonzero(outside)[0][-1]])
+
+
+def droop_pct(time, values, before, t_start, t_end):
+    """Largest departure of the one-cycle mean after t_start from its mean over before, in %."""
+    reference = window_mean(time, values, *before)
+    if reference == 0:
+        raise MeasurementError("the value before the edge is zero")
+    centres, smooth = running_mean(time, values, F_RF, 1, t_end)
+    after = centres >= t_start
+    if not np.any(after):
+        raise MeasurementError("no data after the edge")
+    return float(np.max(np.abs(smooth[after] - reference)) / abs(reference) * 100.0)
+
+
+def overshoot_pct(time, values, t_start, final):
+    """Peak of the one-cycle mean after t_start over its mean over final, in %."""
+    settled = window_mean(time, values, *final)
+    if not settled > 0:
+        raise MeasurementError(f"final value {settled:.6g} is not positive")
+    centres, smooth = running_mean(time, values, F_RF, 1, final[1])
+    after = centres >= t_start
+    if not np.any(after):
+        raise MeasurementError("no data after the edge")
+    return float((np.max(smooth[after]) / settled - 1.0) * 100.0)
+
+
+BENCHES = {"ac": post_ac, "sp": post_sp, "tran": post_tran, "iip3": post_iip3,
+           "compression": post_compression, "mode": post_mode}
 
 
 # ---------------------------------------------------------------- settings

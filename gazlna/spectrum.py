@@ -164,12 +164,8 @@ def window_min(time, values, t0, t1):
     return float(np.min(v))
 
 
-def running_mean(time, values, freq, cycles, t_end, points_per_period=POINTS_PER_PERIOD):
-    """Mean over a sliding span of whole cycles of freq, on a uniform grid.
-
-    Returns (centre times, means) up to t_end. Straight-line interpolation
-    is used here because the enable edge would make a spline ring.
-    """
+def sliding_grid(time, values, freq, cycles, t_end, points_per_period):
+    """Samples on a uniform grid of points_per_period a cycle, with the span of cycles."""
     time, values = clean_time(time, values)
     check_window(time, time[0], t_end)
     step  = 1.0 / (freq * points_per_period)
@@ -177,7 +173,16 @@ def running_mean(time, values, freq, cycles, t_end, points_per_period=POINTS_PER
     grid  = time[0] + step * np.arange(int(np.floor((t_end - time[0]) / step)) + 1)
     if grid.size <= span:
         raise MeasurementError(f"data shorter than {cycles} cycles of {freq:.6g} Hz")
-    samples = np.interp(grid, time, values)
+    return grid, np.interp(grid, time, values), step, span
+
+
+def running_mean(time, values, freq, cycles, t_end, points_per_period=POINTS_PER_PERIOD):
+    """Mean over a sliding span of whole cycles of freq, on a uniform grid.
+
+    Returns (centre times, means) up to t_end. Straight-line interpolation
+    is used here because the enable edge would make a spline ring.
+    """
+    grid, samples, step, span = sliding_grid(time, values, freq, cycles, t_end, points_per_period)
     sums    = np.cumsum(np.concatenate(([0.0], samples)))
     means   = (sums[span:] - sums[:-span]) / span
     centres = grid[: means.size] + step * (span - 1) / 2.0
@@ -198,3 +203,16 @@ def settle_time(time, values, reference, tolerance, t_start, t_end):
     if not np.any(outside):
         return float(t_start)
     return float(time[np.nonzero(outside)[0][-1]])
+
+
+def running_phasor(time, values, freq, cycles, t_end, points_per_period=POINTS_PER_PERIOD):
+    """Complex peak amplitude at freq over a sliding span of whole cycles.
+
+    Returns (centre times, phasors) up to t_end, on the grid of running_mean.
+    """
+    grid, samples, step, span = sliding_grid(time, values, freq, cycles, t_end, points_per_period)
+    mixed   = samples * np.exp(-2j * np.pi * freq * grid)
+    sums    = np.cumsum(np.concatenate(([0.0], mixed)))
+    means   = 2.0 * (sums[span:] - sums[:-span]) / span
+    centres = grid[: means.size] + step * (span - 1) / 2.0
+    return centres, means

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import hashlib
+import itertools
 import json
 import math
 import os
@@ -48,9 +49,10 @@ STUB         = 0.3
 EDGE         = 2.0
 
 ROW_M1    = {"units": r"xm1_\d+$", "block": "lna_input",   "replica": r"xm1r(_\d+)?$"}
-ROW_M2    = {"units": r"xm2_\d+$", "block": "lna_cascode", "replica": r"xm2r(_\d+)?$"}
+ROW_M2    = {"units": r"xm2_(m|h\d+|s\d+)$", "block": "lna_cascode", "replica": r"xm2r(_\d+)?$"}
 PLACED    = {"xcin", "xcex", "xcd1", "xcs2", "xcbyp", "xrdeq", "xct", "xcc"}
-EDGE_PINS = {"iref", "en", "vdd", "vss"}
+EDGE_PINS = {"iref", "en", "hg", "vdd", "vss"}
+WIDE_NETS = {"vdd", "vss", "vb2", "vbh", "vbl"}
 
 
 # ---------------------------------------------------------------- netlist
@@ -280,7 +282,7 @@ class Channel:
                        key=lambda n: (n not in ("vss", "vdd"), n))
         y, centre = y0, {}
         for net in order:
-            width = POWER_TRACK if net in ("vdd", "vss") else TRACK
+            width = POWER_TRACK if net in WIDE_NETS else TRACK
             centre[net] = (y + width / 2, width)
             y += width + TRACK_SPACE
         self.check(centre)
@@ -301,28 +303,95 @@ class Channel:
         return y
 
 
+# ---------------------------------------------------------------- unit order
+
+def replica_gaps(units, replicas):
+    """Index of the unit that each replica goes before, mirrored about the centre."""
+    half = [round((index + 1) * units / (replicas + 1) + 1e-9) for index in range(replicas // 2)]
+    gaps = half + [units - gap for gap in reversed(half)]
+    if replicas % 2:
+        gaps.insert(len(half), (units + 1) // 2)
+    return sorted(gaps)
+
+
+def slot_centres(units, gaps, unit_width, replica_width):
+    centres, x = [], 0.0
+    for index in range(units):
+        x += gaps.count(index) * (replica_width + ROW_GAP)
+        centres.append(x + unit_width / 2)
+        x += unit_width + ROW_GAP
+    middle = centres[units // 2]
+    return [c - middle for c in centres]
+
+
+def centroid_order(units, gaps, replicas):
+    """Units ordered so that every gate group has its centroid on the centre
+    unit, which keeps the groups' ratio under a linear gradient along the row.
+    Among such orders the one with the fewest neighbours of one group wins."""
+    groups = {}
+    for mos in units:
+        groups.setdefault(tuple(mos.device["nets"][:2]), []).append(mos)
+    if len(groups) == 1:
+        return units
+    singles = [key for key, members in groups.items() if len(members) == 1]
+    if len(units) % 2 == 0 or len(singles) != 1 or len(groups) != 3:
+        raise SystemExit(f"no common-centroid order for groups {[len(m) for m in groups.values()]}")
+    centre_key = singles[0]
+    first, second = [key for key in groups if key != centre_key]
+    replica_width = replicas[0].width if replicas else 0.0
+    centres = slot_centres(len(units), gaps, units[0].width, replica_width)
+    middle = len(units) // 2
+    places = [index for index in range(len(units)) if index != middle]
+    best = None
+    for chosen in itertools.combinations(places, len(groups[first])):
+        if abs(sum(centres[index] for index in chosen)) > 1e-6:
+            continue
+        kinds = [first if index in chosen else second for index in range(len(units))]
+        kinds[middle] = centre_key
+        alike = sum(a == b for a, b in zip(kinds, kinds[1:]))
+        moment = abs(sum(centres[i] ** 2 for i in chosen) - sum(centres[i] ** 2 for i in places if i not in chosen))
+        score = (alike, round(moment, 6), chosen)
+        if best is None or score < best[0]:
+            best = (score, kinds)
+    if best is None:
+        raise SystemExit("no common-centroid order of the row units")
+    pools = {key: iter(members) for key, members in groups.items()}
+    return [next(pools[key]) for key in best[1]]
+
+
 # ---------------------------------------------------------------- M1 and M2 rows
 
 class Row:
-    """Units sharing gate, source and drain buses, replica fingers spread
-    among them and a dummy at each end."""
+    """Units sharing a source bus, with the gate and drain buses of the
+    centre unit, replica fingers spread among them and a dummy at each end.
+    Units on other gate or drain nets reach the channel on their own."""
 
     def __init__(self, units, replicas):
         self.units = [Mos(d) for d in units]
-        nets = {tuple(d["nets"][:3]) for d in units}
-        if len(nets) != 1:
-            raise SystemExit(f"row units differ in nets: {nets}")
-        self.drain, self.gate, self.source = nets.pop()
+        if len({d["nets"][2] for d in units}) != 1:
+            raise SystemExit(f"row units differ in source: {[d['name'] for d in units]}")
         unit = units[0]["params"]
+        if any(d["params"] != unit for d in units):
+            raise SystemExit(f"row units differ in size: {[d['name'] for d in units]}")
         finger = micron(unit["w"]) / int(unit.get("ng", "1"))
         dummy_w = f"{finger * DUMMY_NG:.3f}u"
         self.replicas = [Mos(d) for d in replicas]
-        order = list(self.units)
-        for index, replica in enumerate(self.replicas):
-            order.insert(round((index + 1) * len(order) / (len(self.replicas) + 1)), replica)
         self.dummies = [Mos(kind="rfnmos", w=dummy_w, l=unit["l"], ng=DUMMY_NG) for _ in range(2)]
+
+        gaps = replica_gaps(len(self.units), len(self.replicas))
+        self.units = centroid_order(self.units, gaps, self.replicas)
+        centre = self.units[len(self.units) // 2]
+        self.drain, self.gate, self.source = centre.device["nets"][:3]
+        order = []
+        replicas = iter(self.replicas)
+        for index, mos in enumerate(self.units):
+            order += [next(replicas) for _ in range(gaps.count(index))]
+            order.append(mos)
         self.order = [self.dummies[0]] + order + [self.dummies[1]]
         self.unit_height = max(m.height for m in self.units)
+
+    def names(self):
+        return " ".join(mos.device["name"] if mos.device else "dummy" for mos in self.order)
 
     def width(self):
         return sum(m.width for m in self.order) + ROW_GAP * (len(self.order) - 1)
@@ -335,6 +404,14 @@ class Row:
             canvas.place(mos.cell, x, y0)
             x += mos.width + ROW_GAP
         self.x1 = x - ROW_GAP
+
+        centres = {}
+        for mos in self.units:
+            centres.setdefault(tuple(mos.device["nets"][:2]), []).append(mos.x + mos.width / 2)
+        middle = (self.units[0].x + self.units[-1].x + self.units[-1].width) / 2
+        for nets, xs in centres.items():
+            if abs(sum(xs) / len(xs) - middle) > 1e-3:
+                raise SystemExit(f"units on {nets} are not centred on the row")
         self.gate_y = (y0 - GATE_BUS + 1.0, y0 + 0.71)
         self.source_y = (self.gate_y[0] - 0.4 - SOURCE_BUS, self.gate_y[0] - 0.4)
         self.drain_y = (y0 + self.unit_height + 0.5, y0 + self.unit_height + 0.5 + DRAIN_BUS)
@@ -411,7 +488,7 @@ class Row:
 
 # ---------------------------------------------------------------- bias devices
 
-def draw_bias_mos(canvas, channel, mos, x, y):
+def draw_bias_mos(canvas, channel, mos, x, y, side="above"):
     canvas.place(mos.cell, x, y)
     drain, gate, source, bulk = mos.device["nets"]
     fx0, fy0, fx1, fy1 = mos.frame
@@ -433,10 +510,15 @@ def draw_bias_mos(canvas, channel, mos, x, y):
     canvas.via_row((19, 0), x + rx0 + 0.3, x + rx1 - 0.3, y + (ry0 + ry1) / 2)
     canvas.via_at((29, 0), legs["bulk"][0], y + (ry0 + ry1) / 2)
 
-    tops = {"source": y + mos.source_pads[-1][3], "drain": y + mos.drain_pads[-1][3],
-            "gate": y + fy1, "bulk": y + ry1}
+    if side == "above":
+        ends = {"source": y + mos.source_pads[-1][3] - 0.15, "drain": y + mos.drain_pads[-1][3] - 0.15,
+                "gate": y + fy1 - 0.15, "bulk": y + ry1 - 0.15}
+    else:
+        ends = {"source": y + (mos.source_pads[0][1] + mos.source_pads[0][3]) / 2,
+                "drain": y + (mos.drain_pads[0][1] + mos.drain_pads[0][3]) / 2,
+                "gate": y + fy1 - 0.15, "bulk": y + (ry0 + ry1) / 2}
     for leg, (xs, net) in legs.items():
-        channel.stub(net, xs, tops[leg] - 0.15, "above")
+        channel.stub(net, xs, ends[leg], side)
 
 
 def resistor_pads(cell, rotation):
@@ -563,7 +645,7 @@ def build():
 
     # Cex's top plate reaches back over a tongue of Cin's bottom plate, clear of Cin's top plate.
     cex_x = x1 + cin_w + 4.2
-    cex_y = row1.source_y[0] - 4.0 - cex_l
+    cex_y = min(row1.source_y[0] - 4.0 - cex_l, low + cin_l - cex_l)
     if cex_y < low:
         raise SystemExit("no room for Cex under the M1 row")
     canvas.place(cex, cex_x, cex_y)
@@ -629,6 +711,12 @@ def build():
     vb2_x = max(row2.x1, cbyp_x + cbyp_w) + 0.5
     canvas.rect(M2, row2.bus_x[1], row2.gate_y[0], vb2_x + STRAP, row2.gate_y[1])
     canvas.stack(vb2_x, row2.gate_y[0], vb2_x + STRAP, row2.gate_y[1], M2, TM1)
+
+    # A Metal4 riser takes vb2 from the bypass straight to the channel, so
+    # the gain-step switches see Cbyp without the length of the gate bus.
+    riser = vb2_x + STRAP / 2
+    canvas.rect(M4, riser - 0.3, row2.gate_y[0], riser + 0.3, row2.foot_y + 0.15)
+    row2.foot(canvas, channel, row2.gate, riser)
     canvas.rect(TM1, vb2_x, low + cbyp_l - 8, vb2_x + STRAP, row2.gate_y[1])
     canvas.rect(TM1, cbyp_x + cbyp_w - 4, low + cbyp_l - 8, vb2_x + STRAP, low + cbyp_l - 2)
 
@@ -673,14 +761,28 @@ def build():
     canvas.vias((125, 0), cc_x + cc_w + 2.0, low + cc_l / 2 - 4, right, low + cc_l / 2 + 4)
     canvas.label("rfout", TM1, right - 0.8, low + cc_l / 2)
 
+    # ------------------------------------------------------------ gain-step switches
+    # The transmission gates and pull-downs of vbh and vbl hang under the
+    # channel beside d2, over the tank, which keeps the bias row no longer
+    # than the capacitors below.
+    switches = [d for d in bias_mos if d["block"] == "lna_step" and {"vbh", "vbl"} & set(d["nets"][:3])]
+    bias_mos = [d for d in bias_mos if d not in switches]
+    hanging = [mos for device in switches for mos in split_tall(device)]
+    floor = max(low + cc_l + 0.6, low + ct_l + 0.6, rdeq_y + ry1) + 1.5
+    row_tops = [row1.foot_y, row2.foot_y, low + cin_l + 0.6, floor + max((m.height for m in hanging), default=0)]
+    y_channel = max(row_tops) + 1.5
+    x = xt + 4.0 + 2.5
+    for mos in hanging:
+        x = place_free(x, [s[1] for s in channel.stubs], mos.width)
+        draw_bias_mos(canvas, channel, mos, x, y_channel - 1.0 - mos.height, "below")
+        x += mos.width + BIAS_GAP
+
     # ------------------------------------------------------------ bias devices
     below_x = [s[1] for s in channel.stubs]
-    row_tops = [row1.foot_y, row2.foot_y, low + cc_l + 0.6, rdeq_y + ry1, low + cin_l + 0.6]
-    y_channel = max(row_tops) + 1.5
-    nets = {d["nets"][i] for d in bias_mos for i in range(4)} | {n for d in bias_res for n in d["nets"][:2]}
+    nets = {d["nets"][i] for d in bias_mos + switches for i in range(4)} | {n for d in bias_res for n in d["nets"][:2]}
     nets |= EDGE_PINS
-    track_count = len(nets | {s[0] for s in channel.stubs})
-    y_bias = y_channel + track_count * (TRACK + TRACK_SPACE) + 2 * (POWER_TRACK - TRACK) + 2.0
+    tracks = nets | {s[0] for s in channel.stubs}
+    y_bias = y_channel + len(tracks) * (TRACK + TRACK_SPACE) + len(tracks & WIDE_NETS) * (POWER_TRACK - TRACK) + 2.0
 
     x = EDGE + 4.0
     for device in bias_mos:
@@ -705,6 +807,7 @@ def build():
     if canvas.labels != set(ports):
         raise SystemExit(f"pins drawn {sorted(canvas.labels)} differ from the ports {ports}")
     (cx0, cy0), (cx1, cy1) = canvas.cell.bounding_box()
+    canvas.rows = {"M1": row1.names(), "M2": row2.names()}
     return canvas, (cx0, cy0, cx1, cy1), ports
 
 
@@ -756,6 +859,8 @@ def main():
         raise
     render_png(extent)
     width, height = extent[2] - extent[0], extent[3] - extent[1]
+    for row, names in canvas.rows.items():
+        print(f"{row} row: {names}")
     print(f"lna_core: {width:.1f} um x {height:.1f} um = {width * height:.0f} um2, written to {GDS_OUT.relative_to(ROOT)}")
 
 

@@ -1,21 +1,26 @@
 # ----------------------------------------------------------------------------
-# merge_fingers.py: parallel extracted fingers as one device each
+# merge_fingers.py: extracted fingers as the schematic's devices
 # ----------------------------------------------------------------------------
-# Magic writes every drawn finger as its own one-finger device, which makes
-# transients of the whole amplifier many times slower. Fingers on the same
-# four nets with the same model, size and mode are written here as one line
-# with m = count, which ngspice simulates exactly as the fingers in
-# parallel: m scales every current, charge and conductance of the device, so
-# the gate resistance stays that of one finger. The kit's mismatch divides
-# its threshold and mobility spread by sqrt(m w l), so one draw for m fingers
-# has the spread of their sum. Junction areas are averaged over the group,
-# with drain and source swapped on fingers drawn the other way round, so the
-# total junction capacitance of each net is kept. Every other line is copied.
+# Magic writes every drawn finger as its own one-finger device. With
+# --as-pcells the fingers are written back as the schematic's devices, one
+# line per device with its ng fingers, which is the view the kit's RF model
+# was made for: the model puts one gate resistance offset on each PCell, not
+# on each finger. Fingers are matched to devices by their four nets, model,
+# finger width and length, and the finger counts must add up to the
+# schematic's ng exactly, or the script stops. Shorted dummies (every
+# terminal on one net) are left out, as LVS leaves them out.
 #
-# With --as-pcells each group is written instead as the schematic's own
-# multi-finger devices (ng fingers on one line), whose RF model puts one
-# gate resistance offset on each device. That view is kept for comparison
-# only, because ngspice does not simulate it as the drawn fingers.
+# Without --as-pcells, fingers on the same four nets with the same model,
+# size and mode are written as one line with m = count, the comparison view.
+# m scales every current, charge and conductance of the device, so the gate
+# resistance stays that of one finger. The kit's mismatch divides its
+# threshold and mobility spread by sqrt(m w l), so one draw for m fingers
+# has the spread of their sum.
+#
+# In both views junction areas are averaged over the group, with drain and
+# source swapped on fingers drawn the other way round, so the total junction
+# capacitance of each net is kept. Every other line (Magic's capacitances
+# among them) is copied.
 
 import argparse
 import re
@@ -27,6 +32,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 AREA_KEYS  = ("ad", "as", "pd", "ps")
 SWAPPED    = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SUFFIXES   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SCHEMATIC  = Path(__file__).resolve().parent.parent / "spice" / "lna_core.spice"
 NUMBER     = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
 
 
@@ -72,7 +78,7 @@ def merge(text, source="netlist", pcells=None):
     """Merge parallel one-finger MOS lines of a flat extracted subcircuit.
 
     pcells maps a group key (drain, gate, source, bulk, model, finger w, l)
-    to the finger counts of the schematic devices that the group stands for.
+    to the schematic devices (flat name, ng) that the group stands for.
     """
     lines  = text.splitlines()
     groups = OrderedDict()
@@ -114,6 +120,9 @@ def merge(text, source="netlist", pcells=None):
     if devices == 0:
         raise NetlistError(f"{source}: no MOS device found")
 
+    if pcells is not None:
+        return as_pcells(order, groups, pcells, source) + (devices, len(groups))
+
     out = []
     for item in order:
         if isinstance(item, str):
@@ -122,70 +131,159 @@ def merge(text, source="netlist", pcells=None):
         drain, gate, source_net, bulk, model, others = item
         group = groups[item]
         count = group["count"]
-        params = dict(others)
-        fingers = (pcells or {}).get((drain, gate, source_net, bulk, model, params["w"], params["l"]))
-        if fingers is None or sum(fingers) != count:
-            fingers = None
-        for index, ng in enumerate(fingers or [count]):
-            fields = [group["name"] + (f"_{index}" if fingers else ""), drain, gate, source_net, bulk, model]
-            scale = ng if fingers else 1
-            fields += [f"{name}={spice_number(total / count * scale)}"
-                       for name, total in group["areas"].items() if total > 0]
-            for key, text in others:
-                if fingers and key == "w":
-                    text = f"{value(text, source) * ng * 1e6:.6g}u"
-                fields.append(f"{key}={text}")
-            fields.append(f"ng={ng}" if fingers else f"m={count}")
-            out.append(" ".join(fields))
+        fields = [group["name"], drain, gate, source_net, bulk, model]
+        fields += [f"{name}={spice_number(total / count)}" for name, total in group["areas"].items() if total > 0]
+        fields += [f"{key}={text}" for key, text in others]
+        fields.append(f"m={count}")
+        out.append(" ".join(fields))
     return "\n".join(out) + "\n", devices, len(groups)
 
 
-def schematic_pcells():
-    """Finger counts of the schematic's multi-finger MOS, keyed as the groups."""
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
-    from lna_core import SPICE, flat_devices, read_subckts
-
-    port_list, devices = flat_devices()
-    core = read_subckts(SPICE / "lna_core.spice")["lna_core"]
-    ports = set(port_list)
-    instances = {words[-1]: words[0] for words in core["lines"]}
-    pcells = {}
-    for device in devices:
-        if device["model"] not in MOS_MODELS:
+def as_pcells(order, groups, pcells, source):
+    """The groups written as the schematic's devices, one line each with its ng."""
+    out, left = [], {key: list(devices) for key, devices in pcells.items()}
+    shorted = [key for key in groups if len(set(key[:4])) == 1]
+    dummies = sum(groups[key]["count"] for key in shorted)
+    for item in order:
+        if isinstance(item, str):
+            out.append(item)
             continue
-        prefix = instances[device["block"]] + "_"
-        nets = [net if net in ports or net in ("vb1", "vb2") else prefix + net for net in device["nets"]]
-        drain, gate, source_net, bulk = nets
-        if source_net < drain:
-            drain, source_net = source_net, drain
-        ng = int(device["params"].get("ng", "1"))
-        finger = f"{value(device['params']['w'], 'schematic') / ng * 1e6:.6g}u"
-        key = (drain, gate, source_net, bulk, device["model"], finger, device["params"]["l"])
-        pcells.setdefault(key, []).append(ng)
+        drain, gate, source_net, bulk, model, others = item
+        group = groups[item]
+        count = group["count"]
+        params = dict(others)
+        if item in shorted:
+            if item == shorted[0]:
+                out.append(f"* {dummies} shorted dummy fingers left out")
+            continue
+        key = (drain, gate, source_net, bulk, model, params["w"], params["l"])
+        devices = left.pop(key, None)
+        if devices is None:
+            raise NetlistError(f"{source}: {count} fingers {drain} {gate} {source_net} {bulk} {model} "
+                               f"w={params['w']} l={params['l']} match no schematic device")
+        fingers = sum(ng for _, ng in devices)
+        if fingers != count:
+            names = " ".join(name for name, _ in devices)
+            raise NetlistError(f"{source}: {count} fingers drawn for {names}, "
+                               f"whose ng add up to {fingers}")
+        for name, ng in devices:
+            fields = [name, drain, gate, source_net, bulk, model]
+            fields += [f"{area}={spice_number(total / count * ng)}"
+                       for area, total in group["areas"].items() if total > 0]
+            for param, text in others:
+                if param == "w":
+                    text = f"{value(text, source) * ng * 1e6:.6g}u"
+                fields.append(f"{param}={text}")
+            fields.append(f"ng={ng}")
+            out.append(" ".join(fields))
+    if left:
+        names = sorted(name for devices in left.values() for name, _ in devices)
+        raise NetlistError(f"{source}: no fingers drawn for the schematic devices {' '.join(names)}")
+    return ("\n".join(out) + "\n",)
+
+
+# ---------------------------------------------------------------- schematic
+
+def read_subckts(path, found=None):
+    """Ports and instance lines of every subcircuit, following .include."""
+    path = Path(path)
+    found = {} if found is None else found
+    current = None
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            raise NetlistError(f"{path}:{number}: continuation lines are not read in the schematic")
+        words = line.split()
+        key = words[0].lower()
+        if key == ".include":
+            read_subckts(path.parent / words[1].strip("'\""), found)
+        elif key == ".subckt":
+            current = {"ports": [w for w in words[2:] if "=" not in w], "lines": [], "where": f"{path}:{number}"}
+            found[words[1].lower()] = current
+        elif key == ".ends":
+            current = None
+        elif current is not None and key.startswith("x"):
+            current["lines"].append((words, f"{path}:{number}"))
+    return found
+
+
+def schematic_pcells(schematic, cell):
+    """Schematic MOS devices as (flat name, ng), keyed as the finger groups.
+
+    Nets are named as the extraction names them: a port of a subcircuit takes
+    the net it is wired to, and an inner net n of instance x1 becomes x1_n.
+    """
+    subckts = read_subckts(schematic)
+    if cell.lower() not in subckts:
+        raise NetlistError(f"{schematic}: no subcircuit {cell}")
+    pcells = {}
+
+    def walk(name, nets, prefix):
+        for words, where in subckts[name]["lines"]:
+            nodes = [w for w in words[1:] if "=" not in w]
+            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            model = nodes.pop().lower()
+            mapped = [nets.get(node, prefix + node) for node in nodes]
+            flat = prefix + words[0]
+            if model in MOS_MODELS:
+                if len(mapped) != 4:
+                    raise NetlistError(f"{where}: MOS {words[0]} needs four nets")
+                drain, gate, source_net, bulk = mapped
+                if source_net < drain:
+                    drain, source_net = source_net, drain
+                for key in ("w", "l"):
+                    if key not in params:
+                        raise NetlistError(f"{where}: MOS {words[0]} without {key}")
+                ng = int(params.get("ng", "1"))
+                finger = f"{value(params['w'], where) / ng * 1e6:.6g}u"
+                key = (drain, gate, source_net, bulk, model, finger, params["l"])
+                pcells.setdefault(key, []).append((flat, ng))
+            elif model in subckts:
+                ports = subckts[model]["ports"]
+                if len(ports) != len(mapped):
+                    raise NetlistError(f"{where}: {words[0]} has {len(mapped)} nets, {model} {len(ports)} ports")
+                walk(model, dict(zip(ports, mapped)), flat + "_")
+
+    walk(cell.lower(), {port: port for port in subckts[cell.lower()]["ports"]}, "")
+    if not pcells:
+        raise NetlistError(f"{schematic}: {cell} holds no MOS device")
     return pcells
+
+
+def subckt_name(text, source):
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            return words[1]
+    raise NetlistError(f"{source}: no .subckt line")
 
 
 # ---------------------------------------------------------------- command
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="merge parallel extracted fingers")
+    parser = argparse.ArgumentParser(description="write extracted fingers as the schematic's devices or merged with m")
     parser.add_argument("netlist", type=Path)
     parser.add_argument("merged", type=Path)
     parser.add_argument("--as-pcells", action="store_true",
-                        help="write the schematic's multi-finger devices, for comparison only")
+                        help="one line per schematic device with its ng fingers")
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC,
+                        help="schematic read with --as-pcells (default: spice/lna_core.spice)")
     args = parser.parse_args(argv)
 
     try:
         text = args.netlist.read_text()
-        pcells = schematic_pcells() if args.as_pcells else None
+        pcells = schematic_pcells(args.schematic, subckt_name(text, args.netlist)) if args.as_pcells else None
         merged, devices, groups = merge(text, str(args.netlist), pcells)
-    except (OSError, UnicodeDecodeError, NetlistError) as error:
+    except (OSError, UnicodeDecodeError, ValueError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
 
+    lines = sum(len(found) for found in pcells.values()) if args.as_pcells else groups
     args.merged.parent.mkdir(parents=True, exist_ok=True)
     args.merged.write_text(f"* {args.merged.name}: written by layout/merge_fingers.py from {args.netlist.name}\n" + merged)
-    print(f"merge_fingers: {devices} fingers written as {groups} devices")
+    print(f"merge_fingers: {devices} fingers in {groups} groups written as {lines} devices")
     return 0
 
 

@@ -21,6 +21,7 @@ from gazlna.twoport import delta, network                    # noqa: E402
 
 CONFIG  = "benches/crossings.toml"
 LIMITS  = REPO / "signoff" / "gazlna.limits.toml"
+OWN     = REPO / "signoff" / "gazlna.toml"
 NETLIST = REPO / "spice" / "gazlna.spice"
 
 CORNERS  = ["ss_rhigh_cold", "ss_rhigh_hot", "ff_low_hot", "ff_high_hot",
@@ -37,7 +38,11 @@ BUDGETS = {"gain":     ("min", 14.0),
            "nf":       ("max", 4.0),
            "s11":      ("max", -10.0),
            "k":        ("min", 1.5),
-           "delta_1g": ("max", 0.9)}
+           "delta_1g": ("max", 0.9),
+           "step":     ("range", 15.0, 17.0),
+           "nf_low":   ("max", 10.0),
+           "s11_low":  ("max", -10.0),
+           "k_low":    ("min", 1.5)}
 NF_SPREAD_BUDGET = 4.3                 # dB, at ss_hot with Lm 10 % off or at mean plus 3 sigma
 GAIN_LV_BUDGET   = 12.0                # dB, mean less 3 sigma
 
@@ -49,7 +54,15 @@ COLUMNS = [("netlist",  "netlist",                "{}"),
            ("s11",      "S11 (dB)",               "{:.1f}"),
            ("k",        "K",                      "{:.2f}"),
            ("delta",    "abs(delta)",             "{:.4f}"),
-           ("delta_1g", "abs(delta) 1 to 10 GHz", "{:.4f}")]
+           ("delta_1g", "abs(delta) 1 to 10 GHz", "{:.4f}"),
+           ("step",     "step (dB)",              "{:.2f}"),
+           ("nf_low",   "low-gain NF (dB)",       "{:.2f}"),
+           ("s11_low",  "low-gain S11 (dB)",      "{:.1f}"),
+           ("k_low",    "low-gain K",             "{:.2f}"),
+           ("delta_low", "low-gain abs(delta)",   "{:.4f}")]
+
+# Own rows of the low-gain mode, judged on the ac and sp benches
+LOW_GAIN_ROWS = ("step", "nf_low", "s11_low", "k_low", "delta_low")
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
             "meg": 1e6, "g": 1e9}
@@ -90,6 +103,13 @@ def locked_limits(path=LIMITS):
         row = rows[name]
         limits[name] = ("min", row["min"]) if "min" in row else ("max", row["max"])
     limits["delta_1g"] = limits["delta"]
+    own = {row["name"]: row for row in tomllib.loads(OWN.read_text())["spec"]}
+    for name in LOW_GAIN_ROWS:
+        row = own[name]
+        if "min" in row and "max" in row:
+            limits[name] = ("range", row["min"], row["max"])
+        else:
+            limits[name] = ("min", row["min"]) if "min" in row else ("max", row["max"])
     return limits
 
 
@@ -172,7 +192,7 @@ def figures_at(table, where, out):
     if rows is None:
         raise CrossingError(f"{out}: no figures at {where}")
     figures = {}
-    for name in ("gain", "nf", "s11", "k", "delta"):
+    for name in ("gain", "nf", "s11", "k", "delta") + LOW_GAIN_ROWS:
         if name not in rows:
             raise CrossingError(f"{out}: no {name} at {where}")
         figures[name] = rows[name][0]
@@ -188,8 +208,10 @@ def figures_at(table, where, out):
 # ---------------------------------------------------------------- judging
 
 def misses(value, bound):
-    side, limit = bound
-    return value < limit if side == "min" else value > limit
+    side, *limit = bound
+    if side == "range":
+        return not limit[0] <= value <= limit[1]
+    return value < limit[0] if side == "min" else value > limit[0]
 
 
 def cell(value, form, limit, budget):

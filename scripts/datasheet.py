@@ -43,7 +43,8 @@ SCHEMATIC_RUN = "build/datasheet/schematic"
 PLOTS         = "doc/plots"
 RESULTS       = "doc/datasheet_results.rst"
 NOISE         = "doc/datasheet_noise.rst"
-PLOT_FILES    = ("s_parameters.png", "nf_gain.png", "two_tone.png", "stability.png")
+PLOT_FILES    = ("s_parameters.png", "nf_gain.png", "two_tone.png", "stability.png",
+                 "compression.png")
 
 TYPICAL       = "tt"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -52,8 +53,51 @@ MODEL_BAND    = "model_band.csv"
 MODEL_TONES   = "model_two_tone.csv"
 BAND_COLUMNS  = ["frequency_ghz", "model_gain_db", "model_nf_db",
                  "transistor_gain_db", "transistor_nf_db"]
-TONE_COLUMNS  = ["tone_dbm", "fundamental_dbv", "im3_dbv"]
+TONE_COLUMNS  = ["tone_dbm", "fundamental_dbv", "im3_dbv", "one_tone_dbv"]
 NUMBER        = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+BENCH_LOGS    = ("post.log", "command.log", "run.log")    # first holder of a name wins
+NOT_RUN       = "not run"
+FAILED        = "failed"
+
+# compression bench
+COMPRESSION_CSV     = "compression_levels.csv"
+COMPRESSION_COLUMNS = ["level_dbm", "mode", "gain_db", "pout_dbm", "vds_m1_min_v",
+                       "swing_d1_v", "swing_rfout_v"]
+COMPRESSION_LEVELS  = np.arange(-30.0, -4.99, 2.5)      # dBm, available
+MODES               = ("high", "low")
+DROP_LEVEL          = -20.0                             # dBm
+FIT_HOLDS_DB        = 1.0                               # model against transistors, one tone
+TWO_TONE_PEAK_DB    = 20.0 * math.log10(2.0)            # two equal tones peak at twice one
+
+# quantity, unit and its figure in each mode, for the tables of both modes
+MODE_FIGURES = [
+    ("voltage gain at 2.44 GHz",             "dB",  [("high", "ac.gain_db"),
+                                                     ("low",  "ac.gain_low_db")]),
+    ("gain step",                            "dB",  [("high less low", "ac.step_db")]),
+    ("noise figure at 2.44 GHz",             "dB",  [("high", "ac.nf_db"),
+                                                     ("low",  "ac.nf_low_db")]),
+    ("worst S11, 2.40 to 2.48 GHz",          "dB",  [("high", "sp.s11_db"),
+                                                     ("low",  "sp.s11_low_db")]),
+    ("least Rollett K, 0.1 to 10 GHz",       "",    [("high", "sp.k_min"),
+                                                     ("low",  "sp.k_low_min")]),
+    ("largest abs(delta), 0.1 to 10 GHz",    "",    [("high", "sp.delta_max"),
+                                                     ("low",  "sp.delta_low_max")]),
+    ("IIP3, two tones",                      "dBm", [("high", "iip3.iip3_dbm"),
+                                                     ("low",  "iip3.iip3_low_dbm")]),
+    ("supply power",                         "mW",  [("high", "tran.power_mw"),
+                                                     ("low",  "tran.power_low_mw")]),
+    ("wake-up after en",                     "us",  [("high", "tran.wake_us"),
+                                                     ("low",  "tran.wake_low_us")]),
+    ("gain drop at -20 dBm, one tone",       "dB",  [("high", "compression.drop20_db"),
+                                                     ("low",  "compression.drop20_low_db")]),
+    ("input 1 dB compression point",         "dBm", [("high", "compression.p1db_dbm"),
+                                                     ("low",  "compression.p1db_low_dbm")]),
+    ("gain settled within 0.5 dB after hg",  "us",  [("both edges", "mode.settle_us")]),
+    ("droop of vb2 at an hg edge",           "%",   [("both edges", "mode.droop_vb2_pct")]),
+    ("droop of s2 at an hg edge",            "%",   [("both edges", "mode.droop_s2_pct")]),
+    ("supply current overshoot at hg edge",  "%",   [("both edges", "mode.idd_overshoot_pct")]),
+]
+OFF_ROW = ("off_hg_mid", "supply current, en low, hg at vdd/2", "en low")
 
 # model figure, the row whose limit it is held to, unit
 MODEL_FIGURES = [("nf_db",       "nf",       "dB"),
@@ -209,7 +253,7 @@ class Cell:
     row:       str
     corner:    str
     detail:    str
-    value:     float
+    value:     float | None                         # None where the run holds no value
     unit:      str
     limit:     str
     status:    str
@@ -230,11 +274,13 @@ def judged(value, minimum, maximum):
             (maximum is None or value <= maximum))
 
 
-def row_cells(values, rows, source):
+def row_cells(values, rows, source, missing=None):
     """Every value of every row at every corner it is judged at.
 
-    A value that is missing, doubled or not asked for by the configuration
-    is an error, so a stale run or configuration cannot pass unnoticed.
+    A row that the run holds no value of at a corner gets a cell that says
+    so (missing(row, corner) gives not run or failed). A value that is
+    doubled or not asked for by the configuration is an error, so a stale
+    run or configuration cannot pass unnoticed.
     """
     left = dict(values)
     cells = []
@@ -242,9 +288,13 @@ def row_cells(values, rows, source):
         for corner in row.corners:
             where = expected_where(row, corner)
             found = left.pop((row.name, where), None)
-            if found is None:
-                raise DatasheetError(f"{source}: row {row.name} has no value at {where!r}")
             labels = statistic_labels(row)
+            if found is None:
+                state = missing(row, corner) if missing else NOT_RUN
+                cells += [Cell(row=row.name, corner=corner, detail=label, value=None,
+                               unit=row.unit, limit=limit_text(row.minimum, row.maximum),
+                               status=state) for label in labels]
+                continue
             count = len(labels)
             if len(found) != count:
                 lines = ", ".join(str(number) for _, _, number in found)
@@ -326,6 +376,206 @@ def model_cells(run, rows):
             cells.append(Cell(row=name, corner=corner, detail=row_name, value=value,
                               unit=unit, limit=limit, status=status))
     return cells
+
+
+# ---------------------------------------------------------------- bench figures
+
+def bench_figures(run, bench, corner):
+    """Figures that a bench printed at a corner, and whether it failed there.
+
+    None where the run holds no folder of the bench at that corner. The
+    post and command logs come ahead of the deck's own log, and a name
+    printed twice with two values in one log is an error, because the
+    table could not say which of them was judged.
+    """
+    folder = Path(run) / "spec" / bench / corner
+    if not folder.is_dir():
+        return None
+    figures, failed = {}, False
+    for name in BENCH_LOGS:
+        path = folder / name
+        if not path.is_file():
+            continue
+        text = path.read_text(errors="replace")
+        if name != "run.log" and re.search(r"^Error:", text, re.MULTILINE):
+            failed = True
+        found = {}
+        for match in re.finditer(rf"^(\w+) = ({NUMBER})\s*$", text, re.MULTILINE):
+            key, value = match.group(1), float(match.group(2))
+            if key in found and found[key] != value:
+                raise DatasheetError(f"{path}: {key} is printed as {found[key]:.6g} "
+                                     f"and as {value:.6g}")
+            found[key] = value
+        for key, value in found.items():
+            figures.setdefault(key, value)
+    return figures, failed
+
+
+class RunFigures:
+    """Figures of one run by bench.name and corner, read from its logs once."""
+
+    def __init__(self, run):
+        self.run = Path(run)
+        self.logs = {}
+
+    def bench(self, bench, corner):
+        if (bench, corner) not in self.logs:
+            self.logs[(bench, corner)] = bench_figures(self.run, bench, corner)
+        return self.logs[(bench, corner)]
+
+    def get(self, figure, corner):
+        """The value, or not run or failed where the run holds none."""
+        bench, _, name = figure.partition(".")
+        found = self.bench(bench, corner)
+        if found is None:
+            return NOT_RUN
+        figures, failed = found
+        if name in figures:
+            return figures[name]
+        return FAILED if failed else NOT_RUN
+
+    def missing(self, row, corner):
+        found = self.bench(row.figure.partition(".")[0], corner)
+        return FAILED if found is not None and found[1] else NOT_RUN
+
+
+def value_text(value):
+    return value if isinstance(value, str) else f"{value:#.4g}"
+
+
+def mode_quantities(rows):
+    """MODE_FIGURES with the off-current row of the configuration, if it has one."""
+    quantities = list(MODE_FIGURES)
+    name, label, mode = OFF_ROW
+    for row in rows:
+        if row.name == name:
+            quantities.append((label, row.unit, [(mode, row.figure)]))
+    return quantities
+
+
+def mode_agrees(figures, values, rows, source):
+    """Figures that a row also judges must match the run's values.csv."""
+    shown_figures = {figure for _, _, pairs in mode_quantities(rows) for _, figure in pairs}
+    for row in rows:
+        if row.samples or row.figure not in shown_figures:
+            continue
+        for corner in row.corners:
+            found = values.get((row.name, corner))
+            value = figures.get(row.figure, corner)
+            if found and not isinstance(value, str):
+                agree(f"{source} {row.figure} {corner}", row.name, value, found[0][0])
+
+
+def mode_table(title, figures, corners, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    body = [["Quantity", "Mode", "Unit", *corners]]
+    for label, unit, pairs in mode_quantities(rows):
+        for mode, figure in pairs:
+            body.append([label, mode, unit or "none",
+                         *(value_text(figures.get(figure, corner)) for corner in corners)])
+    for line in body:
+        for index, text in enumerate(line):
+            lines.append(f"   {'*' if index == 0 else ' '} - {text}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- compression
+
+def read_compression(folder):
+    """The compression bench's levels of both modes, each sorted by level."""
+    path = Path(folder) / COMPRESSION_CSV
+    if not path.is_file():
+        raise DatasheetError(f"{path}: not found")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != COMPRESSION_COLUMNS:
+            raise DatasheetError(f"{path}: columns are {reader.fieldnames}, "
+                                 f"expected {COMPRESSION_COLUMNS}")
+        lines = list(reader)
+    numeric = [column for column in COMPRESSION_COLUMNS if column != "mode"]
+    rows = {mode: [] for mode in MODES}
+    for number, line in enumerate(lines, start=2):
+        if line["mode"] not in MODES:
+            raise DatasheetError(f"{path}:{number}: mode {line['mode']!r} is neither high nor low")
+        try:
+            numbers = [float(line[column]) for column in numeric]
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{path}:{number}: a value is not a number") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise DatasheetError(f"{path}:{number}: a value is not finite")
+        rows[line["mode"]].append(numbers)
+
+    data = {}
+    for mode, found in rows.items():
+        table = np.array(sorted(found)).reshape(-1, len(numeric))
+        levels = table[:, 0]
+        if levels.shape != COMPRESSION_LEVELS.shape or not np.allclose(levels, COMPRESSION_LEVELS):
+            raise DatasheetError(
+                f"{path}: {mode} gain holds the levels {levels.tolist()}, expected "
+                f"{COMPRESSION_LEVELS[0]:g} to {COMPRESSION_LEVELS[-1]:g} dBm in 2.5 dB steps")
+        data[mode] = {column: table[:, index] for index, column in enumerate(numeric)}
+    return data
+
+
+def compression_runs(run, corners):
+    """Compression data by corner, and the corners where the bench did not run."""
+    found, missing = {}, []
+    for corner in corners:
+        folder = Path(run) / "spec" / "compression" / corner
+        if folder.is_dir():
+            found[corner] = read_compression(folder)
+        else:
+            missing.append(corner)
+    return found, missing
+
+
+def at_level(data, column, level):
+    index = int(np.argmin(np.abs(data["level_dbm"] - level)))
+    return float(data[column][index])
+
+
+def compression_table(title, found, corners):
+    """Gain and swings of one tone at -20 dBm, both modes at every corner."""
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    body = [["Corner", "Mode", "Gain at -30 dBm (dB)", "Drop at -20 dBm (dB)",
+             "Least VDS of M1 (V)", "Peak swing at d1 (V)", "Peak swing at rfout (V)"]]
+    for corner in corners:
+        for mode in MODES:
+            if corner not in found:
+                body.append([corner, mode, *[NOT_RUN] * 5])
+                continue
+            data = found[corner][mode]
+            small = float(data["gain_db"][0])
+            body.append([corner, mode, f"{small:.2f}",
+                         f"{small - at_level(data, 'gain_db', DROP_LEVEL):.2f}",
+                         f"{at_level(data, 'vds_m1_min_v', DROP_LEVEL):.3f}",
+                         f"{at_level(data, 'swing_d1_v', DROP_LEVEL):.3f}",
+                         f"{at_level(data, 'swing_rfout_v', DROP_LEVEL):.3f}"])
+    for line in body:
+        for index, text in enumerate(line):
+            lines.append(f"   {'*' if index == 0 else ' '} - {text}")
+    return "\n".join(lines) + "\n"
+
+
+def fit_limit(tones, high):
+    """One-tone level up to which the model's gain stays within FIT_HOLDS_DB of the transistors'.
+
+    Both gains are taken relative to their own value at the lowest level of
+    the compression bench, so the limit judges the Taylor fit of M1 and not
+    the model's small-signal gain. The crossing is interpolated between
+    levels; where the fit holds at every level, the highest level is given.
+    """
+    levels = high["level_dbm"]
+    if levels[0] < tones["tone_dbm"][0] or levels[-1] > tones["tone_dbm"][-1]:
+        raise DatasheetError("the model's tone levels do not span the compression bench's")
+    model_gain = np.interp(levels, tones["tone_dbm"], tones["one_tone_dbv"] - tones["tone_dbm"])
+    miss = np.abs((model_gain - model_gain[0]) - (high["gain_db"] - high["gain_db"][0]))
+    beyond = np.nonzero(miss > FIT_HOLDS_DB)[0]
+    if beyond.size == 0:
+        return float(levels[-1])
+    k = int(beyond[0])                  # miss[0] is zero by construction
+    fraction = (FIT_HOLDS_DB - miss[k - 1]) / (miss[k] - miss[k - 1])
+    return float(levels[k - 1] + fraction * (levels[k] - levels[k - 1]))
 
 
 # ---------------------------------------------------------------- plot data
@@ -477,15 +727,33 @@ def plot_noise_gain(bands, source, path):
     finish(figure, source, path)
 
 
-def plot_two_tone(tones, points, model_iip3_dbm, source, path):
+def plot_two_tone(tones, points, model_iip3_dbm, one_tone, limit, source, path):
+    """Model and iip3 bench two tones, with the transistors' one tone beside them.
+
+    The model's curves stop where two tones reach the peak gate swing of one
+    tone at the fit limit, 6 dB below it, and are left out with no limit.
+    """
     figure, (axis,) = new_figure(1)
     lo, hi = points["lo"], points["hi"]
     bench_out = intercept(lo.pin_dbm, lo.fund_db, lo.iip3_dbm)
     model_out = intercept(tones["tone_dbm"][0], tones["fundamental_dbv"][0], model_iip3_dbm)
 
-    axis.plot(tones["tone_dbm"], tones["fundamental_dbv"], color="tab:blue",
-              label="fundamental, model")
-    axis.plot(tones["tone_dbm"], tones["im3_dbv"], color="tab:red", label="IM3, model")
+    if limit is not None:
+        held = tones["tone_dbm"] <= limit - TWO_TONE_PEAK_DB + 1e-9
+        single = tones["tone_dbm"] <= limit + 1e-9
+        axis.plot(tones["tone_dbm"][held], tones["fundamental_dbv"][held], color="tab:blue",
+                  label="fundamental, model")
+        axis.plot(tones["tone_dbm"][held], tones["im3_dbv"][held], color="tab:red",
+                  label="IM3, model")
+        axis.plot(tones["tone_dbm"][single], tones["one_tone_dbv"][single], color="tab:green",
+                  ls="--", label="one tone, model")
+        axis.axvline(limit, color="tab:green", lw=0.8, ls=":",
+                     label=f"model within {FIT_HOLDS_DB:g} dB of the transistors' one-tone "
+                           f"gain up to {limit:.1f} dBm")
+    if one_tone is not None:
+        axis.plot(one_tone["level_dbm"], 20.0 * np.log10(one_tone["swing_rfout_v"]), "^-",
+                  color="tab:green", ms=3.5, mfc="white",
+                  label="one tone, transistors (peak swing, compression bench)")
     axis.plot([lo.pin_dbm, hi.pin_dbm], [lo.fund_db, hi.fund_db], "o", color="tab:blue",
               mfc="white", label="fundamental, iip3 bench")
     axis.plot([lo.pin_dbm, hi.pin_dbm], [lo.im3_db, hi.im3_db], "s", color="tab:red",
@@ -495,13 +763,38 @@ def plot_two_tone(tones, points, model_iip3_dbm, source, path):
     axis.plot(lo.iip3_dbm, bench_out, "x", color="black", ms=7, mew=1.5,
               label=f"IIP3 {lo.iip3_dbm:.2f} dBm, iip3 bench")
     axis.plot(model_iip3_dbm, model_out, "+", color="black", ms=9, mew=1.5,
-              label=f"IIP3 {model_iip3_dbm:.2f} dBm, model")
+              label=f"IIP3 {model_iip3_dbm:.2f} dBm, model, extrapolated")
 
     axis.set_xlim(tones["tone_dbm"][0], max(tones["tone_dbm"][-1], lo.iip3_dbm, model_iip3_dbm) + 2)
-    axis.set_xlabel("available input power per tone (dBm), tones at 2.44 and 2.45 GHz, tt")
+    axis.set_xlabel("available input power per tone (dBm), tones at 2.44 and 2.45 GHz, tt, "
+                    "high gain")
     axis.set_ylabel("output per tone at rfout (dBV, peak)")
     axis.legend(loc="upper left")
     finish(figure, source, path, legend=False)
+
+
+def plot_compression(found, missing, source, path):
+    figure, (top, bottom) = new_figure(2)
+    for colour, (corner, data) in zip(cycle(COLOURS), found.items()):
+        for mode, style in zip(MODES, ("-", "--")):
+            top.plot(data[mode]["level_dbm"], data[mode]["gain_db"], color=colour, ls=style,
+                     marker=".", ms=3, label=corner if mode == MODES[0] else None)
+            bottom.plot(data[mode]["level_dbm"], data[mode]["vds_m1_min_v"], color=colour,
+                        ls=style, marker=".", ms=3)
+    top.plot([], [], color="0.3", label="high gain")
+    top.plot([], [], color="0.3", ls="--", label="low gain")
+    for axis in (top, bottom):
+        axis.axvline(DROP_LEVEL, color="black", lw=0.8, ls=":")
+        axis.set_xlim(COMPRESSION_LEVELS[0], COMPRESSION_LEVELS[-1])
+    top.set_ylabel("one-tone gain (dB)")
+    bottom.set_ylabel("least VDS of M1 (V)")
+    bottom.set_xlabel("available input power, one tone at 2.44 GHz (dBm), -20 dBm dotted")
+    if missing:
+        source += f"\ncompression bench not run at {', '.join(missing)}"
+    if not found:
+        top.text(0.5, 0.5, "compression bench not run", transform=top.transAxes, ha="center")
+    top_legend(figure, top, len(found) + 2)
+    finish(figure, source, path)
 
 
 def plot_stability(curves, source, path):
@@ -527,52 +820,69 @@ def plot_stability(curves, source, path):
 
 # ---------------------------------------------------------------- noise shares
 
-SHARE_GROUPS  = [("match",   "match (Lg, Ls, Cin, Cex)"),
-                 ("gate",    "gate resistance of M1"),
-                 ("input",   "input device M1"),
-                 ("cascode", "cascode (M2, Lm, Cd1, Cs2)"),
-                 ("load",    "load (Ld, tank, mixer)"),
-                 ("bias",    "bias (Rb, lna_bias, reference)"),
-                 ("other",   "other")]
-SHARE_CORNERS = ("tt", "ss_hot")
+SHARE_GROUPS  = [("match",    "match (Lg, Ls, Cin, Cex)"),
+                 ("gate",     "gate resistance of M1"),
+                 ("input",    "input device M1"),
+                 ("cascode",  "cascode (main and high-gain units of M2, Lm, Cd1, Cs2)"),
+                 ("steering", "steering units of M2"),
+                 ("load",     "load (Ld, tank, mixer)"),
+                 ("bias",     "bias (Rb, lna_bias, lna_step, reference)"),
+                 ("other",    "other")]
+NOISE_MODES   = [("high", "nf"), ("low", "nf_low")]
 
 
-def noise_shares(run, corner):
-    """nf_db and the nf_share_ figures that the ac bench printed at one corner."""
+def noise_shares(run, corner, prefix="nf"):
+    """{prefix}_db and the {prefix}_share_ figures that the ac bench printed at one corner.
+
+    None where the ac bench did not run there or printed no {prefix}_db. A
+    group that was not printed is None, and the printed shares must add up
+    to the noise figure, so a missing group can only be one that holds no
+    noise.
+    """
     path = Path(run) / "spec" / "ac" / corner / "post.log"
     if not path.is_file():
-        raise DatasheetError(f"{path}: not found")
+        return None
     text = path.read_text()
-    figures = {}
-    for name in ["nf_db"] + [f"nf_share_{group}" for group, _ in SHARE_GROUPS]:
+
+    def printed(name):
         match = re.search(rf"^{name} = ({NUMBER})$", text, re.MULTILINE)
-        if not match:
-            raise DatasheetError(f"{path}: {name} was not printed")
-        figures[name] = float(match.group(1))
-    total = sum(figures[f"nf_share_{group}"] for group, _ in SHARE_GROUPS)
-    if abs(10 * np.log10(1 + total) - figures["nf_db"]) > 1e-3:
-        raise DatasheetError(f"{path}: the shares add to {total:.6g}, "
-                             f"which is not the printed nf_db of {figures['nf_db']:.6g} dB")
-    return figures, total
+        return float(match.group(1)) if match else None
+
+    nf_db = printed(f"{prefix}_db")
+    if nf_db is None:
+        return None
+    shares = {group: printed(f"{prefix}_share_{group}") for group, _ in SHARE_GROUPS}
+    total = sum(share for share in shares.values() if share is not None)
+    if abs(10 * np.log10(1 + total) - nf_db) > 1e-3:
+        raise DatasheetError(f"{path}: the {prefix} shares add to {total:.6g}, "
+                             f"which is not the printed {prefix}_db of {nf_db:.6g} dB")
+    return nf_db, shares, total
 
 
-def noise_text(run):
-    shares = {corner: noise_shares(run, corner) for corner in SHARE_CORNERS}
+def noise_text(run, corners):
     lines = [".. Generated by scripts/datasheet.py; do not edit.",
-             f"   Noise shares: ac bench of run {shown(run)}, schematic.", "",
-             f"The shares below were printed by the ac bench in the run {shown(run)} on the "
-             "schematic of lna_core, referred to the input and normalised to 4 k T0 Rs, so "
-             "they add up to F - 1.", "",
-             ".. list-table:: Noise factor F - 1 by contributor", "   :header-rows: 1", ""]
-    rows = [["contributor", *SHARE_CORNERS]]
-    for group, label in SHARE_GROUPS:
-        rows.append([label, *(f"{shares[c][0][f'nf_share_{group}']:.3f}" for c in SHARE_CORNERS)])
-    rows.append(["total", *(f"{shares[c][1]:.3f} ({shares[c][0]['nf_db']:.2f} dB)"
-                            for c in SHARE_CORNERS)])
-    for row in rows:
-        for index, text in enumerate(row):
-            lines.append(f"   {'*' if index == 0 else ' '} - {text}")
-    return "\n".join(lines) + "\n"
+             f"   Noise shares: ac bench of run {shown(run)}, schematic.", ""]
+    for mode, prefix in NOISE_MODES:
+        found = {corner: noise_shares(run, corner, prefix) for corner in corners}
+        lines += [f"The shares below were printed by the ac bench in the run {shown(run)} on "
+                  f"the schematic of lna_core in {mode} gain, referred to the input and "
+                  "normalised to 4 k T0 Rs, so they add up to F - 1.", "",
+                  f".. list-table:: Noise factor F - 1 by contributor, {mode} gain",
+                  "   :header-rows: 1", ""]
+        rows = [["contributor", *corners]]
+        for group, label in SHARE_GROUPS:
+            cells = []
+            for corner in corners:
+                share = found[corner][1][group] if found[corner] else None
+                cells.append(NOT_RUN if share is None else f"{share:.3f}")
+            rows.append([label, *cells])
+        rows.append(["total", *(f"{found[c][2]:.3f} ({found[c][0]:.2f} dB)" if found[c]
+                                else NOT_RUN for c in corners)])
+        for row in rows:
+            for index, text in enumerate(row):
+                lines.append(f"   {'*' if index == 0 else ' '} - {text}")
+        lines.append("")
+    return "\n".join(lines)
 
 
 TABLE_HEADER = ["Row", "Corner", "Statistic", "Value", "Unit", "Limit", "Status"]
@@ -581,7 +891,8 @@ MODEL_HEADER = ["Figure", "Corner", "Held to row", "Value", "Unit", "Limit", "St
 
 def list_table(title, header, cells):
     lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    body = [[cell.row, cell.corner, cell.detail, f"{cell.value:#.4g}", cell.unit or "none",
+    body = [[cell.row, cell.corner, cell.detail,
+             cell.status if cell.value is None else f"{cell.value:#.4g}", cell.unit or "none",
              cell.limit, cell.status] for cell in cells]
     for line in [header] + body:
         for index, text in enumerate(line):
@@ -634,20 +945,29 @@ def sp_checked(run, values, source, rows):
 
 
 def build(args):
-    _, rows = read_config(args.config)
+    corners, rows = read_config(args.config)
     extracted, schematic, model = Path(args.extracted), Path(args.schematic), Path(args.model)
     if not (extracted / "spec" / "values.csv").is_file():
         raise DatasheetError(
             f"{extracted / 'spec' / 'values.csv'}: not found; run make test or make signoff "
             f"to make the sign-off run first")
+    extracted_figures, schematic_figures = RunFigures(extracted), RunFigures(schematic)
+    model_run_figures = RunFigures(model)
+
+    def missing_extracted(row, corner):
+        run = model_run_figures if is_model_row(row) else extracted_figures
+        return run.missing(row, corner)
 
     # table cells
     values, values_source = merged_values(extracted, model, rows)
-    extracted_cells = row_cells(values, rows, values_source)
+    extracted_cells = row_cells(values, rows, values_source, missing_extracted)
     schematic_values, schematic_source = read_values(schematic)
-    schematic_cells = row_cells(schematic_values, rows, str(schematic_source))
+    schematic_cells = row_cells(schematic_values, rows, str(schematic_source),
+                                schematic_figures.missing)
     model_agrees(model, values, values_source, rows)
     model_agrees(schematic, schematic_values, str(schematic_source), rows)
+    mode_agrees(extracted_figures, values, rows, shown(extracted))
+    mode_agrees(schematic_figures, schematic_values, rows, shown(schematic))
     model_extracted = model_cells(model, rows)
     model_schematic = model_cells(schematic, rows)
 
@@ -660,19 +980,31 @@ def build(args):
     agree(f"{shown(extracted)} iip3 {TYPICAL}", "iip3_dbm", points["lo"].iip3_dbm,
           recorded(values, "iip3", TYPICAL, values_source))
     model_iip3 = model_figures(model, TYPICAL)["iip3_dbm"]
+    compression, compression_missing = compression_runs(extracted, corners)
+    schematic_compression, _ = compression_runs(schematic, corners)
+    one_tone = compression[TYPICAL]["high"] if TYPICAL in compression else None
+    limit = fit_limit(tones, one_tone) if one_tone is not None else None
 
     # plots
     plots = Path(args.plots)
     plots.mkdir(parents=True, exist_ok=True)
     extracted_source = f"extracted layout, sign-off run {shown(extracted)}"
     model_source = f"model bench on the extracted layout, run {shown(model)}"
+    tone_source = (f"points: iip3 bench, {extracted_source}\n"
+                   f"curves: {model_source}\n")
+    if limit is None:
+        tone_source += f"model curves left out: no compression bench at {TYPICAL} in the run"
+    else:
+        tone_source += ("one tone: compression bench of the same run; two-tone model curves "
+                        f"end {TWO_TONE_PEAK_DB:.0f} dB below the fit limit, at the same peak")
     written = [plots / name for name in PLOT_FILES]
     plot_match(sp, extracted_source, written[0])
     plot_noise_gain(bands, f"transistors (solid) and model (dashed) from the {model_source}",
                     written[1])
-    plot_two_tone(tones, points, model_iip3,
-                  f"points: iip3 bench, {extracted_source}\ncurves: {model_source}", written[2])
+    plot_two_tone(tones, points, model_iip3, one_tone, limit, tone_source, written[2])
     plot_stability(sp, extracted_source, written[3])
+    plot_compression(compression, compression_missing,
+                     f"compression bench, both modes, {extracted_source}", written[4])
 
     # results file
     model_rows = ", ".join(row.name for row in rows if is_model_row(row))
@@ -680,22 +1012,35 @@ def build(args):
         f", with the {model_rows} row from the model bench of run {shown(model)}"
     tables = [
         f"The values below were measured on the extracted layout of lna_core in the "
-        f"sign-off run {shown(extracted)}{borrowed}.\n",
+        f"sign-off run {shown(extracted)}{borrowed}. A row that the run holds no value of "
+        f"reads {NOT_RUN}.\n",
         list_table("Results on the extracted layout", TABLE_HEADER, extracted_cells),
         f"The values below were measured on the schematic of lna_core in the run "
         f"{shown(schematic)}, made by signoff sim with --schematic.\n",
         list_table("Results on the schematic", TABLE_HEADER, schematic_cells),
+        f"The figures below give both gain modes at every corner, as the benches of the "
+        f"sign-off run {shown(extracted)} printed them on the extracted layout.\n",
+        mode_table("Both modes on the extracted layout", extracted_figures, corners, rows),
+        f"The figures below give both gain modes at every corner, as the benches of the run "
+        f"{shown(schematic)} printed them on the schematic.\n",
+        mode_table("Both modes on the schematic", schematic_figures, corners, rows),
+        f"The table below gives one tone at {DROP_LEVEL:g} dBm from the compression bench of "
+        f"the sign-off run {shown(extracted)} on the extracted layout.\n",
+        compression_table("One tone on the extracted layout", compression, corners),
+        f"The table below gives one tone at {DROP_LEVEL:g} dBm from the compression bench of "
+        f"the run {shown(schematic)} on the schematic.\n",
+        compression_table("One tone on the schematic", schematic_compression, corners),
         f"The figures below were printed by the model bench of run {shown(model)} on the "
-        f"extracted layout, each held to the limit of the row it estimates.\n",
+        f"extracted layout in high gain, each held to the limit of the row it estimates.\n",
         list_table("Model on the extracted layout", MODEL_HEADER, model_extracted),
         f"The figures below were printed by the model bench of run {shown(schematic)} on "
-        f"the schematic, each held to the limit of the row it estimates.\n",
+        f"the schematic in high gain, each held to the limit of the row it estimates.\n",
         list_table("Model on the schematic", MODEL_HEADER, model_schematic)]
     results = Path(args.results)
     results.parent.mkdir(parents=True, exist_ok=True)
     results.write_text(results_text(shown(extracted), shown(schematic), shown(model), tables))
     noise = Path(args.noise)
-    noise.write_text(noise_text(schematic))
+    noise.write_text(noise_text(schematic, corners))
     return written + [results, noise]
 
 

@@ -72,12 +72,12 @@ def deck(lm, lg, ls, noise, spice, corner="tt"):
 .include {ROOT}/benches/fixtures.spice
 .param vdd={vdd}
 
-.subckt sweep_top rfin rfout iref en vdd vss
+.subckt sweep_top rfin rfout iref en hg vdd vss
 xlg rfin lg  coil l={lg:.6g}
 xls ls   vss coil l={ls:.6g}
 {interstage}
 xld vdd  d2  coil l={{coil_ld}}
-xcore lg ls d1 s2 d2 rfout iref en vdd vss lna_core
+xcore lg ls d1 s2 d2 rfout iref en hg vdd vss lna_core
 xwire lg ls d1 s2 d2 rfout vss lna_wires
 .ends sweep_top
 
@@ -85,11 +85,13 @@ vdd   vdd  0   {{vdd}}
 vref  vddr 0   {{vdd}}
 ven   en0  0   {{vdd}}
 ren   en0  en  1k
+vhg   hg0  0   {{vdd}}
+rhg   hg0  hg  1k
 vlo   lo   0   {{vdd/2}}
 vcm   cm   0   {{vdd/2}}
 vs    src  0   dc 0 ac 1
 rs    src  rfin 50 noisy=0
-xdut   rfin rfout iref en vdd 0 sweep_top
+xdut   rfin rfout iref en hg vdd 0 sweep_top
 xref   iref vddr 0 iref_mirror
 xmixer rfout lo cm 0 mixer_fixture
 

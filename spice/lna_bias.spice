@@ -1,12 +1,12 @@
 * ------------------------------------------------------------------------
 * lna_bias.spice  wide-swing replica bias with enable
 * ------------------------------------------------------------------------
-* The replica is M1 and M2 scaled down by 16 (four and eight fingers of
-* 4 um, each its own instance so that the layout can spread them through M1
-* and M2), with 16 times the DC resistance of Lm between them, so it sees
-* the same VDS as M1. The 10 uA reference is multiplied by 10.5 into the
-* replica. vb2 comes from its own diode on an rppd level shift, fed by a
-* wide PMOS that stays in saturation at 1.08 V.
+* The replica is M1 and the conducting width of M2 scaled down by 16 (four
+* and six fingers of 4 um, each its own instance so that the layout can
+* spread them through M1 and M2), with 16 times the DC resistance of Lm
+* between them, so it sees the same VDS as M1. The 10 uA reference is
+* multiplied by 10.5 into the replica. vb2 comes from its own diode on an
+* rppd level shift, fed by a wide PMOS that stays in saturation at 1.08 V.
 
 .subckt lna_bias iref en vb1 vb2 vdd vss
 
@@ -28,14 +28,12 @@ xmpr   nt   npa  vdd vdd sg13_lv_pmos w=84u  l=2u  ng=21     $ 21 units, 113 uA 
 
 * replica stack
 * The foot switch drops about as much as the DC resistance of Ls under M1.
-xm2r_1 nt   vb2  nr2 vss sg13_lv_nmos w=4u   l=0.13u          $ M2 finger, replica of M2 at 1/16
+xm2r_1 nt   vb2  nr2 vss sg13_lv_nmos w=4u   l=0.13u          $ M2 finger, replica of the six conducting units at 1/16
 xm2r_2 nt   vb2  nr2 vss sg13_lv_nmos w=4u   l=0.13u          $ M2 finger
 xm2r_3 nt   vb2  nr2 vss sg13_lv_nmos w=4u   l=0.13u          $ M2 finger
 xm2r_4 nt   vb2  nr2 vss sg13_lv_nmos w=4u   l=0.13u          $ M2 finger
 xm2r_5 nt   vb2  nr2 vss sg13_lv_nmos w=4u   l=0.13u          $ M2 finger
 xm2r_6 nt   vb2  nr2 vss sg13_lv_nmos w=4u   l=0.13u          $ M2 finger
-xm2r_7 nt   vb2  nr2 vss sg13_lv_nmos w=4u   l=0.13u          $ M2 finger
-xm2r_8 nt   vb2  nr2 vss sg13_lv_nmos w=4u   l=0.13u          $ M2 finger
 xrlm   nr2  nr1  vss rppd w=2u l=1.05u b=0                     $ 16 x 10.7 ohm, DC drop of Lm
 xm1r_1 nr1  nt   nf  vss sg13_lv_nmos w=4u   l=0.13u          $ M1 finger, replica of M1 at 1/16, sets vb1
 xm1r_2 nr1  nt   nf  vss sg13_lv_nmos w=4u   l=0.13u          $ M1 finger, four for a 3 % current spread
@@ -56,11 +54,11 @@ xmst   nt   nt   vb2 vss sg13_lv_nmos w=8u   l=0.13u          $ holds nt near vb
 xmiso  nt   en   vb1 vss sg13_lv_nmos w=10u  l=0.13u          $ NMOS half
 xmisop nt   enb  vb1 vdd sg13_lv_pmos w=10u  l=0.13u          $ PMOS half, on when the NMOS is weak
 
-* vb2 branch, 20 uA
+* vb2 branch, 40 uA
 xmpb   npb  npb  vdd vdd sg13_lv_pmos w=20u  l=1u  ng=2      $ diode, wide so the source has a low VDsat
-xmp2   vb2  npb  vdd vdd sg13_lv_pmos w=80u  l=1u  ng=8      $ 20 uA, charges Cbyp within the wake budget
-xrls   vb2  n3   vss rppd w=0.5u l=38u b=0                     $ 20 kohm at 20 uA, VDS of M1 above 0.3 V at ss_cold over mismatch
-xm3    n3   n3   vss vss sg13_lv_nmos w=4u   l=0.13u          $ diode, one finger near the density of M2
+xmp2   vb2  npb  vdd vdd sg13_lv_pmos w=160u l=1u  ng=16     $ 40 uA, so that vb2's time constant on the 6.5 pF Cbyp is near 70 ns
+xrls   vb2  n3   vss rppd w=0.5u l=19u b=0                     $ 10 kohm at 40 uA, the same shift, VDS of M1 above 0.3 V at ss_cold
+xm3    n3   n3   vss vss sg13_lv_nmos w=8u   l=0.13u ng=2     $ diode, two fingers at 40 uA, near the density of M2
 
 * disable pull-downs
 xmpd1  vb1  enb  vss vss sg13_lv_nmos w=1u   l=0.13u          $ holds M1 off

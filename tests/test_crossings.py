@@ -117,3 +117,19 @@ def test_locked_limits_are_read():
     assert limits["k"] == ("min", 1)
     assert limits["delta"] == limits["delta_1g"] == ("max", 1)
     assert limits["gain_lv"] == ("min", 9)
+
+
+@pytest.mark.parametrize("value, text", [(16.0, "16.00"), (14.0, "14.00 (budget)"),
+                                         (17.5, "17.50 (budget)"), (11.0, "11.00 (limit)"),
+                                         (18.5, "18.50 (limit)")])
+def test_marks_on_a_range(value, text):
+    assert crossings.cell(value, "{:.2f}", ("range", 12.0, 18.0), ("range", 15.0, 17.0)) == text
+
+
+def test_low_gain_rows_are_read():
+    limits = crossings.locked_limits()
+    assert limits["step"] == ("range", 12, 18)
+    assert limits["nf_low"] == ("max", 12)
+    assert limits["s11_low"] == ("max", -8)
+    assert limits["k_low"] == ("min", 1)
+    assert limits["delta_low"] == ("max", 1)

@@ -4,6 +4,7 @@
 
 import importlib.util
 import shutil
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -16,8 +17,9 @@ datasheet = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(datasheet)
 DatasheetError = datasheet.DatasheetError
 
-CONFIG = CASES / "datasheet_spec.toml"
-VALUES = CASES / "datasheet_values.csv"
+CONFIG      = CASES / "datasheet_spec.toml"
+VALUES      = CASES / "datasheet_values.csv"
+COMPRESSION = CASES / "datasheet_compression.csv"
 
 MODEL_LOG = """\
 nf_db = {nf}
@@ -61,10 +63,29 @@ def test_missing_values_csv_fails(tmp_path, capsys):
     assert not (tmp_path / "results.rst").exists()
 
 
-def test_missing_corner_fails(tmp_path):
+def test_missing_corner_reads_not_run(tmp_path):
     run = make_run(tmp_path, without_line("nf,ss_hot"))
-    with pytest.raises(DatasheetError, match=r"row nf has no value at 'ss_hot'"):
-        table(run)
+    cells = {(cell.row, cell.corner): cell for cell in table(run)}
+    assert cells[("nf", "ss_hot")].value is None
+    assert cells[("nf", "ss_hot")].status == "not run"
+    text = datasheet.list_table("Results", datasheet.TABLE_HEADER, [cells[("nf", "ss_hot")]])
+    assert text.count("     - not run") == 2 and "0.000" not in text
+
+
+def test_row_of_a_failed_bench_reads_failed(tmp_path):
+    text = "".join(line for line in VALUES.read_text().splitlines(keepends=True)
+                   if not line.startswith(("nf,ss_hot", "k,ss_hot")))
+    run = make_run(tmp_path, text)
+    folder = run / "spec" / "ac" / "ss_hot"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("Error: noise plot not found\n")
+    _, rows = datasheet.read_config(CONFIG)
+    values, path = datasheet.read_values(run)
+    figures = datasheet.RunFigures(run)
+    cells = {(cell.row, cell.corner): cell
+             for cell in datasheet.row_cells(values, rows, str(path), figures.missing)}
+    assert cells[("nf", "ss_hot")].status == "failed"
+    assert cells[("k", "ss_hot")].status == "not run"
 
 
 def test_missing_sample_value_fails(tmp_path):
@@ -208,34 +229,243 @@ def test_plot_data_disagreeing_with_values_fails():
 
 # ---------------------------------------------------------------- noise shares
 
-SHARES = {"match": 0.2, "gate": 0.05, "input": 0.25, "cascode": 0.15, "load": 0.1,
-          "bias": 0.01, "other": 0.0}
+SHARES = {"match": 0.2, "gate": 0.05, "input": 0.25, "cascode": 0.15, "steering": 0.0,
+          "load": 0.1, "bias": 0.01, "other": 0.0}
+LOW_SHARES = {"match": 0.2, "gate": 0.05, "input": 0.25, "cascode": 0.4, "steering": 1.6,
+              "load": 3.9, "bias": 0.02, "other": 0.01}
 
 
-def share_log(folder, corner, shares, nf_db):
+def share_log(folder, corner, shares, nf_db, low=None):
     path = folder / "spec" / "ac" / corner
     path.mkdir(parents=True)
     lines = [f"nf_db = {nf_db:.6g}"] + [f"nf_share_{g} = {v:.6g}" for g, v in shares.items()]
+    if low is not None:
+        lines += [f"nf_low_db = {10 * np.log10(1 + sum(low.values())):.6g}"]
+        lines += [f"nf_low_share_{g} = {v:.6g}" for g, v in low.items()]
     (path / "post.log").write_text("\n".join(lines) + "\n")
 
 
-def test_noise_shares_add_up_to_the_noise_figure(tmp_path):
+def test_noise_shares_of_both_modes_add_up_to_the_noise_figure(tmp_path):
     nf_db = 10 * np.log10(1 + sum(SHARES.values()))
-    for corner in ("tt", "ss_hot"):
-        share_log(tmp_path, corner, SHARES, nf_db)
-    text = datasheet.noise_text(tmp_path)
-    assert "   * - input device M1\n     - 0.250\n     - 0.250" in text
-    assert f"0.760 ({nf_db:.2f} dB)" in text
+    share_log(tmp_path, "tt", SHARES, nf_db, LOW_SHARES)
+    share_log(tmp_path, "ss_hot", SHARES, nf_db)
+    text = datasheet.noise_text(tmp_path, ["tt", "ss_hot", "ff_cold"])
+    high, low = text.split("Noise factor F - 1 by contributor, low gain")
+    assert "   * - input device M1\n     - 0.250\n     - 0.250\n     - not run" in high
+    assert f"0.760 ({nf_db:.2f} dB)" in high
+    assert "   * - steering units of M2\n     - 1.600\n     - not run\n     - not run" in low
+    low_db = 10 * np.log10(1 + sum(LOW_SHARES.values()))
+    assert f"6.430 ({low_db:.2f} dB)" in low
 
 
-def test_noise_shares_that_miss_the_total_or_a_group_fail(tmp_path):
+def test_group_that_holds_no_noise_may_be_left_out(tmp_path):
+    shares = {group: value for group, value in SHARES.items() if group != "steering"}
+    share_log(tmp_path, "tt", shares, 10 * np.log10(1 + sum(shares.values())))
+    nf_db, found, total = datasheet.noise_shares(tmp_path, "tt")
+    assert found["steering"] is None and total == pytest.approx(0.76)
+    assert datasheet.noise_shares(tmp_path, "tt", "nf_low") is None
+    assert datasheet.noise_shares(tmp_path, "ff_cold") is None
+
+
+def test_noise_shares_that_miss_the_total_fail(tmp_path):
     share_log(tmp_path, "tt", SHARES, 2.0)
-    with pytest.raises(DatasheetError, match="shares add to"):
+    with pytest.raises(DatasheetError, match="nf shares add to"):
         datasheet.noise_shares(tmp_path, "tt")
     partial = dict(SHARES)
     del partial["gate"]
-    share_log(tmp_path, "ss_hot", partial, 2.0)
-    with pytest.raises(DatasheetError, match="nf_share_gate was not printed"):
+    share_log(tmp_path, "ss_hot", partial, 10 * np.log10(1 + sum(SHARES.values())))
+    with pytest.raises(DatasheetError, match="nf shares add to 0.71"):
         datasheet.noise_shares(tmp_path, "ss_hot")
-    with pytest.raises(DatasheetError, match="not found"):
-        datasheet.noise_shares(tmp_path, "ff_cold")
+
+
+# ---------------------------------------------------------------- both modes
+
+def bench_log(run, bench, corner, name, text):
+    folder = run / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+
+
+def test_figures_of_both_modes_and_cells_for_those_not_run(tmp_path):
+    bench_log(tmp_path, "ac", "tt", "run.log",
+              "Doing analysis at TEMP = 27.000000\ngain_db = 2.0711103282e+01\n"
+              "gain_low_db = 5.65e+00\n")
+    bench_log(tmp_path, "ac", "tt", "post.log", "nf_db = 2.65419\nstep_db = 15.06\n")
+    bench_log(tmp_path, "mode", "tt", "post.log", "Error: no hg edge found\n")
+    figures = datasheet.RunFigures(tmp_path)
+    assert figures.get("ac.gain_db", "tt") == pytest.approx(20.711103282)
+    assert figures.get("ac.step_db", "tt") == pytest.approx(15.06)
+    assert figures.get("ac.nf_low_db", "tt") == "not run"
+    assert figures.get("ac.gain_db", "ss_hot") == "not run"
+    assert figures.get("mode.settle_us", "tt") == "failed"
+
+    _, rows = datasheet.read_config(CONFIG)
+    text = datasheet.mode_table("Both modes", figures, ["tt", "ss_hot"], rows)
+    lines = text.splitlines()
+    index = lines.index("   * - gain step")
+    assert lines[index:index + 5] == ["   * - gain step", "     - high less low", "     - dB",
+                                      "     - 15.06", "     - not run"]
+    index = lines.index("   * - noise figure at 2.44 GHz")
+    assert lines[index + 3] == "     - 2.654"
+    assert "     - failed" in lines
+    assert "0.000" not in text and "     - \n" not in text + "\n"
+    assert len([line for line in lines if line.startswith("   * - ")]) == 1 + sum(
+        len(pairs) for _, _, pairs in datasheet.MODE_FIGURES)
+
+
+def test_figure_printed_twice_with_two_values_fails(tmp_path):
+    bench_log(tmp_path, "ac", "tt", "run.log", "gain_db = 20.7\ngain_db = 5.6\n")
+    with pytest.raises(DatasheetError, match="gain_db is printed as 20.7 and as 5.6"):
+        datasheet.RunFigures(tmp_path).get("ac.gain_db", "tt")
+
+
+def test_mode_figures_must_match_the_rows(tmp_path):
+    run = make_run(tmp_path)
+    bench_log(run, "ac", "tt", "run.log", "gain_db = 21.94766356\n")
+    _, rows = datasheet.read_config(CONFIG)
+    values, _ = datasheet.read_values(run)
+    datasheet.mode_agrees(datasheet.RunFigures(run), values, rows, "run")
+    bench_log(run, "ac", "tt", "run.log", "gain_db = 20.7\n")
+    with pytest.raises(DatasheetError, match="gain from the raw files is 20.7"):
+        datasheet.mode_agrees(datasheet.RunFigures(run), values, rows, "run")
+
+
+def test_off_current_row_joins_the_table_of_both_modes(tmp_path):
+    config = tmp_path / "spec.toml"
+    config.write_text(CONFIG.read_text() + '\n[[spec]]\nname = "off_hg_mid"\n'
+                      'figure = "tran.idd_off_ua"\nmax = 1\nunit = "uA"\n')
+    _, rows = datasheet.read_config(config)
+    quantities = datasheet.mode_quantities(rows)
+    assert quantities[-1] == ("supply current, en low, hg at vdd/2", "uA",
+                              [("en low", "tran.idd_off_ua")])
+
+
+# ---------------------------------------------------------------- compression
+
+def compression_run(run, corners, text=None):
+    for corner in corners:
+        folder = run / "spec" / "compression" / corner
+        folder.mkdir(parents=True)
+        (folder / "compression_levels.csv").write_text(text or COMPRESSION.read_text())
+    return run
+
+
+def test_compression_levels_of_both_modes(tmp_path):
+    lines = COMPRESSION.read_text().splitlines()
+    shuffled = "\n".join([lines[0]] + lines[:0:-1]) + "\n"
+    data = datasheet.read_compression(compression_run(tmp_path, ["tt"], shuffled) /
+                                      "spec" / "compression" / "tt")
+    assert list(data) == ["high", "low"]
+    assert data["high"]["level_dbm"] == pytest.approx(np.arange(-30, -4.9, 2.5))
+    assert data["low"]["gain_db"][[0, 4]] == pytest.approx([5.65, 5.50])
+    assert data["high"]["swing_rfout_v"][-1] == pytest.approx(1.21)
+
+
+def test_compression_table_gives_both_modes_and_corners_not_run(tmp_path):
+    found, missing = datasheet.compression_runs(compression_run(tmp_path, ["tt"]),
+                                                ["tt", "ss_hot"])
+    assert missing == ["ss_hot"]
+    text = datasheet.compression_table("One tone", found, ["tt", "ss_hot"])
+    lines = text.splitlines()
+    index = lines.index("   * - tt")
+    assert lines[index:index + 7] == ["   * - tt", "     - high", "     - 20.70", "     - 0.18",
+                                      "     - 0.355", "     - 0.016", "     - 0.335"]
+    index = lines.index("   * - ss_hot")
+    assert lines[index + 1:index + 7] == ["     - high"] + ["     - not run"] * 5
+    assert lines.count("   * - ss_hot") == 2
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("-27.5,low", "-27,low"), "low gain holds the levels"),
+    (lambda text: text.replace(",low,", ",mid,", 1), "mode 'mid' is neither"),
+    (lambda text: text.replace("5.64", "nan"), "is not finite"),
+    (lambda text: text.replace("pout_dbm", "pout"), "columns are"),
+    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "low gain holds the levels"),
+])
+def test_compression_case_that_does_not_fit_fails(tmp_path, edit, message):
+    compression_run(tmp_path, ["tt"], edit(COMPRESSION.read_text()))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.compression_runs(tmp_path, ["tt"])
+
+
+def test_compression_bench_folder_without_its_file_fails(tmp_path):
+    (tmp_path / "spec" / "compression" / "tt").mkdir(parents=True)
+    with pytest.raises(DatasheetError, match="compression_levels.csv: not found"):
+        datasheet.compression_runs(tmp_path, ["tt"])
+
+
+def test_compression_plot_is_a_small_png(tmp_path):
+    found, missing = datasheet.compression_runs(compression_run(tmp_path, ["tt", "ss_hot"]),
+                                                ["tt", "ss_hot", "ff_cold"])
+    path = tmp_path / "compression.png"
+    datasheet.plot_compression(found, missing, "compression bench, synthetic case", path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert path.stat().st_size < 150 * 1024
+
+
+# ---------------------------------------------------------------- two tones
+
+def model_tones(expansion_db=0.0):
+    """Model curves 10 dB above the input with a one-tone gain that grows by expansion_db per 10 dB."""
+    tone = np.arange(-50.0, 0.01, 1.0)
+    rise = np.where(tone > -30, expansion_db * (tone + 30) / 10, 0.0)
+    return {"tone_dbm": tone, "fundamental_dbv": tone - 10 + 3 * rise,
+            "im3_dbv": 3 * tone + 30, "one_tone_dbv": tone - 10 + rise}
+
+
+def high_gain(tmp_path):
+    compression_run(tmp_path, ["tt"])
+    return datasheet.read_compression(tmp_path / "spec" / "compression" / "tt")["high"]
+
+
+def test_fit_limit_where_the_transistors_compress_by_one_db_against_a_flat_model(tmp_path):
+    # drops of 0.75 dB at -15 dBm and 1.40 dB at -12.5 dBm against a flat model
+    limit = datasheet.fit_limit(model_tones(), high_gain(tmp_path))
+    assert limit == pytest.approx(-15 + 0.25 / 0.65 * 2.5)
+
+
+def test_fit_limit_of_an_expanding_model_comes_sooner(tmp_path):
+    high = high_gain(tmp_path)
+    assert datasheet.fit_limit(model_tones(0.5), high) < datasheet.fit_limit(model_tones(), high)
+
+
+def test_fit_limit_that_holds_at_every_level(tmp_path):
+    high = high_gain(tmp_path)
+    tracking = model_tones()
+    tracking["one_tone_dbv"] = tracking["one_tone_dbv"] + np.interp(
+        tracking["tone_dbm"], high["level_dbm"], high["gain_db"] - high["gain_db"][0])
+    assert datasheet.fit_limit(tracking, high) == pytest.approx(-5.0)
+
+
+def test_fit_limit_needs_model_tones_over_the_bench_levels(tmp_path):
+    high = high_gain(tmp_path)
+    short = {name: values[:15] for name, values in model_tones().items()}
+    with pytest.raises(DatasheetError, match="do not span"):
+        datasheet.fit_limit(short, high)
+
+
+def test_two_tone_plot_stops_the_model_at_the_fit_limit(tmp_path, monkeypatch):
+    high = high_gain(tmp_path)
+    point = SimpleNamespace(pin_dbm=-35.0, fund_db=-45.0, im3_db=-105.0, iip3_dbm=0.0)
+    upper = SimpleNamespace(pin_dbm=-27.0, fund_db=-37.0, im3_db=-81.0, iip3_dbm=0.0)
+    drawn = []
+    original = datasheet.plt.Axes.plot
+
+    def record(axis, *args, **kwargs):
+        drawn.append((kwargs.get("label"), args))
+        return original(axis, *args, **kwargs)
+
+    monkeypatch.setattr(datasheet.plt.Axes, "plot", record)
+    path = tmp_path / "two_tone.png"
+    datasheet.plot_two_tone(model_tones(), {"lo": point, "hi": upper}, 0.5, high, -14.0,
+                            "synthetic case", path)
+    curves = {label: args for label, args in drawn}
+    assert curves["fundamental, model"][0].max() == pytest.approx(-21.0)
+    assert curves["one tone, model"][0].max() == pytest.approx(-14.0)
+    assert curves["one tone, transistors (peak swing, compression bench)"][0].max() == -5
+    assert path.stat().st_size < 150 * 1024
+
+    drawn.clear()
+    datasheet.plot_two_tone(model_tones(), {"lo": point, "hi": upper}, 0.5, None, None,
+                            "synthetic case", path)
+    assert not any(label and "model" in label and "IIP3" not in label for label, _ in drawn)

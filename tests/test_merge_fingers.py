@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_merge_fingers.py: parallel extracted fingers merged with m
+# test_merge_fingers.py: extracted fingers as PCells or merged with m
 # ----------------------------------------------------------------------------
 
 import re
@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from conftest import CASES, REPO, run_deck
-from layout.merge_fingers import NetlistError, merge
+from layout.merge_fingers import NetlistError, merge, schematic_pcells
 
 SCRIPT = REPO / "layout" / "merge_fingers.py"
 
@@ -96,3 +96,89 @@ def test_missing_and_binary_files_fail(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert "merge_fingers" in done.stderr
+
+
+# ---------------------------------------------------------------- one device a PCell
+
+SCHEMATIC = CASES / "fingers_schematic.spice"
+EXTRACTED = CASES / "fingers_extracted.spice"
+
+
+def as_pcells(text):
+    merged, _, _ = merge(text, "extracted", schematic_pcells(SCHEMATIC, "steer"))
+    return merged
+
+
+def by_name(text):
+    return {line.split()[0]: line for line in text.splitlines() if line[:1] in "xX" and "sg13_" in line}
+
+
+def test_schematic_nets_follow_the_hierarchy():
+    pcells = schematic_pcells(SCHEMATIC, "steer")
+    names = {name: key for key, devices in pcells.items() for name, _ in devices}
+
+    assert names["xh1_xm"] == ("d", "vbh", "s", "vss", "sg13_lv_nmos", "4u", "0.13u")
+    assert names["xh2_xpd"][:4] == ("vbh", "xh2_hold", "vss", "vss")
+    assert names["xmain_xpd"][:4] == ("g", "xmain_hold", "vss", "vss")
+    assert names["xsw"] == ("g", "g", "vbh", "vss", "sg13_lv_nmos", "2u", "0.13u")
+    assert sorted(pcells[names["xh1_xm"]]) == [("xh1_xm", 2), ("xh2_xm", 2)]
+
+
+def test_one_line_per_schematic_device():
+    merged = as_pcells(EXTRACTED.read_text())
+    lines = by_name(merged)
+
+    assert sorted(lines) == sorted(["xmain_xm", "xmain_xpd", "xmain_xhold", "xh1_xm", "xh1_xpd", "xh1_xhold",
+                                    "xh2_xm", "xh2_xpd", "xh2_xhold", "xsw"])
+    unit = params(lines["xh1_xm"])
+    assert (unit["ng"], unit["w"], unit["rfmode"]) == ("2", "8u", "1")
+    assert "m" not in unit
+    assert float(unit["as"]) == pytest.approx((0.78 + 1.4 + 0.78 + 1.4) / 4 * 2 * 1e-12)
+    assert params(lines["xsw"])["ng"] == "2" and params(lines["xsw"])["w"] == "4u"
+    assert "rfmode" not in params(lines["xh1_xpd"])
+
+
+def test_capacitances_kept_and_dummies_left_out():
+    merged = as_pcells(EXTRACTED.read_text())
+
+    assert "C0 d vss 2.5e-14" in merged
+    assert "C1 vbh vss 1.2e-15" in merged
+    assert "vss vss vss vss" not in merged
+    assert "* 1 shorted dummy fingers left out" in merged
+
+
+@pytest.mark.parametrize("drop, extra, message", [
+    ("X5 ", "", "3 fingers drawn for xh1_xm xh2_xm, whose ng add up to 4"),
+    ("", "X20 d vbh s vss sg13_lv_nmos w=4u l=0.13u pre_layout=0 rfmode=1\n", "whose ng add up to 4"),
+    ("", "X20 d s s vss sg13_lv_nmos w=4u l=0.13u pre_layout=0\n", "match no schematic device"),
+    ("X1", "", "drawn for xmain_xm"),
+])
+def test_finger_mismatch_fails(drop, extra, message):
+    lines = [line for line in EXTRACTED.read_text().splitlines(keepends=True) if not (drop and line.startswith(drop))]
+    text = "".join(lines).replace(".ends steer", extra + ".ends steer")
+    with pytest.raises(NetlistError, match=message):
+        as_pcells(text)
+
+
+def test_device_without_fingers_fails():
+    text = "".join(line for line in EXTRACTED.read_text().splitlines(keepends=True)
+                   if not line.startswith(("X12", "X13")))
+    with pytest.raises(NetlistError, match="no fingers drawn for the schematic devices xsw"):
+        as_pcells(text)
+
+
+def test_mismatch_stops_the_command(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED.read_text().replace("X5 s vbh d", "X5 s vbl d"))
+    out = tmp_path / "pcells.spice"
+    done = subprocess.run([sys.executable, str(SCRIPT), "--as-pcells", "--schematic", str(SCHEMATIC),
+                           str(extracted), str(out)], capture_output=True, text=True)
+
+    assert done.returncode == 1
+    assert "merge_fingers:" in done.stderr and "3 fingers drawn for xh1_xm xh2_xm" in done.stderr
+    assert not out.exists()
+
+    done = subprocess.run([sys.executable, str(SCRIPT), "--as-pcells", "--schematic", str(SCHEMATIC),
+                           str(EXTRACTED), str(out)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "written as 10 devices" in done.stdout

@@ -147,3 +147,14 @@ def test_intercept_where_im3_meets_the_linear_fundamental():
 def test_available_power_of_the_iip3_bench_levels():
     assert float(model.available_dbm(11.25e-3)) == pytest.approx(-35.0, abs=0.01)
     assert float(model.available_dbm(28.25e-3)) == pytest.approx(-27.0, abs=0.01)
+
+
+def test_one_tone_compresses_a_third_as_much_as_two_tones():
+    gm, gm3, drive = 0.02, -0.3, 0.7
+    levels = np.array([-40.0, -20.0])
+    amplitude = drive * np.sqrt(8 * 50 * 1e-3 * 10 ** (levels / 10))
+    single = model.one_tone(levels, gm, gm3, drive, 2.0)
+    fundamental, _ = model.two_tone(levels, gm, gm3, drive, 2.0)
+    assert single == pytest.approx(2.0 * (gm * amplitude + 0.75 * gm3 * amplitude ** 3))
+    assert gm * amplitude * 2.0 - single == pytest.approx(
+        (gm * amplitude * 2.0 - fundamental) / 3, rel=1e-9)

@@ -55,3 +55,35 @@ def test_ngspice_error_fails_the_run(tmp_path):
     deck = "* broken\nr1 a 0 1k\nx1 a nosuchcell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(MeasurementError):
         model_bench.run(tmp_path, "broken", deck)
+
+
+def instance_nets(text, name):
+    line = next(line for line in text.splitlines() if line.split() and line.split()[0] == name)
+    return line.split()[1:-1]
+
+
+def test_every_deck_with_the_bias_holds_hg_high():
+    bias = {"op_d1": 0.45, "op_d2": 1.1, "vdd": 1.2, "op_g1": 0.6, "op_s1": 0.02}
+    whole, _ = model_bench.whole_deck(1.2)
+    match, _ = model_bench.match_deck(bias)
+    decks = {"whole": whole, "match": match, **model_bench.block_decks(bias)}
+    for name, text in decks.items():
+        assert "vhg   hg0  0   1.2" in text and "rhg   hg0  hg  1k" in text, name
+    assert instance_nets(whole, "xdut")[4] == "hg"
+    assert instance_nets(decks["input"], "xblk")[4] == "hg"
+    assert instance_nets(decks["cascode"], "xblk")[4] == "hg"
+
+
+def test_decks_match_the_ports_of_the_top_and_the_blocks():
+    from conftest import CASES
+    from gazlna.cut import cut
+    from gazlna.netlist import flatten, read_file
+
+    top = read_file(model_bench.TOP)["gazlna"]
+    whole, _ = model_bench.whole_deck(1.2)
+    assert len(instance_nets(whole, "xdut")) == len(top.ports)
+
+    pieces = cut(flatten(read_file(CASES / "core_flat.spice"), "gazlna", leaves={"coil"}))
+    bias = {"op_d1": 0.45, "op_d2": 1.1, "vdd": 1.2}
+    for name, text in model_bench.block_decks(bias).items():
+        assert len(instance_nets(text, "xblk")) == len(pieces.blocks[name].ports), name

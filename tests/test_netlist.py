@@ -26,14 +26,17 @@ def test_flatten_prefixes_inner_nets_as_the_extraction_does():
     assert nets["xm1a_xinput"] == ["d1", "xinput_g1", "ls", "vss"]
     assert nets["xmr_xbias"] == ["iref", "iref", "xbias_nr", "vss"]
     assert nets["xrl_xbias"] == ["vb1", "vb2", "vss"]
-    assert len(core.devices) == 12
+    assert nets["xm2_s1_xcascode"] == ["vdd", "vbl", "s2", "vss"]
+    assert nets["xmph_xstep"] == ["vb2", "xstep_hgn", "vbh", "vdd"]
+    assert len(core.devices) == 25
 
 
 def test_leaves_stay_calls():
     top = flatten(read_file(CASES / "core_blocks.spice"), "gazlna", leaves={"coil"})
     nets = {d.name: (d.nets, d.model) for d in top.devices}
     assert nets["xlm"] == (["d1", "s2"], "coil")
-    assert nets["xm2_xcore_xcascode"][0] == ["d2", "xcore_vb2", "s2", "vss"]
+    assert nets["xm2_m_xcore_xcascode"][0] == ["d2", "xcore_vb2", "s2", "vss"]
+    assert nets["xm2_h1_xcore_xcascode"][0] == ["d2", "xcore_vbh", "s2", "vss"]
 
 
 def test_primitive_lines_and_round_trip():

@@ -110,11 +110,32 @@ def test_shares_add_up_and_stray_device_goes_to_other():
 
     assert sum(result.shares.values()) == pytest.approx(result.factor - 1, rel=1e-12)
     assert list(result.shares) == list(DEFAULT_ORDER) + [OTHER]
-    expected = {"match": 1.0, "gate": 1.0, "input": 3.0, "cascode": 0.5,
-                "load": 2.25, "bias": 0.125, OTHER: 0.75}
+    expected = {"match": 1.0, "gate": 1.0, "input": 3.0, "cascode": 0.5, "steering": 0.0,
+                "load": 2.25, "bias": 0.125, "step": 0.0, OTHER: 0.75}
     for group, value in expected.items():
         assert result.shares[group] == pytest.approx(value * 1e-18 * scale, rel=1e-12), group
     assert result.members[OTHER] == ["onoise_r.xdut.xcore.xunknown.r1"]
+
+
+def test_steering_units_and_step_switches_have_own_groups():
+    vectors, powers = synthetic_plot()
+    extra = {"onoise_n.xdut.xcore.xcascode.xm2_s3.nsg13_lv_nmos": 0.25e-18,
+             "onoise_n.xdut.xcore.xcascode.xm2_m.nsg13_lv_nmos":  0.5e-18,
+             "onoise_n.xdut.xcore.xcascode.xm2_h5.nsg13_lv_nmos": 0.125e-18,
+             "onoise_n.xdut.xcore.xstep.xmph.nsg13_lv_pmos":      0.375e-18,
+             "onoise_rhg":                                        0.0625e-18}
+    for name, value in extra.items():
+        vectors[name] = np.array([np.sqrt(value)])
+    s_out = sum(powers.values()) + sum(extra.values())
+    vectors["onoise_spectrum"] = np.array([np.sqrt(s_out)])
+    vectors["inoise_spectrum"] = np.array([np.sqrt(s_out) / 3.0])
+    result = noise_breakdown(vectors, F_RF)
+    scale  = 1.0 / (9.0 * KTRS)
+
+    assert result.shares["steering"] == pytest.approx(0.25e-18 * scale, rel=1e-12)
+    assert result.shares["cascode"]  == pytest.approx(1.125e-18 * scale, rel=1e-12)
+    assert result.shares["step"]     == pytest.approx(0.4375e-18 * scale, rel=1e-12)
+    assert sum(result.shares.values()) == pytest.approx(result.factor - 1, rel=1e-12)
 
 
 def test_caller_table_and_subpart_rule():
@@ -152,8 +173,9 @@ def test_default_groups_on_kit_devices(kit_noise_run):
     gain2  = vectors["onoise_spectrum"][index] ** 2 / vectors["inoise_spectrum"][index] ** 2
 
     assert sum(result.shares.values()) == pytest.approx(result.factor - 1, rel=1e-9)
+    # the case has no steering units and no step switches
     for group in DEFAULT_ORDER:
-        assert result.shares[group] > 0, group
+        assert (result.shares[group] > 0) == (group not in ("steering", "step")), group
 
     rgate = sum(vectors[f"onoise_n.xdut.xcore.xinput.xm1_{n}.nsg13_lv_nmos_rgate"][index] ** 2
                 for n in (1, 2))

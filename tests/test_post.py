@@ -10,8 +10,9 @@ import pytest
 from conftest import IIP3_EMF, IIP3_LEVELS, NUMBER, run_post, write_raw
 from gazlna.spectrum import available_dbm
 
-NF_FIGURES = ["nf_db", "nf_share_match", "nf_share_gate", "nf_share_input",
-              "nf_share_cascode", "nf_share_load", "nf_share_bias", "nf_share_other"]
+GROUPS     = ["match", "gate", "input", "cascode", "steering", "load", "bias", "step", "other"]
+NF_FIGURES = ["nf_db"] + [f"nf_share_{group}" for group in GROUPS]
+NF_LOW     = ["nf_low_db"] + [f"nf_low_share_{group}" for group in GROUPS]
 
 
 def assert_clean(code, lines, figures, names):
@@ -20,50 +21,92 @@ def assert_clean(code, lines, figures, names):
     assert list(figures) == names
 
 
+def both_modes(run, folder, pairs):
+    """Copy a run into folder, each high-gain file also as its low-gain name."""
+    for path in run.iterdir():
+        if path.is_file():
+            shutil.copy(path, folder / path.name)
+    for high, low in pairs:
+        shutil.copy(run / high, folder / low)
+    return folder
+
+
 # ---------------------------------------------------------------- ac
 
-def test_ac(pad_noise_run):
-    code, lines, figures = run_post("ac", pad_noise_run)
-    assert_clean(code, lines, figures, NF_FIGURES)
-    assert figures["nf_db"] == pytest.approx(3.0103, abs=0.02)
-    assert figures["nf_share_other"] == pytest.approx(1.0, abs=0.01)
-    assert all(figures[name] == 0 for name in NF_FIGURES[1:-1])
+AC_PAIRS   = [("ac_noise.raw", "ac_noise_low.raw")]
 
 
-def test_ac_on_kit_devices(kit_noise_run):
-    code, lines, figures = run_post("ac", kit_noise_run)
-    assert_clean(code, lines, figures, NF_FIGURES)
+def test_ac(pad_noise_run, tmp_path):
+    code, lines, figures = run_post("ac", both_modes(pad_noise_run, tmp_path, AC_PAIRS))
+    assert_clean(code, lines, figures, NF_FIGURES + NF_LOW)
+    for names in (NF_FIGURES, NF_LOW):
+        assert figures[names[0]] == pytest.approx(3.0103, abs=0.02)
+        assert figures[names[-1]] == pytest.approx(1.0, abs=0.01)
+        assert all(figures[name] == 0 for name in names[1:-1])
+
+
+def test_ac_on_kit_devices(kit_noise_run, tmp_path):
+    code, lines, figures = run_post("ac", both_modes(kit_noise_run, tmp_path, AC_PAIRS))
+    assert_clean(code, lines, figures, NF_FIGURES + NF_LOW)
     factor = 10 ** (figures["nf_db"] / 10)
     assert sum(figures[name] for name in NF_FIGURES[1:]) == pytest.approx(factor - 1, rel=1e-4)
+    assert figures["nf_low_db"] == figures["nf_db"]
+
+
+def test_ac_needs_the_low_gain_plot(pad_noise_run):
+    code, lines, _ = run_post("ac", pad_noise_run)
+    assert code == 1
+    assert lines[-1].startswith("Error:") and "ac_noise_low.raw" in lines[-1]
 
 
 # ---------------------------------------------------------------- sp
 
-def test_sp(pad_sp_run):
-    code, lines, figures = run_post("sp", pad_sp_run)
+def test_sp(pad_sp_run, tmp_path):
+    folder = both_modes(pad_sp_run, tmp_path, [("sp.raw", "sp_low.raw")])
+    code, lines, figures = run_post("sp", folder)
     assert_clean(code, lines, figures, ["s11_db", "s11_freq_ghz", "k_min", "k_freq_ghz",
-                                        "delta_max", "delta_freq_ghz", "delta_low"])
-    assert figures["s11_db"] == pytest.approx(-6.0206, abs=1e-3)
-    assert 2.40 <= figures["s11_freq_ghz"] <= 2.48
-    assert figures["k_min"] == pytest.approx(1.25, rel=1e-4)
+                                        "delta_max", "delta_freq_ghz", "delta_low",
+                                        "s11_low_db", "s11_low_freq_ghz", "k_low_min",
+                                        "k_low_freq_ghz", "delta_low_max",
+                                        "delta_low_freq_ghz"])
+    for mode in ("", "_low"):
+        assert figures[f"s11{mode}_db"] == pytest.approx(-6.0206, abs=1e-3)
+        assert 2.40 <= figures[f"s11{mode}_freq_ghz"] <= 2.48
+        assert figures[f"k{mode}_min"] == pytest.approx(1.25, rel=1e-4)
     assert figures["delta_max"] == pytest.approx(0.5, rel=1e-4)
+    assert figures["delta_low_max"] == pytest.approx(0.5, rel=1e-4)
     assert figures["delta_low"] == pytest.approx(0.5, rel=1e-4)
 
 
 # ---------------------------------------------------------------- tran
 
-def test_tran(tran_run):
-    code, lines, figures = run_post("tran", tran_run)
-    assert_clean(code, lines, figures, ["gain_db", "power_mw", "wake_us"])
-    assert figures["gain_db"] == pytest.approx(20 * np.log10(4), abs=1e-3)
-    assert figures["power_mw"] == pytest.approx(1.5 * 1.2, rel=1e-4)
-    assert figures["wake_us"] == pytest.approx(20e-3 * np.log(50), abs=1e-3)
+TRAN_PAIRS = [("tran.raw", "tran_low.raw")]
 
 
-def test_tran_supply_from_environment(tran_run):
-    code, lines, figures = run_post("tran", tran_run, SIGNOFF_VDD=1.08)
+def test_tran(tran_run, tmp_path):
+    code, lines, figures = run_post("tran", both_modes(tran_run, tmp_path, TRAN_PAIRS))
+    assert_clean(code, lines, figures, ["gain_db", "power_mw", "wake_us",
+                                        "gain_low_db", "power_low_mw", "wake_low_us"])
+    for mode in ("", "_low"):
+        assert figures[f"gain{mode}_db"] == pytest.approx(20 * np.log10(4), abs=1e-3)
+        assert figures[f"power{mode}_mw"] == pytest.approx(1.5 * 1.2, rel=1e-4)
+        assert figures[f"wake{mode}_us"] == pytest.approx(20e-3 * np.log(50), abs=1e-3)
+
+
+def test_tran_supply_from_environment(tran_run, tmp_path):
+    folder = both_modes(tran_run, tmp_path, TRAN_PAIRS)
+    code, lines, figures = run_post("tran", folder, SIGNOFF_VDD=1.08)
     assert code == 0, lines
     assert figures["power_mw"] == pytest.approx(1.5 * 1.08, rel=1e-4)
+    assert figures["power_low_mw"] == pytest.approx(1.5 * 1.08, rel=1e-4)
+
+
+def test_tran_low_gain_run_is_judged_apart(tmp_path):
+    stub_tran(tmp_path / "tran.raw", "i(vdd)", -1)
+    stub_tran(tmp_path / "tran_low.raw", "i(vdd)", -1, vb2_tau=0.2e-6)
+    code, lines, _ = run_post("tran", tmp_path)
+    assert code == 1
+    assert "tran_low.raw" in lines[-1] and "inside the window" in lines[-1]
 
 
 def stub_tran(path, current_name, current_sign, stop=0.75e-6, vb2_tau=None):
@@ -81,6 +124,7 @@ def stub_tran(path, current_name, current_sign, stop=0.75e-6, vb2_tau=None):
 
 def test_tran_accepts_branch_current_name(tmp_path):
     stub_tran(tmp_path / "tran.raw", "vdd#branch", -1)
+    stub_tran(tmp_path / "tran_low.raw", "vdd#branch", -1)
     code, lines, figures = run_post("tran", tmp_path)
     assert code == 0, lines
     assert figures["power_mw"] == pytest.approx(2.4, rel=1e-9)
@@ -111,11 +155,16 @@ def test_tran_rejects_a_supply_that_sinks_current(tmp_path):
 
 # ---------------------------------------------------------------- iip3
 
-def test_iip3(iip3_run):
-    code, lines, figures = run_post("iip3", iip3_run)
+IIP3_PAIRS = [("iip3_lo.raw", "iip3_low.raw")]
+
+
+def test_iip3(iip3_run, tmp_path):
+    code, lines, figures = run_post("iip3", both_modes(iip3_run, tmp_path, IIP3_PAIRS))
     assert_clean(code, lines, figures, ["iip3_dbm", "iip3_hi_dbm", "im3_slope",
-                                        "swing_d1_v", "swing_d2_v", "vds_m1_min_v"])
+                                        "swing_d1_v", "swing_d2_v", "vds_m1_min_v",
+                                        "iip3_low_dbm"])
     assert figures["iip3_dbm"] == pytest.approx(available_dbm(IIP3_EMF), abs=0.1)
+    assert figures["iip3_low_dbm"] == figures["iip3_dbm"]
     assert figures["im3_slope"] == pytest.approx(3.0, abs=0.05)
 
     # both tones peak together at 0.1 and 0.2 us; v(rfin) is half the EMF
@@ -129,6 +178,7 @@ def test_iip3(iip3_run):
 def test_iip3_levels_from_environment(iip3_run, tmp_path):
     for name in ("iip3_lo.raw", "iip3_hi.raw"):
         shutil.copy(iip3_run / name, tmp_path / name)
+    shutil.copy(iip3_run / "iip3_lo.raw", tmp_path / "iip3_low.raw")
     code, lines, figures = run_post("iip3", tmp_path, SIGNOFF_IIP3_LO=IIP3_LEVELS["lo"],
                                     SIGNOFF_IIP3_HI=IIP3_LEVELS["hi"])
     assert code == 0, lines
@@ -180,3 +230,164 @@ def test_unknown_bench(tmp_path):
     code, lines, _ = run_post("dc", tmp_path)
     assert code == 1
     assert lines[0].startswith("Error:")
+
+
+# ---------------------------------------------------------------- compression
+
+F_RF         = 2.44e9
+LEVELS       = [-30 + 2.5 * index for index in range(11)]
+DROPS_HIGH   = [0, 0, 0, 0, 0.1, 0.3, 0.7, 1.5, 2.5, 3.5, 4.5]
+DROPS_LOW    = [drop / 10 for drop in DROPS_HIGH]
+
+
+def emf_of(level):
+    return float(np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)))
+
+
+def stub_compression(folder, gains={1: 20.0, 0: 5.0}, drops={1: DROPS_HIGH, 0: DROPS_LOW}):
+    """Runs of the compression bench with set gains; d1 swings 4.5 times v(rfin)."""
+    time  = np.arange(24 * 40 + 1) / (40 * F_RF)
+    phase = 2 * np.pi * F_RF * time
+    lines = ["* hg level_dbm emf_v"]
+    for hg in (1, 0):
+        for index, (level, drop) in enumerate(zip(LEVELS, drops[hg]), start=1):
+            emf  = emf_of(level)
+            v_in = emf / 2 * np.cos(phase)
+            gain = 10 ** ((gains[hg] - drop) / 20)
+            write_raw(folder / f"compression_hg{hg}_{index}.raw", ("time", time), [
+                ("v(rfin)", v_in), ("v(rfout)", 0.6 + gain * np.cos(phase + 0.3) * emf / 2),
+                ("v(xdut.d1)", 0.6 + 4.5 * v_in), ("v(xdut.ls)", 0.1 + 0 * time)])
+            lines.append(f"{hg} {level:g} {emf:.6g}")
+    (folder / "compression_runs.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_compression(tmp_path):
+    code, lines, figures = run_post("compression", stub_compression(tmp_path))
+    assert code == 0, lines
+    assert figures["drop20_db"] == pytest.approx(0.1, abs=1e-4)
+    assert figures["drop20_low_db"] == pytest.approx(0.01, abs=1e-4)
+    assert figures["p1db_dbm"] == pytest.approx(-15 + 0.3 / 0.8 * 2.5, abs=1e-3)
+    assert figures["p1db_above_range"] == 0
+    assert figures["p1db_low_dbm"] == -5
+    assert figures["p1db_low_above_range"] == 1
+
+    peak_m20 = 10 ** ((5.0 - 0.01) / 20) * emf_of(-20) / 2
+    assert figures["swing_rfout_low_20_v"] == pytest.approx(peak_m20, rel=1e-3)
+    assert figures["vds_m1_min_v"] == pytest.approx(0.5 - 4.5 * emf_of(-5) / 2, rel=1e-6)
+    assert figures["gain_db_m27p5"] == pytest.approx(20.0, abs=1e-4)
+    assert figures["gain_low_db_m5"] == pytest.approx(5.0 - 0.45, abs=1e-4)
+    assert figures["swing_d1_m30"] == pytest.approx(4.5 * 0.01, rel=1e-6)
+    assert figures["vds_m1_min_low_m12p5"] == pytest.approx(0.5 - 4.5 * emf_of(-12.5) / 2,
+                                                             rel=1e-5)
+    assert sum(name.startswith("gain_db_m") for name in figures) == 11
+    assert figures["gain_drift_max_db"] == pytest.approx(0.0, abs=1e-4)
+
+    table = [line.split(",") for line in (tmp_path / "compression_levels.csv").read_text()
+             .splitlines() if not line.startswith("#")]
+    assert table[0] == ["level_dbm", "mode", "gain_db", "pout_dbm", "vds_m1_min_v",
+                        "swing_d1_v", "swing_rfout_v"]
+    assert len(table) == 23 and table[1][:2] == ["-30", "high"] and table[12][:2] == ["-30", "low"]
+    assert float(table[1][3]) == pytest.approx(-30 + 20.0, abs=1e-3)
+
+
+def test_compression_gain_that_still_moves(tmp_path):
+    stub_compression(tmp_path)
+    time  = np.arange(24 * 40 + 1) / (40 * F_RF)
+    v_in  = 0.01 * np.cos(2 * np.pi * F_RF * time)
+    creep = 10 * (1 + 0.1 * time / time[-1])
+    write_raw(tmp_path / "compression_hg1_2.raw", ("time", time), [
+        ("v(rfin)", v_in), ("v(rfout)", creep * v_in), ("v(xdut.d1)", 0.6 + v_in),
+        ("v(xdut.ls)", 0 * time)])
+    code, lines, _ = run_post("compression", tmp_path)
+    assert code == 1
+    assert "compression_hg1_2.raw" in lines[-1] and "moves" in lines[-1]
+
+
+def test_compression_gain_that_moves_deep_in_compression(tmp_path):
+    stub_compression(tmp_path)
+    time  = np.arange(24 * 40 + 1) / (40 * F_RF)
+    v_in  = emf_of(-5) / 2 * np.cos(2 * np.pi * F_RF * time)
+    creep = 5 * (1 + 0.1 * time / time[-1])
+    write_raw(tmp_path / "compression_hg1_11.raw", ("time", time), [
+        ("v(rfin)", v_in), ("v(rfout)", creep * v_in), ("v(xdut.d1)", 0.6 + v_in),
+        ("v(xdut.ls)", 0 * time)])
+    code, lines, figures = run_post("compression", tmp_path)
+    assert code == 0, lines
+    assert figures["gain_drift_max_db"] == pytest.approx(20 * np.log10(1.0625 / 1.0375), abs=0.01)
+
+
+def test_compression_without_a_run_at_minus_20(tmp_path):
+    stub_compression(tmp_path)
+    path = tmp_path / "compression_runs.txt"
+    path.write_text(path.read_text().replace("1 -20 ", "1 -19 ").replace("0 -20 ", "0 -19 "))
+    code, lines, _ = run_post("compression", tmp_path)
+    assert code == 1 and "no run at -20 dBm" in lines[-1]
+
+
+def test_compression_missing_run(tmp_path):
+    stub_compression(tmp_path)
+    (tmp_path / "compression_hg0_11.raw").unlink()
+    code, lines, _ = run_post("compression", tmp_path)
+    assert code == 1 and "compression_hg0_11.raw" in lines[-1]
+
+
+# ---------------------------------------------------------------- mode
+
+EDGE = 50e-9
+TAU  = 50e-9
+
+
+def bump(time, size, width=20e-9):
+    """size at EDGE + width, rising and falling as x e^(1 - x)."""
+    x = np.clip(time - EDGE, 0.0, None) / width
+    return size * x * np.exp(1 - x)
+
+
+def stub_mode(path, gain_from, gain_to, vb2_droop, s2_droop, idd_peak):
+    time  = np.arange(int(1.2e-6 * F_RF * 32) + 1) / (32 * F_RF)
+    tone  = np.cos(2 * np.pi * F_RF * time)
+    after = np.exp(-np.clip(time - EDGE, 0.0, None) / TAU)
+    gain  = gain_to + (gain_from - gain_to) * after
+    ripple = 0.005 * np.sin(2 * np.pi * F_RF * time)
+    return write_raw(path, ("time", time), [
+        ("v(rfin)", 3e-3 * tone), ("v(rfout)", 0.6 + 3e-3 * gain * tone),
+        ("i(vdd)", -(1.96e-3 + bump(time, idd_peak) + 1e-4 * tone)),
+        ("v(xdut.xcore.vb2)", 0.9 * (1 - bump(time, vb2_droop)) + ripple),
+        ("v(xdut.s2)", 0.42 * (1 + bump(time, s2_droop)) + ripple)])
+
+
+def settle_of(gain_from, gain_to, band_db=0.5):
+    """Time after EDGE at which the exponential enters the band about gain_to."""
+    limit = 10 ** (np.sign(gain_from - gain_to) * band_db / 20) * gain_to - gain_to
+    return TAU * np.log((gain_from - gain_to) / limit)
+
+
+def test_mode(tmp_path):
+    high, low = 10.0, 10 ** (5 / 20)
+    stub_mode(tmp_path / "mode_down.raw", high, low, 0.074, 0.05, 0.39e-3)
+    stub_mode(tmp_path / "mode_up.raw", low, high, 0.086, -0.03, 0.2e-3)
+    code, lines, figures = run_post("mode", tmp_path)
+    assert code == 0, lines
+    assert list(figures) == ["settle_us", "settle_down_us", "settle_up_us",
+                             "droop_vb2_pct", "droop_vb2_down_pct", "droop_vb2_up_pct",
+                             "droop_s2_pct", "droop_s2_down_pct", "droop_s2_up_pct",
+                             "idd_overshoot_pct", "idd_overshoot_down_pct",
+                             "idd_overshoot_up_pct"]
+    assert figures["settle_down_us"] == pytest.approx(settle_of(high, low) * 1e6, abs=2e-3)
+    assert figures["settle_up_us"] == pytest.approx(settle_of(low, high) * 1e6, abs=2e-3)
+    assert figures["settle_us"] == max(figures["settle_down_us"], figures["settle_up_us"])
+    assert figures["droop_vb2_down_pct"] == pytest.approx(7.4, abs=0.01)
+    assert figures["droop_vb2_pct"] == pytest.approx(8.6, abs=0.01)
+    assert figures["droop_s2_pct"] == pytest.approx(5.0, abs=0.01)
+    assert figures["droop_s2_up_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["idd_overshoot_pct"] == pytest.approx(0.39 / 1.96 * 100, abs=0.02)
+    assert figures["idd_overshoot_up_pct"] == pytest.approx(0.2 / 1.96 * 100, abs=0.02)
+
+
+def test_mode_edge_that_steps_nothing(tmp_path):
+    stub_mode(tmp_path / "mode_down.raw", 10.0, 10.0, 0.01, 0.01, 0.1e-3)
+    stub_mode(tmp_path / "mode_up.raw", 1.8, 10.0, 0.01, 0.01, 0.1e-3)
+    code, lines, _ = run_post("mode", tmp_path)
+    assert code == 1
+    assert "mode_down.raw" in lines[-1] and "steps the gain" in lines[-1]

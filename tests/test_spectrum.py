@@ -6,9 +6,11 @@ import numpy as np
 import pytest
 
 from gazlna import MeasurementError
-from gazlna.post import wake_time
+from gazlna.post import (compression_point, droop_pct, level_tag, overshoot_pct,
+                         settle_after, wake_time)
 from gazlna.spectrum import (available_dbm, gain_db, im3_slope, peak_swing, phasor,
-                             running_mean, settle_time, two_tone, window_mean, window_min)
+                             running_mean, running_phasor, settle_time, two_tone,
+                             window_mean, window_min)
 
 F1 = 2.44e9
 F2 = 2.45e9
@@ -168,3 +170,65 @@ def test_wake_takes_the_later_of_current_and_bias(taus):
     v_b2  = 0.8 * (1 - np.exp(-after / taus[1])) * (time > 50e-9)
     expected = max(taus[0] * np.log(50), taus[1] * np.log(100))
     assert wake_time(time, i_vdd, v_b2) - 50e-9 == pytest.approx(expected, abs=0.3e-9)
+
+
+# ---------------------------------------------------------------- sliding DFT
+
+def test_running_phasor_follows_an_amplitude_step():
+    time = uneven_time(0.0, 100e-9, 50, freq=F1)
+    amplitude = np.where(time < 50e-9, 0.2, 0.05)
+    centres, values = running_phasor(time, amplitude * np.cos(2 * np.pi * F1 * time + 0.7)
+                                     + 0.3, F1, 10, 100e-9)
+    early = centres < 45e-9
+    late  = centres > 55e-9
+    assert np.abs(values[early]) == pytest.approx(0.2, rel=2e-3)
+    assert np.abs(values[late]) == pytest.approx(0.05, rel=2e-3)
+    assert np.angle(values[late]) == pytest.approx(0.7, abs=0.01)
+
+
+def test_running_phasor_needs_whole_cycles_of_data():
+    time = np.linspace(0.0, 2e-9, 200)
+    with pytest.raises(MeasurementError, match="shorter than"):
+        running_phasor(time, np.cos(2 * np.pi * F1 * time), F1, 10, 2e-9)
+
+
+# ---------------------------------------------------------------- compression point
+
+def test_compression_point_between_levels():
+    levels = [-30, -27.5, -25, -22.5, -20]
+    gains  = [20.0, 20.1, 19.6, 18.6, 17.0]
+    # falls of -0.1, 0.4, 1.4: 1 dB lies 0.6 of the way from -25 to -22.5
+    assert compression_point(levels, gains) == (pytest.approx(-25 + 0.6 * 2.5), False)
+
+
+def test_compression_point_on_a_level():
+    assert compression_point([-30, -25, -20], [10.0, 9.0, 7.0]) == (-25.0, False)
+
+
+def test_compression_point_above_the_range():
+    assert compression_point([-30, -25, -20], [10.0, 9.5, 9.1]) == (-20.0, True)
+
+
+def test_level_tags():
+    assert [level_tag(level) for level in (-30, -27.5, -5, 0, 2.5)] == \
+        ["m30", "m27p5", "m5", "p0", "p2p5"]
+
+
+# ---------------------------------------------------------------- edge figures
+
+def test_settle_after_takes_the_last_excursion():
+    time   = np.linspace(0.0, 1e-6, 1001)
+    values = np.zeros(time.size)
+    values[[100, 300, 301]] = [2.0, -0.6, 0.4]
+    assert settle_after(time, values, 0.0, 0.5, 50e-9) == pytest.approx(300e-9)
+    assert settle_after(time, values, 0.0, 0.5, 400e-9) == 400e-9
+
+
+def test_droop_and_overshoot_ignore_the_tone():
+    time  = np.arange(int(200e-9 * F1 * 40) + 1) / (40 * F1)
+    tone  = 0.05 * np.cos(2 * np.pi * F1 * time)
+    dip   = np.where((time > 80e-9) & (time < 100e-9), 0.1, 0.0)
+    assert droop_pct(time, 1.0 - dip + tone, (25e-9, 50e-9), 50e-9, 200e-9) == \
+        pytest.approx(10.0, abs=1e-6)
+    assert overshoot_pct(time, 2.0 + 2 * dip + tone, 50e-9, (150e-9, 200e-9)) == \
+        pytest.approx(10.0, abs=1e-6)

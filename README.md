@@ -11,11 +11,12 @@ The signal path and the bias are shown below.
          Lg      Cin                 Lm                        vdd --+-------+------+
 rfin --(coil)-lg--||--g1--+   d1---(coil)---s2--+                 Ld      Rdeq     Ct
                           |    |             |   |                 |       |       |
-                   M1 gate|   Cd1           Cs2  M2 source   d2 ---+-------+-------+--||-- rfout
-          vb1 --Rb--------+    |             |   M2 gate = vb2 --||-- vss          Cc   (mixer)
-                   M1 source = ls            |                    Cbyp
-                   ls --(coil Ls)-- vss     vss
-iref, en --> lna_bias (replica of M1 and M2, enable) --> vb1, vb2
+                   M1 gate|   Cd1           Cs2  M2 sources  d2 ---+-------+-------+--||-- rfout
+          vb1 --Rb--------+    |             |   main unit, gate vb2    |          Cc   (mixer)
+                   M1 source = ls            |   high-gain units, gate vbh, drains on d2
+                   ls --(coil Ls)-- vss     vss  steering units, gate vbl, drains on vdd
+iref, en --> lna_bias (replica of M1 and M2, enable) --> vb1, vb2 (Cbyp to vss)
+hg, en --> lna_step (NAND, transmission gates) --> vb2 to vbh (hg high) or to vbl (hg low)
 ```
 
 The blocks are listed in the next table. Every MOS of M1, M2 and their replicas is made of 4 um fingers at L = 0.13 um.
@@ -24,11 +25,23 @@ The blocks are listed in the next table. Every MOS of M1, M2 and their replicas 
 |---|---|---|---|
 | coil | spice/coil.spice | L with series R = 2 pi 2.44 GHz L / 10 | a b (l) |
 | lna_input | spice/lna_input.spice | M1 (8 x 8 fingers), Cin, Cex, Rb, Cd1 (0.44 pF) | lg ls d1 vb1 vss |
-| lna_cascode | spice/lna_cascode.spice | M2 (8 x 16 fingers), Cs2 (0.60 pF), Cbyp | s2 d2 vb2 vss |
+| lna_cascode | spice/lna_cascode.spice | M2 as eleven units of 16 fingers (one main, five high-gain, five steering), Cs2 (0.87 pF), Cbyp (6.5 pF) | s2 d2 vb2 vbh vbl vdd vss |
 | lna_tank | spice/lna_tank.spice | Rdeq (540 ohm), Ct, Cc | d2 rfout vdd vss |
-| lna_bias | spice/lna_bias.spice | reference mirror (10 uA times 10.5), replica of M1 and M2 at 1/16 (4 and 8 fingers), vb2 source and diode, start-up clamp, enable gates | iref en vb1 vb2 vdd vss |
-| lna_core | spice/lna_core.spice | the four blocks; the drawn core | lg ls d1 s2 d2 rfout iref en vdd vss |
-| gazlna | spice/gazlna.spice | lna_core and the coils Lg = 4.96 nH, Ls = 1.75 nH, Lm = 7 nH, Ld = 4 nH | rfin rfout iref en vdd vss |
+| lna_bias | spice/lna_bias.spice | reference mirror (10 uA times 10.5), replica of M1 and the six conducting units of M2 at 1/16 (4 and 6 fingers), 40 uA vb2 source and diode, start-up clamp, enable gates | iref en vb1 vb2 vdd vss |
+| lna_step | spice/lna_step.spice | NAND of hg and en, inverter, transmission gates from vb2 to vbh and vbl (300 um PMOS halves), pull-downs of the idle group | hg en vb2 vbh vbl vdd vss |
+| lna_core | spice/lna_core.spice | the five blocks; the drawn core | lg ls d1 s2 d2 rfout iref en hg vdd vss |
+| gazlna | spice/gazlna.spice | lna_core and the coils Lg = 4.96 nH, Ls = 1.75 nH, Lm = 7 nH, Ld = 4 nH | rfin rfout iref en hg vdd vss |
+
+The pins of gazlna are listed below.
+
+| pin | direction | function |
+|---|---|---|
+| rfin | in | RF input from a 50 ohm source, AC coupled inside the block |
+| rfout | out | mixer node, through Cc; its DC level is set by the mixer |
+| iref | in | 10 uA reference current sunk by the block; it rises to the reference's supply when en is low |
+| en | in | enable, active high, CMOS levels from vdd |
+| hg | in | gain select, CMOS levels from vdd: high for high gain, low for low gain (about 15 dB less); it must be driven while en is high |
+| vdd, vss | supply | 1.08 to 1.32 V, and ground |
 
 spice/lna_wires.spice holds the wire loads estimated before the core was drawn. Only scripts/lm_sweep.py includes it now, because the signed-off runs take the extracted capacitance.
 
