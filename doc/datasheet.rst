@@ -4,6 +4,10 @@ gazlna datasheet
 
 2.44 GHz low-noise amplifier for IEEE 802.15.4 receivers, IHP SG13G2
 
+The tables and plots of sections 4 to 9 below still show the circuit before
+the gain step. The README's results table gives both gain modes at every
+corner from the sign-off run.
+
 1 Description
 =============
 
@@ -63,6 +67,15 @@ right edges, with iref, en, vdd and vss in Metal4 on its left edge.
    * - en
      - input
      - enable, CMOS level: vdd turns the block on, vss turns it off
+   * - hg
+     - input
+     - gain select, CMOS level: vdd for high gain, vss for low gain (about
+       13 to 14 dB less on the extraction). hg must be driven while en is
+       high, because a mid-level hg half-opens both transmission gates.
+       While en is low hg is ignored: the NAND of lna_step holds both
+       groups at vss, a floating or mid-level hg draws no current (under
+       0.02 uA over the corners), and a change of hg takes effect when en
+       rises.
    * - vdd
      - supply
      - 1.08 to 1.32 V

@@ -375,6 +375,13 @@ fingers the loss against the plain cascode was 0.46 dB.
 4 Extracted view
 ================
 
+The sign-off now takes the one-device-a-PCell netlist of section 4.1
+(``merge_fingers.py --as-pcells``, build/extracted/lna_core_pcells.spice),
+which the kit's RF model was made for. The merged view below is kept for
+comparison, and the finger-by-finger view as the core_gain row of
+signoff/lna_core.toml. The figures of this section are from the layout
+before the gain step.
+
 Magic's netlist of the drawn core writes every finger as its own device.
 layout/merge_fingers.py writes each set of fingers on the same four nets,
 with the same model, size and mode, as one device with m = count, and

@@ -206,3 +206,73 @@ named in the README, unless a row says otherwise.
      - F3 draws the Metal4 channel tracks 0.2 um apart.
      - [[fault]] f3_track_space (drc, M4.b) and f3_track_space_rules
        (layout/rules.py, M4.e) in signoff/lna_core.toml.
+   * - S12
+     - The signed-off extraction simulated every finger as its own
+       one-finger RF device, each with the model's gate offset resistance,
+       which the kit's RF model assigns to a whole rfnmos PCell, so NF read
+       about 0.2 dB low and the gain about 1 dB high.
+     - misleads
+     - Sign-off on one device a PCell: ``merge_fingers.py --as-pcells``
+       writes each schematic MOS as one line with its ng and Magic's
+       capacitance, and fails when the finger sums differ from the
+       schematic. The finger view stays as a printed check.
+     - extracted key of signoff/gazlna.toml; every row at every corner on
+       that view (``signoff run signoff/gazlna.toml``); the finger view in
+       the core_gain row of signoff/lna_core.toml;
+       ``tests/test_merge_fingers.py``.
+   * - S13
+     - The two-tone plot drew the model's fundamental from its Taylor fit
+       up to 0 dBm, far past the transistors' 1 dB compression.
+     - misleads
+     - Model curves stop where the model's one-tone gain change stays
+       within 1 dB of the transistors'; the transistors' one-tone
+       compression is drawn beside them.
+     - compression bench in both modes at every corner;
+       doc/plots/two_tone.png and doc/plots/compression.png from
+       ``make datasheet``; ``tests/test_datasheet.py``.
+   * - T1
+     - In low gain the main and steering units share the noise that the
+       high impedance at s2 hides in high gain, so a large step costs
+       noise figure quickly.
+     - can block nf_low at ss_hot
+     - Step near 15 dB (one main unit of six conducting); nf_low row at
+       most 12 dB.
+     - ac bench prints nf_low_db and the low-gain shares with the steering
+       group apart at every corner; rows step and nf_low. Main unit 4.6 of
+       F - 1 at tt on the schematic; nf_low 10.74 dB at ss_hot on the
+       extraction (budget 10 dB, in signoff/pending).
+   * - T2
+     - Group gates charged from vb2 at an hg edge pull vb2 down, and added
+       bypass slows the wake-up.
+     - can block function and power
+     - No bypass of the group gates of their own; Cbyp 6.5 pF, ten times a
+       group's gate charge; vb2 branch 40 uA on 10 kohm; pull-downs of
+       about 10 uA, so the outgoing group hands its current over.
+     - tran in both modes at every corner (wake_us, wake_low_us); mode
+       bench prints droop_vb2_pct (7.6 % at most at tt on the extraction),
+       droop_s2_pct and idd_overshoot_pct; doc/design_notes.rst 1.20 to
+       1.22.
+   * - T3
+     - A mode bench with two edges in one short run cannot judge a 1 us
+       settle, and the compression bench had no CPU budget.
+     - the check cannot show what it claims
+     - Mode bench as two runs from the operating point, one per direction,
+       1.2 us each; compression bench of 11 levels in both modes.
+     - row mode_settle at every corner; bench times in the README.
+   * - T4
+     - Steering leaves M1 and d1 as they are, so low-gain linearity stays
+       that of the front end.
+     - misleads
+     - Low-gain rows judge the step, match, noise and the gain drop at
+       -20 dBm; iip3_low mirrors the locked -15 dBm.
+     - compression bench prints the least VDS of M1 and the swings at d1
+       and rfout at every level in both modes, at every corner including
+       ss_cold; rows drop20, drop20_low and iip3_low.
+   * - T5
+     - An hg inverter from vdd draws current with hg floating at mid-rail
+       even with en low.
+     - misleads
+     - hg is gated with en by a NAND in lna_step; the datasheet states that
+       hg must be driven while en is high.
+     - tran bench with en low and hg at vdd/2 through 1 Gohm prints
+       idd_off_hgmid_ua; row off_hg_mid (at most 1 uA).

@@ -72,46 +72,44 @@ The other targets are listed below.
 
 ## 3 Results
 
-The table below gives every row at the four locked corners. The extracted figures come from `signoff run signoff/gazlna.toml` in the clean-clone run of `.ci/run` on commit 27fe147 (SIGNOFF PASS), with lna_core simulated from its extraction and the coils from their SPICE model. signoff's own table calls these rows "met on the schematic", because the coils have no layout. The schematic figures come from `signoff sim signoff/gazlna.toml ac sp tran iip3 interstage model --schematic`, run by `make datasheet` in the same clone, which drops the extraction and has no wire loads. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). Each cell gives the extracted figure first and the schematic one after the slash.
+The table below gives every row at the four locked corners in both gain modes. The figures come from `signoff run signoff/gazlna.toml` in the clean-clone run of `.ci/run` on commit b8f0993 (SIGNOFF PASS), with lna_core simulated from its extraction written back as one device a PCell (build/extracted/lna_core_pcells.spice, section 4) and the coils from their SPICE model. signoff's own table calls these rows "met on the schematic", because the coils have no layout. The schematic runs of `make datasheet` were not repeated for this circuit, so the datasheet's schematic and model tables and its plots still show the circuit before the gain step. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain (dB) | at least 10 | 21.95 / 20.14 | 21.70 / 20.04 | 21.21 / 19.67 | 22.48 / 20.39 |
-| nf (dB) | at most 4.5 | 2.27 / 2.49 | 2.01 / 2.20 | 2.76 / 3.00 | 1.88 / 2.09 |
-| s11, 2.40 to 2.48 GHz (dB) | at most -8 | -21.8 / -29.5 | -25.2 / -20.8 | -19.3 / -27.8 | -25.3 / -24.7 |
-| k, least from 0.1 to 10 GHz | above 1 | 6.14 / 5.74 | 7.14 / 6.89 | 7.25 / 7.03 | 5.26 / 4.77 |
-| delta, largest from 0.1 to 10 GHz | below 1 | 0.985 / 0.985 | 0.984 / 0.984 | 0.983 / 0.983 | 0.987 / 0.987 |
-| power (mW) | at most 3.2 | 2.35 / 2.35 | | | |
-| iip3 (dBm) | at least -15 | -2.22 / -0.80 | | | |
-| gain_lv, mean less 3 sigma of 30 samples (dB) | at least 9 | | 21.36 / 19.87 | 20.88 / 19.48 | |
-| function_tt, tran gain (dB) | at least 10 | 21.88 / 20.09 | | | |
-| function, tran gain (dB) | at least 10 | 21.88 / 20.09 | 21.52 / 19.89 | 21.07 / 19.56 | 22.41 / 20.34 |
-| nf_stretch (dB) | at most 3.5 | 2.27 / 2.49 | | | |
-| model_nf (dB) | at most 0.5 | 0.0005 / 0.0004 | 0.00004 / 0.0004 | 0.0002 / 0.0004 | 0.0008 / 0.0007 |
-| interstage resonance (GHz), own row | 2.45 to 2.8 | 2.68 / 2.66 | 2.61 / 2.58 | 2.61 / 2.59 | 2.77 / 2.75 |
-| re_zin at 2.44 GHz (ohm), own row | at least 40 | 46.9 / 50.2 | 45.9 / 49.9 | 43.3 / 48.2 | 48.5 / 50.4 |
-| idd_spread, sigma/mean of 30 samples, own row | at most 0.05 | 0.036 / 0.029 | | | |
-| nf_mismatch, mean plus 3 sigma of 30 samples (dB), own row | at most 4.5 | | | 2.88 / 3.10 | |
+| gain (dB), high gain | at least 10 | 22.01 | 21.78 | 21.21 | 22.59 |
+| nf (dB), high gain | at most 4.5 | 2.73 | 2.41 | 3.33 | 2.25 |
+| s11, 2.40 to 2.48 GHz (dB) | at most -8 | -18.4 | -21.3 | -16.8 | -19.7 |
+| k, least from 0.1 to 10 GHz | above 1 | 7.29 | 8.26 | 8.45 | 6.36 |
+| delta, largest from 0.1 to 10 GHz | below 1 | 0.985 | 0.984 | 0.983 | 0.987 |
+| power (mW) | at most 3.2 | 2.38 | | | |
+| iip3 (dBm) | at least -15 | 0.54 | | | |
+| gain_lv, mean less 3 sigma of 30 samples (dB) | at least 9 | | 22.14 | 21.56 | |
+| function_tt and function, tran gain (dB) | at least 10 | 21.63 | 21.29 | 20.43 | 22.51 |
+| nf_stretch (dB) | at most 3.5 | 2.73 | | | |
+| model_nf (dB) | at most 0.5 | 0.003 | 0.002 | 0.003 | 0.003 |
+| interstage resonance (GHz), own row | 2.45 to 2.8 | 2.62 | 2.55 | 2.53 | 2.73 |
+| re_zin at 2.44 GHz (ohm), own row | at least 40 | 45.3 | 45.5 | 42.0 | 46.1 |
+| idd_spread, sigma/mean of 30 samples, own row | at most 0.05 | 0.045 | | | |
+| nf_mismatch, mean plus 3 sigma of 30 samples (dB), own row | at most 4.5 | | | 3.50 | |
+| step, high less low gain (dB), own row | 12 to 18 | 13.10 | 13.91 | 13.61 | 12.97 |
+| s11_low (dB), own row | at most -8 | -15.1 | -18.6 | -16.3 | -13.7 |
+| k_low, own row | above 1 | 53.2 | 60.7 | 62.0 | 46.0 |
+| delta_low, own row | below 1 | 0.985 | 0.984 | 0.983 | 0.987 |
+| nf_low (dB), own row | at most 12 | 9.43 | 9.19 | 10.74 | 8.28 |
+| drop20, gain drop at -20 dBm, high gain (dB), own row | at most 1 | 0.125 | 0.190 | 0.170 | 0.118 |
+| drop20_low, the same in low gain (dB), own row | at most 1 | 0.123 | 0.168 | 0.146 | 0.133 |
+| iip3_low (dBm), own row | at least -15 | -4.47 | | | |
+| power_low (mW), own row | at most 3.2 | 2.38 | | | |
+| mode_settle, after an hg edge (us), own row | at most 1 | 0.015 | 0.017 | 0.024 | 0.010 |
+| off_hg_mid, en low, hg at vdd/2 through 1 Gohm (uA), own row | at most 1 | 0.006 | 0.000 | 0.015 | 0.014 |
 
-The model_nf row compares the noise figure of the block-cascade model (section 6) with the whole amplifier's at each corner on the same view. The extraction raises the gain by about 1.8 dB and lowers the noise figure by about 0.2 dB, mostly because each extracted finger is simulated as a one-finger RF device with less gate resistance (section 4). The same ac bench with one device a PCell gives 2.46 dB at tt and 2.97 dB at ss_hot, so both views meet every noise row.
+The model_nf row compares the noise figure of the block-cascade model (section 6) with the whole amplifier's at each corner on the same view. The tran gain reads 0.3 dB below the ac gain in high gain, because the tran deck runs with chgtol = 1e-12 C (doc/design_notes.rst, section 1.25).
 
-The noise factor (F - 1) splits as follows on the schematic, from the schematic run above (nf_share figures of the ac bench). The shares cannot be grouped on the extraction, whose devices are renamed.
-
-| contributor | tt | ss_hot | budget at tt |
-|---|---|---|---|
-| match (Lg, Ls, Cin, Cex) | 0.205 | 0.245 | 0.27 |
-| gate resistance of M1 | 0.054 | 0.059 | 0.05 |
-| input device M1 | 0.232 | 0.293 | 0.40 |
-| cascode (M2, Lm, Cd1, Cs2) | 0.181 | 0.246 | 0.12 |
-| load (Ld, tank, mixer) | 0.094 | 0.143 | 0.15 |
-| bias (Rb, lna_bias, reference) | 0.008 | 0.010 | 0.03 |
-| total | 0.775 (2.49 dB) | 0.996 (3.00 dB) | 1.02 (3.05 dB) |
-
-Further figures of the extracted run at tt are a supply current of 1.96 mA, of which 151 uA is bias, wake-up 0.40 us after en rises (0.39 to 0.41 us at the other corners), an off current below 0.01 uA with iref at 1.2 V, VDS of M1 of 0.40 V, d(vb2)/d(vdd) of 0.146, an IM3 slope of 3.22, a least VDS of M1 of 0.283 V during the -27 dBm tones, and peak swings of 0.134 V at d1 and 0.342 V at d2 at -27 dBm per tone. `make headroom` gives VDS of M1 at least 0.311 V and vb2's source at least 45 mV above its saturation voltage over 30 samples at ss_cold, on the schematic.
+Further figures of the same run follow. At tt the block draws 1.98 mA, of which 173 uA is bias. The wake-up after en rises is 0.42 us at tt in both modes and 0.41 to 0.49 us at the other corners. The input 1 dB compression point is -14.9 dBm at tt in high gain and -13.7 dBm in low gain (-16.0 and -15.5 dBm at ss_cold), and the peak swing at rfout at -20 dBm in low gain is 0.065 to 0.080 V. At an hg edge vb2 moves by 7.6 % at most at tt (mode bench, droop_vb2_pct). The noise groups of the ac bench match the schematic's instance paths, so on the extraction, where lna_core is flattened, most of the noise factor falls under "other". The shares on the schematic are printed by the ac bench of `signoff sim --schematic`; at tt the cascode group, mostly its main unit, gives 4.6 of F - 1 in low gain and the steering units 0.30 (doc/design_notes.rst, section 1.20).
 
 ## 4 Layout
 
-The core is 379.5 um by 106.4 um (40367 um2), without the coils. layout/lna_core.py reads every size from the netlist, makes each distinct kit PCell once (rfnmos and rfpmos for every MOS, cmim, rppd), places M1 and M2 in two rows with their replica fingers spread among the units and two-finger dummies at the ends, and wires and labels the core with gdstk. lg, ls, d1, s2, d2 and rfout are TopMetal1 pins on the lower and right edges, and iref, en, vdd and vss are Metal4 pins on the left edge.
+The core is 418.0 um by 134.9 um (56385 um2), without the coils, against 40367 um2 before the gain step; the 6.5 pF Cbyp sets its height. M2's row holds the eleven units in the order H S H S S M H H S S H (H high-gain, S steering, M main), with the six replica fingers spread among them, so that the centroid of every group lies on the main unit. layout/lna_core.py reads every size from the netlist, makes each distinct kit PCell once (rfnmos and rfpmos for every MOS, cmim, rppd), places M1 and M2 in two rows with their replica fingers spread among the units and two-finger dummies at the ends, and wires and labels the core with gdstk. lg, ls, d1, s2, d2 and rfout are TopMetal1 pins on the lower and right edges, and iref, en, vdd and vss are Metal4 pins on the left edge.
 
 ![lna_core layout](layout/lna_core.png)
 
@@ -153,14 +151,14 @@ The benches are plain ngspice decks in benches/, and the figures that need spect
 | model | command bench: the whole amplifier's .ac and .noise, then the input, cascode and tank blocks through .sp with noise, cascaded in scikit-rf, and a DC sweep of M1 | nf_db, gain_db, iip3_dbm, nf_error_db, the transistors' figures, band errors from 2.3 to 2.6 GHz | 2 s |
 | headroom | .op, schematic only, run by `make headroom` | VDS against VDsat of M1, its replica and vb2's source | not in that run |
 
-signoff/gazlna.toml simulates the core from build/extracted/lna_core_merged.spice, which layout/merge_fingers.py writes from Magic's netlist with each set of parallel fingers as one device with m. It agrees with Magic's finger-by-finger netlist within 0.0001 dB on the ac and sp figures, and a 0.15 us transient takes 18 s on it against 326 s on Magic's netlist (doc/design_notes.rst, section 4). signoff/lna_core.toml simulates Magic's own netlist.
+signoff/gazlna.toml simulates the core from build/extracted/lna_core_pcells.spice, which layout/merge_fingers.py --as-pcells writes from Magic's netlist with the fingers of each schematic MOS as one device with its ng and Magic's capacitance kept, the view the kit's RF model describes; it stops with an error when the finger sums differ from the schematic. The view with fingers merged by m (build/extracted/lna_core_merged.spice) is kept for comparison, and signoff/lna_core.toml simulates Magic's own finger-by-finger netlist, whose core_gain row is the printed finger-view check.
 
 The model bench (gazlna/model_bench.py, equations in gazlna/model.py) cuts gazlna, coils included, into its input, cascode and tank blocks at d1 and d2 (gazlna/cut.py), runs each block's `.sp` with noise at the corner, cascades the noisy two-ports in scikit-rf and compares the noise figure and gain with the whole amplifier's on the same netlist. It agrees within 0.001 dB of noise figure and 0.03 dB of gain from 2.3 to 2.6 GHz at every corner, and takes IIP3 from a DC sweep of M1 (-1.43 dBm at tt on the extraction, against -2.22 dBm from the iip3 bench). doc/design_notes.rst (section 7) gives its method, what each equation leaves out and its time against the transistor runs.
 
-Two planted circuit faults in spice/gazlna.spice are [[fault]] entries of signoff/gazlna.toml. F1 (tests/faults/f1_ls_to_vdd.patch) returns Ls to vdd, so M1 carries no current, and the sp bench fails s11 at every corner (-2.6 to -2.0 dB). F2 (tests/faults/f2_lg_decimal.patch) writes Lg as 49.6 nH, and the ac bench fails nf at every corner (15.0 to 17.7 dB), while the model's noise figure rises with the transistors' and nf_error_db stays below 0.001 dB. A slip inside lna_core's schematic does not reach the benches, because the drawn wiring does not follow the netlist. signoff then refuses the extraction as not of that cell, and LVS in signoff/lna_core.toml judges the slip.
+Three planted circuit faults in spice/gazlna.spice are [[fault]] entries of signoff/gazlna.toml. F4 (tests/faults/f4_hg_to_en.patch) ties the core's hg to en, so the block never leaves high gain, and the step row catches it on the ac bench. F1 (tests/faults/f1_ls_to_vdd.patch) returns Ls to vdd, so M1 carries no current, and the sp bench fails s11 at every corner (-2.6 to -2.0 dB). F2 (tests/faults/f2_lg_decimal.patch) writes Lg as 49.6 nH, and the ac bench fails nf at every corner (15.0 to 17.7 dB), while the model's noise figure rises with the transistors' and nf_error_db stays below 0.001 dB. A slip inside lna_core's schematic does not reach the benches, because the drawn wiring does not follow the netlist. signoff then refuses the extraction as not of that cell, and LVS in signoff/lna_core.toml judges the slip.
 
 The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the finger merge against ngspice, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables and noise shares, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
 
-The whole of `.ci/run` on a clean clone took 4.2 minutes on 8 cores, with an empty HOME (commit 27fe147, both configurations SIGNOFF PASS).
+The whole of `.ci/run` on a clean clone took 9.7 minutes on 8 cores, with an empty HOME (commit b8f0993, both configurations SIGNOFF PASS, F1 to F4 caught).
 
 doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: a tool gap in the kit's DRC deck and two budget misses. doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
