@@ -67,7 +67,7 @@ extract: layout
 	$(PY) layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
 
 # ---------------------------------------------------------------- own checks
-.PHONY: rules crossings headroom
+.PHONY: rules crossings headroom en-cycle
 
 CROSSINGS_OUT ?= build/crossings
 
@@ -82,6 +82,11 @@ crossings: extract
 headroom: setup
 	signoff sim benches/crossings.toml headroom --schematic --corner ss_cold --samples 30 --out build/headroom
 	@cat build/headroom/spec/table.md
+
+# hg changed while en is low, on the extraction.
+en-cycle: extract
+	signoff sim benches/crossings.toml en_cycle --corner tt,ss_hot --samples 0 --out build/en_cycle -j 2
+	@cat build/en_cycle/spec/table.md
 
 clean:
 	rm -rf build

@@ -36,6 +36,7 @@ COMP_RAW      = "compression_hg{hg}_{index}.raw"
 COMP_CSV      = "compression_levels.csv"
 MODE_DOWN_RAW = "mode_down.raw"
 MODE_UP_RAW   = "mode_up.raw"
+EN_CYCLE_RAW  = "en_cycle.raw"
 
 FREQUENCY     = "frequency"
 TIME          = "time"
@@ -80,6 +81,9 @@ MODE_FINAL    = (1.1e-6, 1.2e-6)       # s, 244 cycles at the end of the run
 MODE_CYCLES   = 10                     # RF cycles in the sliding gain
 MODE_BAND     = 0.5                    # dB, settled gain
 MODE_STEP     = 3.0                    # dB, least gain step that proves the edge
+
+EN_OFF        = (200e-9, 245e-9)       # s, en low, after hg has fallen at 150 ns
+EN_BACK       = 250e-9                 # s, en rises with hg low
 
 
 # ---------------------------------------------------------------- benches
@@ -142,14 +146,14 @@ def post_tran(folder):
             "wake_low_us":  low["wake_us"]}
 
 
-def tran_figures(path):
-    source = str(path)
+def waveforms(path, *names):
+    """The time axis and the named vectors of a transient raw file."""
     vectors, _ = read_raw(path)
-    time  = need(vectors, TIME, source)
-    v_in  = need(vectors, V_RFIN, source)
-    v_out = need(vectors, V_RFOUT, source)
-    i_vdd = need(vectors, I_VDD, source)
-    v_b2  = need(vectors, V_VB2, source)
+    return [need(vectors, name, str(path)) for name in (TIME, *names)]
+
+
+def tran_figures(path):
+    time, v_in, v_out, i_vdd, v_b2 = waveforms(path, V_RFIN, V_RFOUT, I_VDD, V_VB2)
     vdd   = env_float(ENV_VDD, VDD_DEFAULT)
     t0, t1 = TRAN_WINDOW
 
@@ -370,14 +374,7 @@ def post_mode(folder):
 
 def mode_edge(path):
     """Settle time, droops of vb2 and s2 and supply overshoot of one hg edge."""
-    source = str(path)
-    vectors, _ = read_raw(path)
-    time  = need(vectors, TIME, source)
-    v_in  = need(vectors, V_RFIN, source)
-    v_out = need(vectors, V_RFOUT, source)
-    v_b2  = need(vectors, V_VB2, source)
-    v_s2  = need(vectors, V_S2, source)
-    i_vdd = need(vectors, I_VDD, source)
+    time, v_in, v_out, v_b2, v_s2, i_vdd = waveforms(path, V_RFIN, V_RFOUT, V_VB2, V_S2, I_VDD)
     t_end = MODE_FINAL[1]
 
     with naming(path):
@@ -387,18 +384,39 @@ def mode_edge(path):
             raise MeasurementError(f"the hg edge steps the gain by {final - before:.3g} dB, "
                                    f"under {MODE_STEP:g} dB")
 
-        centres, x_in  = running_phasor(time, v_in, F_RF, MODE_CYCLES, t_end)
-        _,       x_out = running_phasor(time, v_out, F_RF, MODE_CYCLES, t_end)
-        gain = 20.0 * np.log10(np.abs(x_out) / np.abs(x_in))
-        settled = settle_after(centres, gain, final, MODE_BAND, MODE_EDGE)
-        if settled > MODE_FINAL[0]:
-            raise MeasurementError(f"gain leaves its {MODE_BAND:g} dB band at "
-                                   f"{settled * 1e6:.4g} us, inside the final window")
-
+        settled = gain_settled(time, v_in, v_out, final, MODE_EDGE)
         return {"settle":        (settled - MODE_EDGE) * 1e6,
                 "droop_vb2":     droop_pct(time, v_b2, MODE_BEFORE, MODE_EDGE, t_end),
                 "droop_s2":      droop_pct(time, v_s2, MODE_BEFORE, MODE_EDGE, t_end),
                 "idd_overshoot": overshoot_pct(time, -np.asarray(i_vdd), MODE_EDGE, MODE_FINAL)}
+
+
+def gain_settled(time, v_in, v_out, final, t_start):
+    """Time after t_start from which the sliding gain stays within MODE_BAND of final."""
+    centres, x_in  = running_phasor(time, v_in, F_RF, MODE_CYCLES, MODE_FINAL[1])
+    _,       x_out = running_phasor(time, v_out, F_RF, MODE_CYCLES, MODE_FINAL[1])
+    gain = 20.0 * np.log10(np.abs(x_out) / np.abs(x_in))
+    settled = settle_after(centres, gain, final, MODE_BAND, t_start)
+    if settled > MODE_FINAL[0]:
+        raise MeasurementError(f"gain leaves its {MODE_BAND:g} dB band at "
+                               f"{settled * 1e6:.4g} us, inside the final window")
+    return settled
+
+
+def post_en_cycle(folder):
+    """Gain before en falls and after it rises again, with hg changed while en was low."""
+    path = folder / EN_CYCLE_RAW
+    time, v_in, v_out, i_vdd = waveforms(path, V_RFIN, V_RFOUT, I_VDD)
+
+    with naming(path):
+        before  = gain_db(time, v_in, v_out, F_RF, *MODE_BEFORE)
+        after   = gain_db(time, v_in, v_out, F_RF, *MODE_FINAL)
+        settled = gain_settled(time, v_in, v_out, after, EN_BACK)
+        return {"gain_before_db": before,
+                "gain_after_db":  after,
+                "step_db":        before - after,
+                "settle_us":      (settled - EN_BACK) * 1e6,
+                "idd_off_ua":     -window_mean(time, i_vdd, *EN_OFF) * 1e6}
 
 
 def settle_after(time, values, final, band, t_start):
@@ -436,7 +454,7 @@ def overshoot_pct(time, values, t_start, final):
 
 
 BENCHES = {"ac": post_ac, "sp": post_sp, "tran": post_tran, "iip3": post_iip3,
-           "compression": post_compression, "mode": post_mode}
+           "compression": post_compression, "mode": post_mode, "en_cycle": post_en_cycle}
 
 
 # ---------------------------------------------------------------- settings

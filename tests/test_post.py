@@ -202,7 +202,8 @@ def test_iip3_without_levels(iip3_run, tmp_path):
 # ---------------------------------------------------------------- failures
 
 @pytest.mark.parametrize("bench, name", [("ac", "ac_noise.raw"), ("sp", "sp.raw"),
-                                         ("tran", "tran.raw"), ("iip3", "iip3_lo.raw")])
+                                         ("tran", "tran.raw"), ("iip3", "iip3_lo.raw"),
+                                         ("en_cycle", "en_cycle.raw")])
 def test_missing_raw_file(tmp_path, bench, name):
     (tmp_path / "iip3_levels.txt").write_text("lo 0.01\nhi 0.03\n")
     code, lines, _ = run_post(bench, tmp_path)
@@ -210,7 +211,8 @@ def test_missing_raw_file(tmp_path, bench, name):
     assert lines == [lines[0]] and lines[0].startswith("Error:") and name in lines[0]
 
 
-@pytest.mark.parametrize("bench, name", [("ac", "ac_noise.raw"), ("sp", "sp.raw")])
+@pytest.mark.parametrize("bench, name", [("ac", "ac_noise.raw"), ("sp", "sp.raw"),
+                                         ("en_cycle", "en_cycle.raw")])
 def test_garbled_raw_file(tmp_path, bench, name):
     (tmp_path / name).write_bytes(np.random.default_rng(3).bytes(5000))
     code, lines, _ = run_post(bench, tmp_path)
@@ -391,3 +393,61 @@ def test_mode_edge_that_steps_nothing(tmp_path):
     code, lines, _ = run_post("mode", tmp_path)
     assert code == 1
     assert "mode_down.raw" in lines[-1] and "steps the gain" in lines[-1]
+
+
+# ---------------------------------------------------------------- enable cycle
+
+EN_BACK = 250e-9
+
+
+def stub_en_cycle(path, gain_before, gain_after, off_ua, tau=80e-9, gain_off=0.01,
+                  rise_from=EN_BACK):
+    """en low from 50 to 250 ns; from rise_from the gain rises to gain_after with time constant tau."""
+    time  = np.arange(int(1.2e-6 * F_RF * 32) + 1) / (32 * F_RF)
+    tone  = np.cos(2 * np.pi * F_RF * time)
+    rise  = 1 - np.exp(-np.clip(time - rise_from, 0.0, None) / tau)
+    gain  = np.where(time < 50e-9, gain_before, gain_off + (gain_after - gain_off) * rise)
+    idd   = np.where((time > 60e-9) & (time < EN_BACK), off_ua * 1e-6, 1.96e-3)
+    return write_raw(path, ("time", time), [
+        ("v(rfin)", 3e-3 * tone), ("v(rfout)", 0.6 + 3e-3 * gain * tone),
+        ("i(vdd)", -(idd + 1e-4 * tone * (time > EN_BACK)))])
+
+
+def test_en_cycle(tmp_path):
+    high, low = 10.0, 10 ** (-4 / 20)
+    stub_en_cycle(tmp_path / "en_cycle.raw", high, low, 0.02)
+    code, lines, figures = run_post("en_cycle", tmp_path)
+    assert code == 0, lines
+    assert list(figures) == ["gain_before_db", "gain_after_db", "step_db", "settle_us",
+                             "idd_off_ua"]
+    assert figures["gain_before_db"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["gain_after_db"] == pytest.approx(-4.0, abs=1e-3)
+    assert figures["step_db"] == pytest.approx(24.0, abs=1e-3)
+    # the gain enters 0.5 dB of its final value where 1 - exp(-t / tau) = 10^(-0.5 / 20)
+    settle = -80e-9 * np.log(1 - 10 ** (-0.5 / 20))
+    assert figures["settle_us"] == pytest.approx(settle * 1e6, abs=5e-3)
+    assert figures["idd_off_ua"] == pytest.approx(0.02, abs=1e-3)
+
+
+def test_en_cycle_gain_that_rises_after_en(tmp_path):
+    stub_en_cycle(tmp_path / "en_cycle.raw", 2.0, 10.0, 0.5)
+    code, lines, figures = run_post("en_cycle", tmp_path)
+    assert code == 0, lines
+    assert figures["step_db"] == pytest.approx(-20 * np.log10(5), abs=1e-3)
+    assert figures["idd_off_ua"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_en_cycle_that_settles_inside_the_window(tmp_path):
+    stub_en_cycle(tmp_path / "en_cycle.raw", 10.0, 1.0, 0.02, tau=10e-9, rise_from=1.12e-6)
+    code, lines, _ = run_post("en_cycle", tmp_path)
+    assert code == 1
+    assert "en_cycle.raw" in lines[-1] and "inside the final window" in lines[-1]
+
+
+def test_en_cycle_without_supply_current(tmp_path):
+    time = np.arange(1000) / (32 * F_RF)
+    write_raw(tmp_path / "en_cycle.raw", ("time", time),
+              [("v(rfin)", np.cos(2 * np.pi * F_RF * time)), ("v(rfout)", 0 * time)])
+    code, lines, _ = run_post("en_cycle", tmp_path)
+    assert code == 1
+    assert lines[-1].startswith("Error:") and "i(vdd)" in lines[-1]
