@@ -487,7 +487,8 @@ def read_compression(folder):
     if not path.is_file():
         raise DatasheetError(f"{path}: not found")
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
+        # the bench writes a comment line above the header
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
         if reader.fieldnames != COMPRESSION_COLUMNS:
             raise DatasheetError(f"{path}: columns are {reader.fieldnames}, "
                                  f"expected {COMPRESSION_COLUMNS}")
@@ -769,7 +770,7 @@ def plot_two_tone(tones, points, model_iip3_dbm, one_tone, limit, source, path):
     axis.set_xlabel("available input power per tone (dBm), tones at 2.44 and 2.45 GHz, tt, "
                     "high gain")
     axis.set_ylabel("output per tone at rfout (dBV, peak)")
-    axis.legend(loc="upper left")
+    axis.legend(loc="lower right")
     finish(figure, source, path, legend=False)
 
 
@@ -826,7 +827,8 @@ SHARE_GROUPS  = [("match",    "match (Lg, Ls, Cin, Cex)"),
                  ("cascode",  "cascode (main and high-gain units of M2, Lm, Cd1, Cs2)"),
                  ("steering", "steering units of M2"),
                  ("load",     "load (Ld, tank, mixer)"),
-                 ("bias",     "bias (Rb, lna_bias, lna_step, reference)"),
+                 ("bias",     "bias (Rb, lna_bias, reference, en resistor)"),
+                 ("step",     "gain-step switches (lna_step, hg resistor)"),
                  ("other",    "other")]
 NOISE_MODES   = [("high", "nf"), ("low", "nf_low")]
 

@@ -11,6 +11,7 @@ import pytest
 
 from conftest import CASES, REPO
 from gazlna import MeasurementError
+from gazlna.post import write_compression_csv
 
 SPEC = importlib.util.spec_from_file_location("datasheet", REPO / "scripts" / "datasheet.py")
 datasheet = importlib.util.module_from_spec(SPEC)
@@ -230,9 +231,9 @@ def test_plot_data_disagreeing_with_values_fails():
 # ---------------------------------------------------------------- noise shares
 
 SHARES = {"match": 0.2, "gate": 0.05, "input": 0.25, "cascode": 0.15, "steering": 0.0,
-          "load": 0.1, "bias": 0.01, "other": 0.0}
+          "load": 0.1, "bias": 0.01, "step": 0.02, "other": 0.0}
 LOW_SHARES = {"match": 0.2, "gate": 0.05, "input": 0.25, "cascode": 0.4, "steering": 1.6,
-              "load": 3.9, "bias": 0.02, "other": 0.01}
+              "load": 3.9, "bias": 0.02, "step": 0.1, "other": 0.01}
 
 
 def share_log(folder, corner, shares, nf_db, low=None):
@@ -252,17 +253,18 @@ def test_noise_shares_of_both_modes_add_up_to_the_noise_figure(tmp_path):
     text = datasheet.noise_text(tmp_path, ["tt", "ss_hot", "ff_cold"])
     high, low = text.split("Noise factor F - 1 by contributor, low gain")
     assert "   * - input device M1\n     - 0.250\n     - 0.250\n     - not run" in high
-    assert f"0.760 ({nf_db:.2f} dB)" in high
+    assert f"0.780 ({nf_db:.2f} dB)" in high
+    assert "   * - gain-step switches (lna_step, hg resistor)\n     - 0.020\n     - 0.020" in high
     assert "   * - steering units of M2\n     - 1.600\n     - not run\n     - not run" in low
     low_db = 10 * np.log10(1 + sum(LOW_SHARES.values()))
-    assert f"6.430 ({low_db:.2f} dB)" in low
+    assert f"6.530 ({low_db:.2f} dB)" in low
 
 
 def test_group_that_holds_no_noise_may_be_left_out(tmp_path):
     shares = {group: value for group, value in SHARES.items() if group != "steering"}
     share_log(tmp_path, "tt", shares, 10 * np.log10(1 + sum(shares.values())))
     nf_db, found, total = datasheet.noise_shares(tmp_path, "tt")
-    assert found["steering"] is None and total == pytest.approx(0.76)
+    assert found["steering"] is None and total == pytest.approx(0.78)
     assert datasheet.noise_shares(tmp_path, "tt", "nf_low") is None
     assert datasheet.noise_shares(tmp_path, "ff_cold") is None
 
@@ -274,7 +276,7 @@ def test_noise_shares_that_miss_the_total_fail(tmp_path):
     partial = dict(SHARES)
     del partial["gate"]
     share_log(tmp_path, "ss_hot", partial, 10 * np.log10(1 + sum(SHARES.values())))
-    with pytest.raises(DatasheetError, match="nf shares add to 0.71"):
+    with pytest.raises(DatasheetError, match="nf shares add to 0.73"):
         datasheet.noise_shares(tmp_path, "ss_hot")
 
 
@@ -359,6 +361,21 @@ def test_compression_levels_of_both_modes(tmp_path):
     assert data["high"]["level_dbm"] == pytest.approx(np.arange(-30, -4.9, 2.5))
     assert data["low"]["gain_db"][[0, 4]] == pytest.approx([5.65, 5.50])
     assert data["high"]["swing_rfout_v"][-1] == pytest.approx(1.21)
+
+
+def test_compression_levels_as_the_bench_writes_them(tmp_path):
+    levels = np.arange(-30, -4.9, 2.5)
+    rows = {hg: [{"level_dbm": level, "mode": mode, "gain_db": gain - 0.1 * index,
+                  "pout_dbm": level + gain, "vds_m1_min_v": 0.39, "swing_d1_v": 0.01,
+                  "swing_rfout_v": 0.1}
+                 for index, level in enumerate(levels)]
+            for hg, mode, gain in ((1, "high", 21.0), (0, "low", 7.5))}
+    folder = tmp_path / "spec" / "compression" / "tt"
+    folder.mkdir(parents=True)
+    write_compression_csv(folder / "compression_levels.csv", rows)
+    data = datasheet.read_compression(folder)
+    assert data["high"]["gain_db"][[0, 10]] == pytest.approx([21.0, 20.0])
+    assert data["low"]["pout_dbm"][0] == pytest.approx(-22.5)
 
 
 def test_compression_table_gives_both_modes_and_corners_not_run(tmp_path):
