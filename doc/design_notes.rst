@@ -299,24 +299,91 @@ high gain and 0.8 dB low in low gain at tt against the default, which the
 function rows (at least 10 dB) can carry, while power and wake-up do not
 move.
 
+1.26 Step lost on the extraction
+--------------------------------
+
+The step is 15.06 dB at tt on the schematic and 13.09 dB on the
+extraction (one device a PCell). The extraction holds 127.5 fF of wiring
+capacitance between d2 and s2 (one Cw line), a path from s2 to d2 that
+bypasses the steering units. The ac and sp benches were run at tt on a
+copy of the extracted netlist without that line (``signoff sim`` of ac
+and sp on a copy of the configuration under build/step_cause).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - extraction
+     - without the d2 to s2 wiring
+   * - step (dB)
+     - 13.09
+     - 14.76
+   * - high-gain NF (dB)
+     - 2.73
+     - 2.72
+   * - low-gain NF (dB)
+     - 9.43
+     - 9.93
+   * - Re(Zin), high gain / low gain (ohm)
+     - 45.3 / 37.3
+     - 40.8 / 37.1
+   * - S11, high gain / low gain (dB)
+     - -18.4 / -15.1
+     - -16.1 / -14.9
+   * - least K, high gain / low gain
+     - 7.29 / 53.2
+     - 10.75 / 193
+
+The path accounts for 1.7 of the 2 dB lost, and most of the gap between
+the modes' Re(Zin). The source and drain buses of M2's row run side by
+side in Metal3 along the whole row (layout/lna_core.py), which is where
+the coupling is expected, but its split between the buses and the PCells'
+own strips was not measured. The fix is to route d2 and s2 apart. It was
+not made in this release, because without the path the high-gain Re(Zin)
+falls to 40.8 ohm, within 1 ohm of the re_zin row, so the match has to be
+centred again with it, and the unit counts must then be chosen again for
+the step and nf_low. That work goes with the resizing for lower current.
+The budget miss is listed in signoff/pending.
+
+1.27 Datasheet generator on its first two-mode run
+--------------------------------------------------
+
+scripts/datasheet.py had been extended to both modes with tests on files
+that it wrote itself, and its first run on the gain-step circuit stopped
+twice. The noise table left out the ac bench's group of lna_step and the
+hg resistor (0.044 of F - 1 at tt on the schematic), so the shares no
+longer added up to the printed noise figure and the check stopped the run.
+The compression table was read from its first line, but the bench writes
+a comment above the header. The step group is now a row of the noise
+table, and comment lines are skipped. A test now writes the compression
+table with the bench's own writer and reads it back.
+
 2 Budget misses
 ===============
 
 The following targets of the design budget are missed and are listed in
-signoff/pending. No limit of the specification is missed.
+signoff/pending. No limit of the specification and no own row is missed.
+The figures are from the sign-off run of ``.ci/run`` on commit b8f0993
+(extracted, one device a PCell) unless named otherwise.
 
-- abs(delta) from 1 to 10 GHz is 0.964 to 0.967 at the four corners on the
-  extracted core (sp bench, ``signoff run signoff/gazlna.toml``) and 0.962
-  to 0.967 at the crossings, against 0.9. It is largest at 10 GHz, where the
-  output is almost a pure reactance. The schematic gives 0.83 to 0.85. The
-  row's limit of 1 holds.
-- vb2's current source is 64.8 mV above its saturation voltage at ss_cold,
-  but 45 mV in the worst of 30 samples (``make headroom``, schematic),
-  against 50 mV. A lower vb2 would take VDS of M1, now 0.311 V in its worst
-  sample, below 0.3 V.
+- abs(delta) from 1 to 10 GHz is 0.930 to 0.937 at the four corners and
+  0.927 to 0.937 at the crossings (section 5), against 0.9. It is largest
+  at 10 GHz, where the output is almost a pure reactance. The row's limit
+  of 1 holds.
+- vb2's current source is 38.8 mV above its saturation voltage in the
+  worst of 30 samples at ss_cold, and 2 of the 30 are under 50 mV
+  (``make headroom``, schematic). A lower vb2 would take VDS of M1, 0.301 V
+  in its worst sample, below 0.3 V.
+- The gain step is 12.97 to 13.91 dB at the four corners and 12.68 to
+  14.43 dB at the crossings, against 15 to 17 dB, and 15.06 dB at tt on the
+  schematic. Section 1.26 gives the cause. The row's 12 to 18 dB holds.
+- The low-gain noise figure is 10.74 dB at ss_hot, against 10 dB. The main
+  unit's partition noise is 4.6 of F - 1 at tt on the schematic, near three
+  times the estimate of the plan. The row's 12 dB holds.
 
-The gain from rfin to d1 is 4.5 at tt on the extraction. It is reported
-only, because the rows re_zin and k hold what its old target protected.
+The gain from rfin to d1 is 5.3 at tt on the extraction (ac bench,
+gain_d1). It is reported only, because the rows re_zin and k hold what its
+old target protected.
 
 3 Interstage inductor
 =====================
@@ -478,10 +545,14 @@ run on, so the sign-off is made on the extraction.
 5 Crossings
 ===========
 
-``make crossings`` runs the ac and sp benches on the extracted core at the
-crossings that the locked corners leave out, with Lm 10 % off at ss_hot
-and over 30 samples at ss_hot. The table below was printed by its last run
-(build/crossings), on the final layout.
+``make crossings`` runs the ac and sp benches in both gain modes on the
+extracted core (one device a PCell) at the crossings that the locked
+corners leave out, with Lm 10 % off at ss_hot and over 30 samples at
+ss_hot. The table below was printed by ``make crossings`` in the working
+tree on the layout and extraction of the gain-step circuit of commit
+f9092f7 (build/crossings).
+abs(delta) from 0.1 to 10 GHz is 0.9833 to 0.9877 in high gain and the
+same in low gain at every crossing, and is left out of the table.
 
 .. list-table::
    :header-rows: 1
@@ -491,78 +562,115 @@ and over 30 samples at ss_hot. The table below was printed by its last run
      - NF (dB)
      - S11 (dB)
      - K
-     - abs(delta)
      - abs(delta), 1 to 10 GHz
+     - step (dB)
+     - low-gain NF (dB)
+     - low-gain S11 (dB)
+     - low-gain K
    * - ss, 1.08 V, -20 C, high rppd, low cap_cmim
-     - 22.18
-     - 1.94
-     - -20.6
-     - 5.57
-     - 0.9877
-     - 0.9670
+     - 22.15
+     - 2.34
+     - -17.2
+     - 6.63
+     - 0.9317
+     - 12.89
+     - 8.32
+     - -13.2
+     - 47.1
    * - ss, 1.08 V, 85 C, high rppd, low cap_cmim
-     - 21.48
-     - 2.68
-     - -16.4
-     - 5.63
-     - 0.9875
-     - 0.9653
+     - 21.31
+     - 3.24
+     - -13.9
+     - 6.77
+     - 0.9271
+     - 12.68
+     - 9.85
+     - -11.5
+     - 48.0
    * - ff, 1.08 V, 85 C
-     - 21.47
-     - 2.67
-     - -19.2
-     - 5.99
-     - 0.9854
-     - 0.9620
+     - 21.63
+     - 3.17
+     - -16.5
+     - 7.19
+     - 0.9305
+     - 12.90
+     - 10.16
+     - -14.2
+     - 52.8
    * - ff, 1.32 V, 85 C
-     - 22.00
-     - 2.60
-     - -21.9
-     - 6.05
-     - 0.9854
-     - 0.9651
+     - 22.11
+     - 3.10
+     - -18.4
+     - 7.21
+     - 0.9347
+     - 13.08
+     - 10.09
+     - -14.7
+     - 52.8
    * - tt, passives both low (bcs)
-     - 21.58
-     - 2.27
-     - -19.4
-     - 5.93
-     - 0.9858
-     - 0.9635
+     - 21.45
+     - 2.76
+     - -16.1
+     - 7.06
+     - 0.9279
+     - 13.04
+     - 9.31
+     - -12.4
+     - 51.6
    * - tt, passives both high (wcs)
-     - 22.20
-     - 2.30
-     - -22.7
-     - 6.39
-     - 0.9847
-     - 0.9658
+     - 22.44
+     - 2.73
+     - -19.6
+     - 7.56
+     - 0.9368
+     - 13.69
+     - 9.64
+     - -17.6
+     - 55.4
    * - ss_hot, Lm 0.9 x 7 nH
-     - 21.21
-     - 2.80
-     - -17.1
-     - 7.03
-     - 0.9834
-     - 0.9636
+     - 21.26
+     - 3.41
+     - -14.7
+     - 8.09
+     - 0.9295
+     - 12.84
+     - 10.30
+     - -13.6
+     - 57.2
    * - ss_hot, Lm 1.1 x 7 nH
-     - 20.91
-     - 2.78
-     - -22.4
-     - 7.44
-     - 0.9834
-     - 0.9636
+     - 20.80
+     - 3.35
+     - -19.7
+     - 8.77
+     - 0.9295
+     - 14.43
+     - 11.41
+     - -19.9
+     - 66.8
    * - ss_hot, 30 samples (gain mean less, NF mean plus 3 sigma)
-     - 20.88
-     - 2.88
+     - 20.82
+     - 3.50
+     -
+     -
+     -
      -
      -
      -
      -
 
-Every locked limit and every budget holds at the crossings but abs(delta)
-from 1 to 10 GHz, which misses its target of 0.9 (section 2). The NF at
-ss_hot with Lm 10 % off is 2.80 dB at most against the 4.3 dB budget. On
-the first circuit the same crossings on the schematic had missed the NF
-limit at ss_hot with Lm 10 % high (4.51 dB) and at mean plus 3 sigma
-(4.60 dB), as the review found.
+No locked limit and no own row is missed at the crossings. In high gain
+every budget holds but abs(delta) from 1 to 10 GHz, 0.927 to 0.937
+against 0.9 (section 2). In low gain the step misses its budget of 15 to
+17 dB at every crossing (12.68 to 14.43 dB, the row's 12 to 18 dB holds),
+and nf_low misses its budget of 10 dB at ff at 85 C at both supplies
+(10.16 and 10.09 dB) and at ss_hot with Lm 10 % off (10.30 and 11.41 dB,
+the row's 12 dB holds). Against the nominal ss_hot corner of the sign-off
+run (13.61 and 10.74 dB), Lm 10 % high raises the step by 0.8 dB and
+nf_low by 0.7 dB, and Lm 10 % low lowers them by 0.8 and 0.4 dB. The
+cause of that slope was not traced. The low-gain S11 is
+-11.5 dB at worst, at ss with high rppd at 85 C, within its budget of
+-10 dB. The NF at ss_hot in high gain with Lm 10 % off is 3.41 dB at most
+and 3.50 dB at mean plus 3 sigma, against the 4.3 dB budget.
 
 6 Linearity
 ===========
@@ -574,7 +682,12 @@ and 0.337 V at d2, and a least VDS of M1 of 0.285 V during the tones,
 against 0.403 V static and 0.151 V of saturation voltage. M1 stays in
 saturation at -27 dBm. The slope above 3 shows a higher-order term at the
 upper level, and an intercept taken from the -27 dBm level alone reads
-0.84 dB lower. The extracted core gives -2.22 dBm in the sign-off run.
+0.84 dB lower. The extracted core gave -2.22 dBm in the sign-off run of
+commit 27fe147, with the fingers merged by m. On the one-device-a-PCell
+extraction of the gain-step circuit the bench gives +0.54 dBm with an IM3
+slope of 3.56, 0.143 V of peak swing at d1 and a least VDS of M1 of
+0.257 V, and -4.47 dBm in low gain (sign-off run of ``.ci/run`` on commit
+b642fa9).
 
 7 Block-cascade model
 =====================
@@ -692,6 +805,13 @@ of 3.22 shows a term above the third order at -27 dBm, which the cubic
 model leaves out, and the extraction raises vgs/Vs from 0.640 to 0.683 and
 with it the swing at d1, where the output conductance that the model also
 leaves out acts.
+
+In the sign-off run of ``.ci/run`` on commit b642fa9 (gain-step circuit,
+one device a PCell) the model's noise figure agrees with the transistors'
+within 0.0034 dB at 2.44 GHz and 0.0047 dB from 2.3 to 2.6 GHz, and its
+gain within 0.048 dB, at every corner in high gain. Its IIP3 at tt is
+-1.52 dBm against +0.54 dBm from the iip3 bench. That 2.1 dB gap was not
+traced. The model cascades the high-gain mode only.
 
 A model run at one corner takes 1.6 s of ngspice for the blocks, M1's
 sweep and the match, against 0.43 s for the whole amplifier's ac and noise

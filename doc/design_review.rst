@@ -275,4 +275,7 @@ named in the README, unless a row says otherwise.
      - hg is gated with en by a NAND in lna_step; the datasheet states that
        hg must be driven while en is high.
      - tran bench with en low and hg at vdd/2 through 1 Gohm prints
-       idd_off_hgmid_ua; row off_hg_mid (at most 1 uA).
+       idd_off_hgmid_ua; row off_hg_mid (at most 1 uA). ``make en-cycle``
+       (en_cycle bench on the extraction at tt and ss_hot, outside CI):
+       hg falls while en is low, and the block wakes in low gain with a
+       step of 13.8 and 14.5 dB, drawing 0.19 and 0.22 uA while en is low.
