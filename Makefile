@@ -67,7 +67,7 @@ extract: layout
 	$(PY) layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
 
 # ---------------------------------------------------------------- own checks
-.PHONY: rules crossings headroom en-cycle
+.PHONY: rules crossings headroom en-cycle tradeoff
 
 CROSSINGS_OUT ?= build/crossings
 
@@ -87,6 +87,11 @@ headroom: setup
 en-cycle: extract
 	signoff sim benches/crossings.toml en_cycle --corner tt,ss_hot --samples 0 --out build/en_cycle -j 2
 	@cat build/en_cycle/spec/table.md
+
+# Supply power against gain, NF and S11, iref from half to twice nominal.
+tradeoff: extract
+	signoff sim benches/crossings.toml tradeoff --corner tt --samples 0 --out build/tradeoff
+	@cat build/tradeoff/spec/tradeoff/tt/tradeoff.csv
 
 clean:
 	rm -rf build

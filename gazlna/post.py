@@ -37,6 +37,9 @@ COMP_CSV      = "compression_levels.csv"
 MODE_DOWN_RAW = "mode_down.raw"
 MODE_UP_RAW   = "mode_up.raw"
 EN_CYCLE_RAW  = "en_cycle.raw"
+TRADEOFF_RAW  = "tradeoff_{index}.raw"
+TRADEOFF_NOISE_RAW = "tradeoff_{index}_noise.raw"
+TRADEOFF_CSV  = "tradeoff.csv"
 
 FREQUENCY     = "frequency"
 TIME          = "time"
@@ -81,6 +84,9 @@ MODE_FINAL    = (1.1e-6, 1.2e-6)       # s, 244 cycles at the end of the run
 MODE_CYCLES   = 10                     # RF cycles in the sliding gain
 MODE_BAND     = 0.5                    # dB, settled gain
 MODE_STEP     = 3.0                    # dB, least gain step that proves the edge
+
+TRADEOFF_POINTS  = 9                   # iref from 5 to 20 uA, geometric
+TRADEOFF_NOMINAL = 4                   # index of the nominal 10 uA
 
 EN_OFF        = (200e-9, 245e-9)       # s, en low, after hg has fallen at 150 ns
 EN_BACK       = 250e-9                 # s, en rises with hg low
@@ -453,8 +459,66 @@ def overshoot_pct(time, values, t_start, final):
     return float((np.max(smooth[after]) / settled - 1.0) * 100.0)
 
 
+def post_tradeoff(folder):
+    """Power, gain, NF, S11 and figure of merit at each reference current."""
+    rows = [tradeoff_point(folder, index) for index in range(TRADEOFF_POINTS)]
+    write_tradeoff_csv(folder / TRADEOFF_CSV, rows)
+    best = max(rows, key=lambda row: row["fom"])
+    nominal = rows[TRADEOFF_NOMINAL]
+    return {"power_mw":      nominal["power_mw"],
+            "gain_db":       nominal["gain_db"],
+            "nf_db":         nominal["nf_db"],
+            "fom":           nominal["fom"],
+            "fom_best":      best["fom"],
+            "power_best_mw": best["power_mw"],
+            "iref_best_ua":  best["iref_ua"]}
+
+
+def tradeoff_point(folder, index):
+    path = folder / TRADEOFF_RAW.format(index=index)
+    vectors, _ = read_raw(path)
+    with naming(path):
+        v_in  = need(vectors, V_RFIN, str(path))[0]
+        v_out = need(vectors, V_RFOUT, str(path))[0]
+        idd   = float(np.real(need(vectors, "idd_ma", str(path))[0]))
+        vdd   = float(np.real(need(vectors, "vdd_v", str(path))[0]))
+        iref  = float(np.real(need(vectors, "iref_ua", str(path))[0]))
+    noise_path = folder / TRADEOFF_NOISE_RAW.format(index=index)
+    noise, _ = read_raw(noise_path)
+    nf_db = noise_breakdown(noise, F_RF, source=str(noise_path)).nf_db
+    zin   = 50.0 * v_in / (1.0 - v_in)
+    gain  = float(20.0 * np.log10(abs(v_out / v_in)))
+    power = idd * vdd
+    return {"iref_ua":  iref,
+            "power_mw": power,
+            "gain_db":  gain,
+            "nf_db":    nf_db,
+            "s11_db":   float(20.0 * np.log10(abs((zin - 50.0) / (zin + 50.0)))),
+            "re_zin":   float(np.real(zin)),
+            "fom":      figure_of_merit(gain, nf_db, power)}
+
+
+def figure_of_merit(gain_db, nf_db, power_mw):
+    """Gain in dB over (NF in dB less 1) times power in mW."""
+    if not nf_db > 1.0 or not power_mw > 0.0:
+        raise MeasurementError(
+            f"figure of merit undefined for NF {nf_db:.3f} dB and power {power_mw:.4f} mW")
+    return gain_db / ((nf_db - 1.0) * power_mw)
+
+
+def write_tradeoff_csv(path, rows):
+    names = list(rows[0])
+    with open(path, "w", newline="") as handle:
+        handle.write("# gazlna.post tradeoff: one row a reference current, high gain\n")
+        writer = csv.DictWriter(handle, fieldnames=names)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({name: f"{row[name]:.6g}" for name in names})
+
+
 BENCHES = {"ac": post_ac, "sp": post_sp, "tran": post_tran, "iip3": post_iip3,
-           "compression": post_compression, "mode": post_mode, "en_cycle": post_en_cycle}
+           "compression": post_compression, "mode": post_mode, "en_cycle": post_en_cycle,
+           "tradeoff": post_tradeoff}
 
 
 # ---------------------------------------------------------------- settings

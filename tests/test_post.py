@@ -7,7 +7,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import IIP3_EMF, IIP3_LEVELS, NUMBER, run_post, write_raw
+from conftest import IIP3_EMF, IIP3_LEVELS, NUMBER, run_deck, run_post, write_raw
 from gazlna.spectrum import available_dbm
 
 GROUPS     = ["match", "gate", "input", "cascode", "steering", "load", "bias", "step", "other"]
@@ -451,3 +451,34 @@ def test_en_cycle_without_supply_current(tmp_path):
     code, lines, _ = run_post("en_cycle", tmp_path)
     assert code == 1
     assert lines[-1].startswith("Error:") and "i(vdd)" in lines[-1]
+
+
+# ---------------------------------------------------------------- tradeoff
+
+@pytest.fixture(scope="module")
+def tradeoff_run(tmp_path_factory):
+    return run_deck("tradeoff_stub.sp", tmp_path_factory.mktemp("tradeoff"))
+
+
+def test_tradeoff(tradeoff_run, tmp_path):
+    for path in tradeoff_run.iterdir():
+        shutil.copy(path, tmp_path / path.name)
+    code, lines, figures = run_post("tradeoff", tmp_path)
+    assert code == 0, lines
+    rows = (tmp_path / "tradeoff.csv").read_text().splitlines()
+    assert rows[0].startswith("#") and len(rows) == 11
+    assert figures["power_mw"] == pytest.approx(0.5 * 1.2, rel=1e-9)
+    expected = figures["gain_db"] / ((figures["nf_db"] - 1) * 0.6)
+    assert figures["fom"] == pytest.approx(expected, rel=1e-4)
+    # The pad's gain is negative, so the largest power gives the largest fom.
+    assert figures["power_best_mw"] == pytest.approx(0.9 * 1.2, rel=1e-4)
+    assert figures["iref_best_ua"] == pytest.approx(13, rel=1e-4)
+
+
+def test_tradeoff_missing_point(tradeoff_run, tmp_path):
+    for path in tradeoff_run.iterdir():
+        if path.name != "tradeoff_6_noise.raw":
+            shutil.copy(path, tmp_path / path.name)
+    code, lines, _ = run_post("tradeoff", tmp_path)
+    assert code == 1
+    assert lines[-1].startswith("Error:") and "tradeoff_6_noise.raw" in lines[-1]
