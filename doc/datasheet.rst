@@ -492,7 +492,7 @@ The figures of this datasheet come from the runs below.
      - run
    * - extracted
      - ``signoff run signoff/gazlna.toml`` in ``.ci/run`` on a clean clone
-       of commit b642fa9, verdict SIGNOFF PASS
+       of commit 20fe3a5, verdict SIGNOFF PASS
    * - schematic
      - ``signoff sim signoff/gazlna.toml --schematic`` in ``make datasheet``
        in the same clone, after that run

@@ -687,7 +687,7 @@ commit 27fe147, with the fingers merged by m. On the one-device-a-PCell
 extraction of the gain-step circuit the bench gives +0.54 dBm with an IM3
 slope of 3.56, 0.143 V of peak swing at d1 and a least VDS of M1 of
 0.257 V, and -4.47 dBm in low gain (sign-off run of ``.ci/run`` on commit
-b642fa9).
+20fe3a5).
 
 7 Block-cascade model
 =====================
@@ -806,7 +806,7 @@ model leaves out, and the extraction raises vgs/Vs from 0.640 to 0.683 and
 with it the swing at d1, where the output conductance that the model also
 leaves out acts.
 
-In the sign-off run of ``.ci/run`` on commit b642fa9 (gain-step circuit,
+In the sign-off run of ``.ci/run`` on commit 20fe3a5 (gain-step circuit,
 one device a PCell) the model's noise figure agrees with the transistors'
 within 0.0034 dB at 2.44 GHz and 0.0047 dB from 2.3 to 2.6 GHz, and its
 gain within 0.048 dB, at every corner in high gain. Its IIP3 at tt is

@@ -73,7 +73,7 @@ The other targets are listed below.
 
 ## 3 Results
 
-The table below gives every row at the four locked corners in both gain modes. The figures come from `signoff run signoff/gazlna.toml` in the clean-clone run of `.ci/run` on commit b642fa9 (SIGNOFF PASS), with lna_core simulated from its extraction written back as one device a PCell (build/extracted/lna_core_pcells.spice, section 4) and the coils from their SPICE model. signoff's own table calls these rows "met on the schematic", because the coils have no layout. doc/datasheet.rst gives the same rows on the schematic and the model from `make datasheet`, run in the same clone after it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C).
+The table below gives every row at the four locked corners in both gain modes. The figures come from `signoff run signoff/gazlna.toml` in the clean-clone run of `.ci/run` on commit 20fe3a5 (SIGNOFF PASS), with lna_core simulated from its extraction written back as one device a PCell (build/extracted/lna_core_pcells.spice, section 4) and the coils from their SPICE model. signoff's own table calls these rows "met on the schematic", because the coils have no layout. doc/datasheet.rst gives the same rows on the schematic and the model from `make datasheet`, run in the same clone after it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -146,10 +146,10 @@ The benches are plain ngspice decks in benches/, and the figures that need spect
 |---|---|---|---|
 | ac | .op, .ac and .noise at 2.44 GHz | gain_db, nf_db, NF shares, VDS of M1, bias current, d(vb2)/d(vdd), Re(Zin) | 1 s |
 | sp | .sp from 0.1 to 10 GHz, port 2 at vdd/2 | s11_db (Gamma_in with port 2 open), k_min, delta_max, delta_low | 1 s |
-| tran | en at 50 ns, -40 dBm tone at 2.44 GHz, 0.75 us, DFT over 0.6 to 0.75 us, in both modes, then the operating point with en low and hg at vdd/2 through 1 Gohm | gain_db, power_mw, wake_us and their low-gain twins, idd_off_ua, idd_off_hgmid_ua | 67 s |
-| iip3 | two tones at -35 and -27 dBm in high gain and at -35 dBm in low gain, 0.2 us each, DFT over 0.1 to 0.2 us | iip3_dbm, iip3_low_dbm, im3_slope, swings at d1 and d2, vds_m1_min_v | 175 s |
-| compression | one tone from -30 to -5 dBm in 2.5 dB levels, both modes | drop20_db, drop20_low_db, p1db_dbm, p1db_low_dbm, least VDS of M1 and swings at d1 and rfout at each level | 155 s |
-| mode | two runs from the operating point, hg falling and rising at 50 ns, -40 dBm tone, 1.2 us each | settle_us, droop_vb2_pct, droop_s2_pct, idd_overshoot_pct | 191 s |
+| tran | en at 50 ns, -40 dBm tone at 2.44 GHz, 0.75 us, DFT over 0.6 to 0.75 us, in both modes, then the operating point with en low and hg at vdd/2 through 1 Gohm | gain_db, power_mw, wake_us and their low-gain twins, idd_off_ua, idd_off_hgmid_ua | 42 s |
+| iip3 | two tones at -35 and -27 dBm in high gain and at -35 dBm in low gain, 0.2 us each, DFT over 0.1 to 0.2 us | iip3_dbm, iip3_low_dbm, im3_slope, swings at d1 and d2, vds_m1_min_v | 104 s |
+| compression | one tone from -30 to -5 dBm in 2.5 dB levels, both modes | drop20_db, drop20_low_db, p1db_dbm, p1db_low_dbm, least VDS of M1 and swings at d1 and rfout at each level | 104 s |
+| mode | two runs from the operating point, hg falling and rising at 50 ns, -40 dBm tone, 1.2 us each | settle_us, droop_vb2_pct, droop_s2_pct, idd_overshoot_pct | 130 s |
 | interstage | .ac of the impedance at s2 from 1 to 20 GHz | fint_ghz | 1 s |
 | model | command bench: the whole amplifier's .ac and .noise, then the input, cascode and tank blocks through .sp with noise, cascaded in scikit-rf, and a DC sweep of M1 | nf_db, gain_db, iip3_dbm, nf_error_db, the transistors' figures, band errors from 2.3 to 2.6 GHz | 2 s |
 | headroom | .op, schematic only, run by `make headroom` | VDS against VDsat of M1, its replica and vb2's source | not in that run |
@@ -163,6 +163,6 @@ Three planted circuit faults in spice/gazlna.spice are [[fault]] entries of sign
 
 The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the finger merge against ngspice, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables and noise shares, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
 
-The whole of `.ci/run` on a clean clone took 10.3 minutes on 8 cores, with an empty HOME (commit b642fa9, 278 pytest cases passed, both configurations SIGNOFF PASS, F1 to F4 caught). In that run the wall time of the compression bench at ss_cold was 387 s, with other benches running beside it, against its CPU budget of 300 s a corner. The budget is timed at tt, where the bench took 155 s, and its CPU time alone at ss_cold was not measured.
+The whole of `.ci/run` on a clean clone took 7.4 minutes on 8 cores, with an empty HOME (commit 20fe3a5, 279 pytest cases passed, both configurations SIGNOFF PASS, F1 to F4 caught). In that run the wall time of the compression bench at ss_cold was 282 s, with other benches running beside it, within its CPU budget of 300 s a corner.
 
 doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: a tool gap in the kit's DRC deck and four budget misses (abs(delta) from 1 to 10 GHz, vb2's source margin over mismatch, the step and the low-gain noise figure). doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
