@@ -20,35 +20,39 @@ SUM_TOLERANCE = 1e-3             # relative, device totals against onoise_spectr
 
 # ---------------------------------------------------------------- default grouping
 # Patterns are searched in the lower-case vector name; the first group whose
-# pattern matches a device total takes the whole device.
+# pattern matches a device total takes the whole device. Below xcore a level
+# is joined by a dot in the schematic and by an underscore in the flat
+# extraction (xinput.xm1_1 or xinput_xm1_1), so both are accepted.
 
 DEFAULT_GROUPS = (
     ("match",     r"\.xdut\.(xlg|xls)\."),
-    ("match",     r"\.xdut\.xcore\.xinput\.(xcin|xcex)\."),
-    ("input",     r"\.xdut\.xcore\.xinput\.xm1_\d+\."),
-    ("steering",  r"\.xdut\.xcore\.xcascode\.xm2_s\d+\."),
-    ("cascode",   r"\.xdut\.xcore\.xcascode\."),
+    ("match",     r"\.xdut\.xesd[pn]\."),
+    ("match",     r"\.xdut\.xcore\.xinput[._](xcin|xcex)\."),
+    ("input",     r"\.xdut\.xcore\.xinput[._]xm1_\d+\."),
+    ("high_gain", r"\.xdut\.xcore\.xcascode[._]xm2_h\d+\."),
+    ("steering",  r"\.xdut\.xcore\.xcascode[._]xm2_s\d+\."),
+    ("cascode",   r"\.xdut\.xcore\.xcascode[._]"),
     ("cascode",   r"\.xdut\.xlm\."),
-    ("cascode",   r"\.xdut\.xcore\.xinput\.xcd1\."),
+    ("cascode",   r"\.xdut\.xcore\.xinput[._]xcd1\."),
     ("load",      r"\.xdut\.xld\."),
-    ("load",      r"\.xdut\.xcore\.xtank\."),
+    ("load",      r"\.xdut\.xcore\.xtank[._]"),
     ("load",      r"\.xdut\.xwire[^.]*\."),
     ("load",      r"\.xmixer\."),
-    ("bias",      r"\.xdut\.xcore\.xbias\."),
-    ("bias",      r"\.xdut\.xcore\.xinput\.xrb\."),
+    ("bias",      r"\.xdut\.xcore\.xbias[._]"),
+    ("bias",      r"\.xdut\.xcore\.xinput[._]xrb\."),
     ("bias",      r"\.xref\."),
     ("bias",      r"^onoise_ren$"),
-    ("step",      r"\.xdut\.xcore\.xstep\."),
+    ("step",      r"\.xdut\.xcore\.xstep[._]"),
     ("step",      r"^onoise_rhg$"),
 )
 
 # A sub-part that matches one of these moves from the group of its device
 # total to the named group.
 DEFAULT_SUBPARTS = (
-    ("gate",      r"\.xdut\.xcore\.xinput\.xm1_\d+\.[^.]*_rgate$"),
+    ("gate",      r"\.xdut\.xcore\.xinput[._]xm1_\d+\.[^.]*_rgate$"),
 )
 
-DEFAULT_ORDER = ("match", "gate", "input", "cascode", "steering", "load", "bias", "step")
+DEFAULT_ORDER = ("match", "gate", "input", "cascode", "high_gain", "steering", "load", "bias", "step")
 
 
 # ---------------------------------------------------------------- noise figure

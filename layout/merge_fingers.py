@@ -8,7 +8,12 @@
 # on each finger. Fingers are matched to devices by their four nets, model,
 # finger width and length, and the finger counts must add up to the
 # schematic's ng exactly, or the script stops. Shorted dummies (every
-# terminal on one net) are left out, as LVS leaves them out.
+# terminal on one net) are left out, as LVS leaves them out. The other
+# devices (MIM capacitors, poly resistors) keep Magic's lines under the flat
+# name of the one schematic instance of the same model, size and nets, so
+# the extracted netlist reads like the schematic and the noise groups of
+# gazlna.noise find them. A device that matches no instance or several, and
+# an instance that no device matches, stop the script as well.
 #
 # Without --as-pcells, fingers on the same four nets with the same model,
 # size and mode are written as one line with m = count, the comparison view.
@@ -29,6 +34,7 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+RESISTORS  = ("rsil", "rppd", "rhigh")
 AREA_KEYS  = ("ad", "as", "pd", "ps")
 SWAPPED    = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SUFFIXES   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -74,11 +80,45 @@ def parse_mos(line, where):
     return fields[1:5], fields[5], params
 
 
-def merge(text, source="netlist", pcells=None):
+def parse_device(line, where):
+    """Return (name, nets, model, params) of an X line, or None for any other line."""
+    words = line.split()
+    if not words or words[0][:1].lower() != "x":
+        return None
+    nodes = [word for word in words[1:] if "=" not in word]
+    if len(nodes) < 2:
+        raise NetlistError(f"{where}: device {words[0]} without nets and model")
+    params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    return words[0], nodes[:-1], nodes[-1].lower(), params
+
+
+def passive_nets(model, nets):
+    """Nets in the order that matching compares.
+
+    The ends of a resistor swap, as the kit's netgen setup permutes them;
+    every other device keeps its order.
+    """
+    if model in RESISTORS:
+        return tuple(sorted(nets[:2])) + tuple(nets[2:])
+    return tuple(nets)
+
+
+def same_value(drawn, schematic):
+    try:
+        a, b = value(drawn, "drawn"), value(schematic, "schematic")
+    except NetlistError:
+        return drawn == schematic
+    return abs(a - b) <= 1e-9 * max(abs(a), abs(b))
+
+
+def merge(text, source="netlist", pcells=None, passives=None):
     """Merge parallel one-finger MOS lines of a flat extracted subcircuit.
 
     pcells maps a group key (drain, gate, source, bulk, model, finger w, l)
     to the schematic devices (flat name, ng) that the group stands for.
+    passives lists the schematic's other devices as (flat name, nets, model,
+    params); with pcells, every other X line takes the name of the one it
+    matches.
     """
     lines  = text.splitlines()
     groups = OrderedDict()
@@ -121,7 +161,7 @@ def merge(text, source="netlist", pcells=None):
         raise NetlistError(f"{source}: no MOS device found")
 
     if pcells is not None:
-        return as_pcells(order, groups, pcells, source) + (devices, len(groups))
+        return as_pcells(order, groups, pcells, source, passives) + (devices, len(groups))
 
     out = []
     for item in order:
@@ -139,14 +179,15 @@ def merge(text, source="netlist", pcells=None):
     return "\n".join(out) + "\n", devices, len(groups)
 
 
-def as_pcells(order, groups, pcells, source):
+def as_pcells(order, groups, pcells, source, passives=None):
     """The groups written as the schematic's devices, one line each with its ng."""
     out, left = [], {key: list(devices) for key, devices in pcells.items()}
     shorted = [key for key in groups if len(set(key[:4])) == 1]
     dummies = sum(groups[key]["count"] for key in shorted)
+    claimed = {}
     for item in order:
         if isinstance(item, str):
-            out.append(item)
+            out.append(item if passives is None else named_passive(item, passives, claimed, source))
             continue
         drain, gate, source_net, bulk, model, others = item
         group = groups[item]
@@ -179,7 +220,37 @@ def as_pcells(order, groups, pcells, source):
     if left:
         names = sorted(name for devices in left.values() for name, _ in devices)
         raise NetlistError(f"{source}: no fingers drawn for the schematic devices {' '.join(names)}")
+    undrawn = sorted(name for name, *_ in passives or () if name not in claimed)
+    if undrawn:
+        raise NetlistError(f"{source}: no device drawn for the schematic devices {' '.join(undrawn)}")
     return ("\n".join(out) + "\n",)
+
+
+def named_passive(line, passives, claimed, source):
+    """An extracted X line that is no MOS, renamed after its schematic instance.
+
+    claimed maps each schematic name taken so far to the extracted name.
+    """
+    stripped = line.strip()
+    device = None if stripped.startswith("*") else parse_device(stripped, source)
+    if device is None:
+        return line
+    name, nets, model, params = device
+    key = passive_nets(model, nets)
+    found = [flat for flat, schematic_nets, schematic_model, schematic_params in passives
+             if schematic_model == model and schematic_nets == key
+             and all(param in schematic_params and same_value(text, schematic_params[param])
+                     for param, text in params.items())]
+    drawn = " ".join([name, *nets, model, *(f"{param}={text}" for param, text in params.items())])
+    if not found:
+        raise NetlistError(f"{source}: {drawn} matches no schematic device")
+    if len(found) > 1:
+        raise NetlistError(f"{source}: {drawn} matches more than one schematic device: {' '.join(found)}")
+    flat = found[0]
+    if flat in claimed:
+        raise NetlistError(f"{source}: {claimed[flat]} and {name} both match the schematic device {flat}")
+    claimed[flat] = name
+    return flat + stripped[len(name):]
 
 
 # ---------------------------------------------------------------- schematic
@@ -209,8 +280,8 @@ def read_subckts(path, found=None):
     return found
 
 
-def schematic_pcells(schematic, cell):
-    """Schematic MOS devices as (flat name, ng), keyed as the finger groups.
+def leaf_devices(schematic, cell):
+    """Every device below cell as (flat name, nets, model, params, where).
 
     Nets are named as the extraction names them: a port of a subcircuit takes
     the net it is wired to, and an inner net n of instance x1 becomes x1_n.
@@ -218,7 +289,7 @@ def schematic_pcells(schematic, cell):
     subckts = read_subckts(schematic)
     if cell.lower() not in subckts:
         raise NetlistError(f"{schematic}: no subcircuit {cell}")
-    pcells = {}
+    leaves = []
 
     def walk(name, nets, prefix):
         for words, where in subckts[name]["lines"]:
@@ -227,29 +298,46 @@ def schematic_pcells(schematic, cell):
             model = nodes.pop().lower()
             mapped = [nets.get(node, prefix + node) for node in nodes]
             flat = prefix + words[0]
-            if model in MOS_MODELS:
-                if len(mapped) != 4:
-                    raise NetlistError(f"{where}: MOS {words[0]} needs four nets")
-                drain, gate, source_net, bulk = mapped
-                if source_net < drain:
-                    drain, source_net = source_net, drain
-                for key in ("w", "l"):
-                    if key not in params:
-                        raise NetlistError(f"{where}: MOS {words[0]} without {key}")
-                ng = int(params.get("ng", "1"))
-                finger = f"{value(params['w'], where) / ng * 1e6:.6g}u"
-                key = (drain, gate, source_net, bulk, model, finger, params["l"])
-                pcells.setdefault(key, []).append((flat, ng))
-            elif model in subckts:
+            if model in subckts:
                 ports = subckts[model]["ports"]
                 if len(ports) != len(mapped):
                     raise NetlistError(f"{where}: {words[0]} has {len(mapped)} nets, {model} {len(ports)} ports")
                 walk(model, dict(zip(ports, mapped)), flat + "_")
+            else:
+                leaves.append((flat, mapped, model, params, where))
 
     walk(cell.lower(), {port: port for port in subckts[cell.lower()]["ports"]}, "")
+    return leaves
+
+
+def schematic_pcells(schematic, cell):
+    """Schematic MOS devices as (flat name, ng), keyed as the finger groups."""
+    pcells = {}
+    for flat, nets, model, params, where in leaf_devices(schematic, cell):
+        if model not in MOS_MODELS:
+            continue
+        if len(nets) != 4:
+            raise NetlistError(f"{where}: MOS {flat} needs four nets")
+        drain, gate, source_net, bulk = nets
+        if source_net < drain:
+            drain, source_net = source_net, drain
+        for key in ("w", "l"):
+            if key not in params:
+                raise NetlistError(f"{where}: MOS {flat} without {key}")
+        ng = int(params.get("ng", "1"))
+        finger = f"{value(params['w'], where) / ng * 1e6:.6g}u"
+        key = (drain, gate, source_net, bulk, model, finger, params["l"])
+        pcells.setdefault(key, []).append((flat, ng))
     if not pcells:
         raise NetlistError(f"{schematic}: {cell} holds no MOS device")
     return pcells
+
+
+def schematic_passives(schematic, cell):
+    """The schematic's other devices as (flat name, nets, model, params)."""
+    return [(flat, passive_nets(model, nets), model, params)
+            for flat, nets, model, params, _ in leaf_devices(schematic, cell)
+            if model not in MOS_MODELS]
 
 
 def subckt_name(text, source):
@@ -274,16 +362,21 @@ def main(argv=None):
 
     try:
         text = args.netlist.read_text()
-        pcells = schematic_pcells(args.schematic, subckt_name(text, args.netlist)) if args.as_pcells else None
-        merged, devices, groups = merge(text, str(args.netlist), pcells)
+        pcells = passives = None
+        if args.as_pcells:
+            cell = subckt_name(text, args.netlist)
+            pcells = schematic_pcells(args.schematic, cell)
+            passives = schematic_passives(args.schematic, cell)
+        merged, devices, groups = merge(text, str(args.netlist), pcells, passives)
     except (OSError, UnicodeDecodeError, ValueError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
 
     lines = sum(len(found) for found in pcells.values()) if args.as_pcells else groups
+    named = f", {len(passives)} other devices named after the schematic" if args.as_pcells else ""
     args.merged.parent.mkdir(parents=True, exist_ok=True)
     args.merged.write_text(f"* {args.merged.name}: written by layout/merge_fingers.py from {args.netlist.name}\n" + merged)
-    print(f"merge_fingers: {devices} fingers in {groups} groups written as {lines} devices")
+    print(f"merge_fingers: {devices} fingers in {groups} groups written as {lines} devices{named}")
     return 0
 
 

@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from conftest import CASES, REPO, run_deck
-from layout.merge_fingers import NetlistError, merge, schematic_pcells
+from layout.merge_fingers import NetlistError, merge, schematic_passives, schematic_pcells
 
 SCRIPT = REPO / "layout" / "merge_fingers.py"
 
@@ -182,3 +182,105 @@ def test_mismatch_stops_the_command(tmp_path):
                            str(EXTRACTED), str(out)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "written as 10 devices" in done.stdout
+
+
+# ---------------------------------------------------------------- other devices named after the schematic
+
+AMP_SCHEMATIC = CASES / "passives_schematic.spice"
+AMP_EXTRACTED = CASES / "passives_extracted.spice"
+
+
+def named(text, schematic=AMP_SCHEMATIC):
+    merged, _, _ = merge(text, "extracted", schematic_pcells(schematic, "amp"),
+                         schematic_passives(schematic, "amp"))
+    return merged
+
+
+def amp_lines(text):
+    return {line.split()[0]: line for line in text.splitlines() if line[:1] in "xX"}
+
+
+def test_passives_take_the_flat_schematic_names():
+    lines = amp_lines(named(AMP_EXTRACTED.read_text()))
+
+    assert sorted(lines) == sorted(["xa_xm", "xb_xm", "xa_xcin", "xa_xrb", "xa_xcd", "xb_xcin", "xb_xrb",
+                                    "xb_xcd", "xcf", "xcb"])
+    assert lines["xa_xcin"] == "xa_xcin in xa_g cap_cmim l=20u w=20u"
+    assert lines["xb_xcin"] == "xb_xcin mid xb_g cap_cmim l=20u w=20u"
+    assert lines["xcb"] == "xcb vb vss cap_cmim l=20u w=20u"
+
+    # a resistor drawn end for end keeps Magic's nets
+    assert lines["xa_xrb"] == "xa_xrb xa_g vb vss rppd l=10u w=0.5u"
+    assert lines["xb_xrb"] == "xb_xrb vb xb_g vss rppd l=10u w=0.5u"
+
+    # same nets, told apart by the size
+    assert lines["xb_xcd"] == "xb_xcd out vss cap_cmim l=10u w=10u"
+    assert lines["xcf"] == "xcf out vss cap_cmim l=12u w=12u"
+
+
+def test_passive_naming_keeps_the_merge():
+    merged = named(AMP_EXTRACTED.read_text())
+    unit = params(amp_lines(merged)["xa_xm"])
+
+    assert (unit["ng"], unit["w"]) == ("2", "8u")
+    assert float(unit["as"]) == pytest.approx((0.78 + 0.78) / 2 * 2 * 1e-12)
+    assert "C0 out vss 3.1e-15" in merged and "C1 xa_g vss 0.8e-15" in merged
+    assert merged.count("\n") == AMP_EXTRACTED.read_text().count("\n") - 2
+
+    # the comparison view keeps Magic's names
+    assert "X4 in xa_g cap_cmim l=20u w=20u" in merge(AMP_EXTRACTED.read_text())[0]
+
+
+def test_schematic_passives_follow_the_hierarchy():
+    found = {flat: (nets, model, values) for flat, nets, model, values in schematic_passives(AMP_SCHEMATIC, "amp")}
+
+    assert sorted(found) == ["xa_xcd", "xa_xcin", "xa_xrb", "xb_xcd", "xb_xcin", "xb_xrb", "xcb", "xcf"]
+    assert found["xb_xcin"][:2] == (("mid", "xb_g"), "cap_cmim")
+    assert found["xa_xrb"][:2] == (("vb", "xa_g", "vss"), "rppd")
+    assert found["xa_xrb"][2] == {"w": "0.5u", "l": "10u", "b": "0"}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X9 out vss cap_cmim l=10u w=10u", "X9 out vss cap_cmim l=11u w=11u",
+     "X9 out vss cap_cmim l=11u w=11u matches no schematic device"),
+    ("X4 in xa_g cap_cmim", "X4 xa_g in cap_cmim", "X4 xa_g in cap_cmim l=20u w=20u matches no schematic device"),
+    ("X8 vb xb_g vss rppd", "X8 vb xb_g vb rppd", "X8 vb xb_g vb rppd l=10u w=0.5u matches no schematic device"),
+    ("X11 vb vss cap_cmim", "X11 vb vss rppd", "X11 vb vss rppd l=20u w=20u matches no schematic device"),
+    (".ends amp", "X12 out vss cap_cmim l=12u w=12u\n.ends amp",
+     "X10 and X12 both match the schematic device xcf"),
+    (".ends amp", "X12 vss vss vss rppd l=1u w=1u\n.ends amp", "X12 vss vss vss rppd l=1u w=1u matches no schematic device"),
+    ("X11 vb vss cap_cmim l=20u w=20u\n", "", "no device drawn for the schematic devices xcb"),
+])
+def test_unmatched_passive_fails(old, new, message):
+    text = AMP_EXTRACTED.read_text()
+    assert old in text
+    with pytest.raises(NetlistError, match=re.escape(message)):
+        named(text.replace(old, new))
+
+
+def test_ambiguous_passive_fails(tmp_path):
+    schematic = tmp_path / "amp.spice"
+    schematic.write_text(AMP_SCHEMATIC.read_text().replace("xcf   out  vss  cap_cmim w=12u l=12u",
+                                                           "xcf   out  vss  cap_cmim w=10u l=10u"))
+    text = AMP_EXTRACTED.read_text().replace("X10 out vss cap_cmim l=12u w=12u", "X10 out vss cap_cmim l=10u w=10u")
+    with pytest.raises(NetlistError, match="X9 out vss cap_cmim l=10u w=10u matches more than one "
+                                           "schematic device: xb_xcd xcf"):
+        named(text, schematic)
+
+
+def test_unmatched_passive_stops_the_command(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(AMP_EXTRACTED.read_text().replace("X6 mid vss cap_cmim l=10u", "X6 mid vss cap_cmim l=9u"))
+    out = tmp_path / "pcells.spice"
+    done = subprocess.run([sys.executable, str(SCRIPT), "--as-pcells", "--schematic", str(AMP_SCHEMATIC),
+                           str(extracted), str(out)], capture_output=True, text=True)
+
+    assert done.returncode == 1
+    assert "merge_fingers:" in done.stderr and "X6 mid vss cap_cmim l=9u w=10u matches no schematic device" in done.stderr
+    assert not out.exists()
+
+    done = subprocess.run([sys.executable, str(SCRIPT), "--as-pcells", "--schematic", str(AMP_SCHEMATIC),
+                           str(AMP_EXTRACTED), str(out)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "written as 2 devices, 8 other devices named after the schematic" in done.stdout
+    assert "X4" not in out.read_text() and "xa_xcin in xa_g cap_cmim" in out.read_text()

@@ -7,8 +7,8 @@ import pytest
 
 from conftest import run_deck
 from gazlna import MeasurementError
-from gazlna.noise import (BOLTZMANN, DEFAULT_ORDER, OTHER, RS, T0, noise_breakdown,
-                          noise_factor, noise_figure_db, split_entries)
+from gazlna.noise import (BOLTZMANN, DEFAULT_GROUPS, DEFAULT_ORDER, OTHER, RS, T0, first_match,
+                          noise_breakdown, noise_factor, noise_figure_db, split_entries)
 from gazlna.rawfile import read_raw
 
 F_RF  = 2.44e9
@@ -110,14 +110,14 @@ def test_shares_add_up_and_stray_device_goes_to_other():
 
     assert sum(result.shares.values()) == pytest.approx(result.factor - 1, rel=1e-12)
     assert list(result.shares) == list(DEFAULT_ORDER) + [OTHER]
-    expected = {"match": 1.0, "gate": 1.0, "input": 3.0, "cascode": 0.5, "steering": 0.0,
+    expected = {"match": 1.0, "gate": 1.0, "input": 3.0, "cascode": 0.5, "high_gain": 0.0, "steering": 0.0,
                 "load": 2.25, "bias": 0.125, "step": 0.0, OTHER: 0.75}
     for group, value in expected.items():
         assert result.shares[group] == pytest.approx(value * 1e-18 * scale, rel=1e-12), group
     assert result.members[OTHER] == ["onoise_r.xdut.xcore.xunknown.r1"]
 
 
-def test_steering_units_and_step_switches_have_own_groups():
+def test_high_gain_and_steering_units_and_step_switches_have_own_groups():
     vectors, powers = synthetic_plot()
     extra = {"onoise_n.xdut.xcore.xcascode.xm2_s3.nsg13_lv_nmos": 0.25e-18,
              "onoise_n.xdut.xcore.xcascode.xm2_m.nsg13_lv_nmos":  0.5e-18,
@@ -132,9 +132,63 @@ def test_steering_units_and_step_switches_have_own_groups():
     result = noise_breakdown(vectors, F_RF)
     scale  = 1.0 / (9.0 * KTRS)
 
-    assert result.shares["steering"] == pytest.approx(0.25e-18 * scale, rel=1e-12)
-    assert result.shares["cascode"]  == pytest.approx(1.125e-18 * scale, rel=1e-12)
+    assert result.shares["steering"]  == pytest.approx(0.25e-18 * scale, rel=1e-12)
+    assert result.shares["high_gain"] == pytest.approx(0.125e-18 * scale, rel=1e-12)
+    assert result.shares["cascode"]   == pytest.approx(1.0e-18 * scale, rel=1e-12)
     assert result.shares["step"]     == pytest.approx(0.4375e-18 * scale, rel=1e-12)
+    assert sum(result.shares.values()) == pytest.approx(result.factor - 1, rel=1e-12)
+
+
+# Device totals of the ac bench as the schematic names them and as the flat
+# extraction of lna_core names them, with their group.
+FLAT_NAMES = [
+    ("onoise_n.xdut.xcore.xinput.xm1_3.nsg13_lv_nmos",    "onoise_n.xdut.xcore.xinput_xm1_3.nsg13_lv_nmos",    "input"),
+    ("onoise_r.xdut.xcore.xinput.xcin.r1",                "onoise_r.xdut.xcore.xinput_xcin.r1",                "match"),
+    ("onoise_r.xdut.xcore.xinput.xcex.r1",                "onoise_r.xdut.xcore.xinput_xcex.r1",                "match"),
+    ("onoise_r.xdut.xcore.xinput.xcd1.r1",                "onoise_r.xdut.xcore.xinput_xcd1.r1",                "cascode"),
+    ("onoise_n.xdut.xcore.xinput.xrb.nr1",                "onoise_n.xdut.xcore.xinput_xrb.nr1",                "bias"),
+    ("onoise_n.xdut.xcore.xcascode.xm2_m.nsg13_lv_nmos",  "onoise_n.xdut.xcore.xcascode_xm2_m.nsg13_lv_nmos",  "cascode"),
+    ("onoise_n.xdut.xcore.xcascode.xm2_h12.nsg13_lv_nmos", "onoise_n.xdut.xcore.xcascode_xm2_h12.nsg13_lv_nmos", "high_gain"),
+    ("onoise_n.xdut.xcore.xcascode.xm2_s2.nsg13_lv_nmos", "onoise_n.xdut.xcore.xcascode_xm2_s2.nsg13_lv_nmos", "steering"),
+    ("onoise_r.xdut.xcore.xcascode.xcs2.r1",              "onoise_r.xdut.xcore.xcascode_xcs2.r1",              "cascode"),
+    ("onoise_n.xdut.xcore.xtank.xrdeq.nr1",               "onoise_n.xdut.xcore.xtank_xrdeq.nr1",               "load"),
+    ("onoise_r.xdut.xcore.xtank.xct.r1",                  "onoise_r.xdut.xcore.xtank_xct.r1",                  "load"),
+    ("onoise_n.xdut.xcore.xbias.xmpr.nsg13_lv_pmos",      "onoise_n.xdut.xcore.xbias_xmpr.nsg13_lv_pmos",      "bias"),
+    ("onoise_n.xdut.xcore.xbias.xrls.nr1",                "onoise_n.xdut.xcore.xbias_xrls.nr1",                "bias"),
+    ("onoise_n.xdut.xcore.xstep.xmph.nsg13_lv_pmos",      "onoise_n.xdut.xcore.xstep_xmph.nsg13_lv_pmos",      "step"),
+]
+
+
+@pytest.mark.parametrize("schematic, flat, group", FLAT_NAMES)
+def test_schematic_and_flat_names_share_a_group(schematic, flat, group):
+    assert first_match(schematic, DEFAULT_GROUPS) == group
+    assert first_match(flat, DEFAULT_GROUPS) == group
+
+
+def test_flat_extraction_leaves_nothing_in_other():
+    m1     = "onoise_n.xdut.xcore.xinput_xm1_1.nsg13_lv_nmos"
+    powers = {flat: (index + 1) * 0.0625e-18 for index, (_, flat, _) in enumerate(FLAT_NAMES)}
+    powers.update({"onoise_r.xdut.xlg.r1": 1.0e-18, "onoise_r.xdut.xlm.r1": 0.5e-18,
+                   "onoise_r.xmixer.r1": 0.25e-18, "onoise_rhg": 0.125e-18, m1: 4.0e-18})
+    vectors = {name: np.array([np.sqrt(value)]) for name, value in powers.items()}
+    vectors[m1 + "_rgate"] = np.array([np.sqrt(1.0e-18)])
+    s_out = sum(powers.values())
+    vectors["frequency"]       = np.array([F_RF])
+    vectors["onoise_spectrum"] = np.array([np.sqrt(s_out)])
+    vectors["inoise_spectrum"] = np.array([np.sqrt(s_out) / 2.0])
+    result = noise_breakdown(vectors, F_RF)
+    scale  = 1.0 / (4.0 * KTRS)
+
+    expected = {group: 0.0 for group in DEFAULT_ORDER}
+    for flat, value in powers.items():
+        expected[first_match(flat, DEFAULT_GROUPS)] += value
+
+    assert result.shares[OTHER] == 0
+    assert OTHER not in result.members
+    assert result.shares["gate"]  == pytest.approx(1.0e-18 * scale, rel=1e-12)
+    assert result.shares["input"] == pytest.approx((expected["input"] - 1.0e-18) * scale, rel=1e-12)
+    for group in set(DEFAULT_ORDER) - {"gate", "input"}:
+        assert result.shares[group] == pytest.approx(expected[group] * scale, rel=1e-12), group
     assert sum(result.shares.values()) == pytest.approx(result.factor - 1, rel=1e-12)
 
 
@@ -173,9 +227,9 @@ def test_default_groups_on_kit_devices(kit_noise_run):
     gain2  = vectors["onoise_spectrum"][index] ** 2 / vectors["inoise_spectrum"][index] ** 2
 
     assert sum(result.shares.values()) == pytest.approx(result.factor - 1, rel=1e-9)
-    # the case has no steering units and no step switches
+    # the case has no high-gain or steering units and no step switches
     for group in DEFAULT_ORDER:
-        assert (result.shares[group] > 0) == (group not in ("steering", "step")), group
+        assert (result.shares[group] > 0) == (group not in ("high_gain", "steering", "step")), group
 
     rgate = sum(vectors[f"onoise_n.xdut.xcore.xinput.xm1_{n}.nsg13_lv_nmos_rgate"][index] ** 2
                 for n in (1, 2))
