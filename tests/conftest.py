@@ -101,6 +101,11 @@ def pad_sp_run(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def pad_sp_bench_grid_run(tmp_path_factory):
+    return run_deck("pad_sp_bench_grid.sp", tmp_path_factory.mktemp("pad_sp_bench_grid"))
+
+
+@pytest.fixture(scope="session")
 def tran_run(tmp_path_factory):
     return run_deck("tran_stub.sp", tmp_path_factory.mktemp("tran"))
 
@@ -124,3 +129,20 @@ def iip3_run(tmp_path_factory):
     for level, emf in IIP3_LEVELS.items():
         run_deck("iip3_stub.sp", folder, replace=(("@EMF@", f"{emf:.12g}"), ("@LEVEL@", level)))
     return folder
+
+
+# ---------------------------------------------------------------- plot calls
+
+@pytest.fixture
+def plot_calls(monkeypatch):
+    """Every Axes.plot call as (label, args), drawn as well."""
+    import matplotlib.axes
+    drawn = []
+    original = matplotlib.axes.Axes.plot
+
+    def record(axis, *args, **kwargs):
+        drawn.append((kwargs.get("label"), args))
+        return original(axis, *args, **kwargs)
+
+    monkeypatch.setattr(matplotlib.axes.Axes, "plot", record)
+    return drawn

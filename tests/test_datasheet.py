@@ -2,8 +2,8 @@
 # test_datasheet.py: datasheet tables, model figures and plot data
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import shutil
+import sys
 from types import SimpleNamespace
 
 import numpy as np
@@ -13,10 +13,15 @@ from conftest import CASES, REPO
 from gazlna import MeasurementError
 from gazlna.post import write_compression_csv
 
-SPEC = importlib.util.spec_from_file_location("datasheet", REPO / "scripts" / "datasheet.py")
-datasheet = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(datasheet)
-DatasheetError = datasheet.DatasheetError
+sys.path.insert(0, str(REPO / "scripts"))
+
+import datasheet                                             # noqa: E402
+import datasheet_curves as curves                            # noqa: E402
+import datasheet_plots as plots                              # noqa: E402
+import datasheet_runs as runs                                # noqa: E402
+import datasheet_tables as tables                            # noqa: E402
+
+DatasheetError = runs.DatasheetError
 
 CONFIG      = CASES / "datasheet_spec.toml"
 VALUES      = CASES / "datasheet_values.csv"
@@ -46,9 +51,9 @@ def without_line(start):
 
 
 def table(run):
-    _, rows = datasheet.read_config(CONFIG)
-    values, path = datasheet.read_values(run)
-    return datasheet.row_cells(values, rows, str(path))
+    _, rows = runs.read_config(CONFIG)
+    values, path = runs.read_values(run)
+    return tables.row_cells(values, rows, str(path))
 
 
 # ---------------------------------------------------------------- missing inputs
@@ -69,7 +74,7 @@ def test_missing_corner_reads_not_run(tmp_path):
     cells = {(cell.row, cell.corner): cell for cell in table(run)}
     assert cells[("nf", "ss_hot")].value is None
     assert cells[("nf", "ss_hot")].status == "not run"
-    text = datasheet.list_table("Results", datasheet.TABLE_HEADER, [cells[("nf", "ss_hot")]])
+    text = tables.list_table("Results", tables.TABLE_HEADER, [cells[("nf", "ss_hot")]])
     assert text.count("     - not run") == 2 and "0.000" not in text
 
 
@@ -80,11 +85,11 @@ def test_row_of_a_failed_bench_reads_failed(tmp_path):
     folder = run / "spec" / "ac" / "ss_hot"
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("Error: noise plot not found\n")
-    _, rows = datasheet.read_config(CONFIG)
-    values, path = datasheet.read_values(run)
-    figures = datasheet.RunFigures(run)
+    _, rows = runs.read_config(CONFIG)
+    values, path = runs.read_values(run)
+    figures = runs.RunFigures(run)
     cells = {(cell.row, cell.corner): cell
-             for cell in datasheet.row_cells(values, rows, str(path), figures.missing)}
+             for cell in tables.row_cells(values, rows, str(path), figures.missing)}
     assert cells[("nf", "ss_hot")].status == "failed"
     assert cells[("k", "ss_hot")].status == "not run"
 
@@ -143,7 +148,7 @@ def test_table_cells(tmp_path):
 
 def test_list_table_text(tmp_path):
     cells = [cell for cell in table(make_run(tmp_path)) if cell.row in ("iip3", "k")]
-    text = datasheet.list_table("Results", datasheet.TABLE_HEADER, cells)
+    text = tables.list_table("Results", tables.TABLE_HEADER, cells)
     lines = text.splitlines()
     assert lines[:3] == [".. list-table:: Results", "   :header-rows: 1", ""]
     assert lines[3:10] == ["   * - Row", "     - Corner", "     - Statistic", "     - Value",
@@ -151,6 +156,54 @@ def test_list_table_text(tmp_path):
     assert "   * - iip3" in lines
     assert "     - -2.223" in lines
     assert "     - none" in lines
+
+
+# ---------------------------------------------------------------- gain definitions
+
+def test_gain_rows_name_their_definition(tmp_path):
+    text = tables.list_table("Results", tables.TABLE_HEADER, table(make_run(tmp_path)))
+    lines = text.splitlines()
+    assert lines.count("   * - gain, against v(rfin)") == 2
+    assert lines.count("   * - gain_lv, against v(rfin)") == 2
+    assert lines.count("   * - nf") == 2
+    assert "   * - k" in lines
+
+
+def test_every_row_and_mode_figure_of_the_signoff_has_a_gain_definition():
+    _, rows = runs.read_config(REPO / "signoff" / "gazlna.toml")
+    definitions = {row.figure: tables.gain_definition(row.figure) for row in rows}
+    assert definitions["ac.gain_db"] == definitions["tran.gain_db"] == tables.AT_PIN
+    assert definitions["ac.step_db"] == tables.AT_PIN
+    assert definitions["compression.drop20_db"] == tables.AT_SOURCE
+    assert definitions["compression.drop20_low_db"] == tables.AT_SOURCE
+    assert definitions["ac.nf_db"] == definitions["tran.power_mw"] == ""
+    for _, _, pairs in tables.mode_quantities(rows):
+        for _, figure in pairs:
+            tables.gain_definition(figure)
+
+
+def test_gain_figure_without_a_definition_fails():
+    with pytest.raises(DatasheetError, match="compression.gain_drift_max_db is a gain"):
+        tables.gain_definition("compression.gain_drift_max_db")
+
+
+def test_mode_compression_and_model_tables_name_the_gain_definition(tmp_path):
+    _, rows = runs.read_config(CONFIG)
+    lines = tables.mode_table("Both modes", runs.RunFigures(tmp_path), ["tt"], rows).splitlines()
+    assert "   * - voltage gain at 2.44 GHz, against v(rfin)" in lines
+    assert "   * - gain drop at -20 dBm, one tone, against the available source voltage" in lines
+    assert "   * - noise figure at 2.44 GHz" in lines
+
+    text = tables.compression_table("One tone", {}, ["tt"])
+    assert text.startswith(".. list-table:: One tone, gain against the available source "
+                           "voltage\n")
+
+    write_model_log(tmp_path, "tt", 2.27371, -1.43078, 0.000540388)
+    write_model_log(tmp_path, "ss_hot", 4.7, -16.0, 0.6)
+    lines = tables.list_table("Model", tables.MODEL_HEADER,
+                              tables.model_cells(tmp_path, rows)).splitlines()
+    assert lines.count("   * - gain_db, against v(rfin)") == 2
+    assert lines.count("   * - nf_db") == 2
 
 
 # ---------------------------------------------------------------- model figures
@@ -164,8 +217,8 @@ def write_model_log(run, corner, nf, iip3, error):
 def test_model_cells(tmp_path):
     write_model_log(tmp_path, "tt", 2.27371, -1.43078, 0.000540388)
     write_model_log(tmp_path, "ss_hot", 4.7, -16.0, 0.6)
-    _, rows = datasheet.read_config(CONFIG)
-    cells = {(cell.row, cell.corner): cell for cell in datasheet.model_cells(tmp_path, rows)}
+    _, rows = runs.read_config(CONFIG)
+    cells = {(cell.row, cell.corner): cell for cell in tables.model_cells(tmp_path, rows)}
     assert len(cells) == 8
     assert cells[("nf_db", "tt")].status == "met"
     assert cells[("nf_db", "ss_hot")].status == "unmet"
@@ -178,9 +231,9 @@ def test_model_cells(tmp_path):
 
 def test_model_corner_missing_fails(tmp_path):
     write_model_log(tmp_path, "tt", 2.27371, -1.43078, 0.000540388)
-    _, rows = datasheet.read_config(CONFIG)
+    _, rows = runs.read_config(CONFIG)
     with pytest.raises(DatasheetError, match=r"no model bench run at corner ss_hot"):
-        datasheet.model_cells(tmp_path, rows)
+        tables.model_cells(tmp_path, rows)
 
 
 def test_model_figure_missing_fails(tmp_path):
@@ -188,7 +241,7 @@ def test_model_figure_missing_fails(tmp_path):
     log = tmp_path / "spec" / "model" / "tt" / "command.log"
     log.write_text(log.read_text().replace("iip3_dbm", "iip3_lo_dbm"))
     with pytest.raises(DatasheetError, match=r"printed no iip3_dbm"):
-        datasheet.model_figures(tmp_path, "tt")
+        runs.model_figures(tmp_path, "tt")
 
 
 # ---------------------------------------------------------------- plot data
@@ -200,7 +253,7 @@ def test_sp_curves_of_pad(pad_sp_run, tmp_path):
     folder = tmp_path / "sp"
     folder.mkdir()
     shutil.copy(pad_sp_run / "sp.raw", folder / "sp.raw")
-    data = datasheet.sp_curves(folder)
+    data = curves.sp_curves(folder)
     assert data["frequency_ghz"][[0, -1]] == pytest.approx([0.1, 10.0])
     assert data["frequency_ghz"].size == 100
     assert data["s11_db"] == pytest.approx(np.full(100, 20 * np.log10(0.5)), abs=1e-6)
@@ -212,20 +265,28 @@ def test_sp_curves_of_pad(pad_sp_run, tmp_path):
 
 def test_sp_curves_missing_raw_fails(tmp_path):
     with pytest.raises(MeasurementError, match=r"sp.raw: raw file not found"):
-        datasheet.sp_curves(tmp_path)
+        curves.sp_curves(tmp_path)
 
 
 def test_band_csv_with_wrong_columns_fails(tmp_path):
     path = tmp_path / "model_band.csv"
     path.write_text("frequency_ghz,model_gain_db\n2.3,21.5\n2.31,21.6\n")
     with pytest.raises(DatasheetError, match=r"columns are"):
-        datasheet.read_csv_columns(path, datasheet.BAND_COLUMNS)
+        curves.read_csv_columns(path, curves.BAND_COLUMNS)
+
+
+def test_csv_line_with_more_fields_than_its_header_fails(tmp_path):
+    path = tmp_path / "model_two_tone.csv"
+    path.write_text("tone_dbm,fundamental_dbv,im3_dbv,one_tone_dbv\n-50,-60,-120,-60\n"
+                    "-49,-59,-117,-59,7\n")
+    with pytest.raises(DatasheetError, match="model_two_tone.csv: a data line holds more fields"):
+        curves.read_csv_columns(path, curves.TONE_COLUMNS)
 
 
 def test_plot_data_disagreeing_with_values_fails():
-    datasheet.agree("run sp tt", "k_min", 6.14231, 6.1423)
+    runs.agree("run sp tt", "k_min", 6.14231, 6.1423)
     with pytest.raises(DatasheetError, match=r"k_min from the raw files is 6.2, values.csv"):
-        datasheet.agree("run sp tt", "k_min", 6.2, 6.1423)
+        runs.agree("run sp tt", "k_min", 6.2, 6.1423)
 
 
 # ---------------------------------------------------------------- noise shares
@@ -250,7 +311,7 @@ def test_noise_shares_of_both_modes_add_up_to_the_noise_figure(tmp_path):
     nf_db = 10 * np.log10(1 + sum(SHARES.values()))
     share_log(tmp_path, "tt", SHARES, nf_db, LOW_SHARES)
     share_log(tmp_path, "ss_hot", SHARES, nf_db)
-    text = datasheet.noise_text(tmp_path, ["tt", "ss_hot", "ff_cold"])
+    text = tables.noise_text(tmp_path, ["tt", "ss_hot", "ff_cold"])
     high, low = text.split("Noise factor F - 1 by contributor, low gain")
     assert "   * - input device M1\n     - 0.250\n     - 0.250\n     - not run" in high
     assert f"0.780 ({nf_db:.2f} dB)" in high
@@ -263,21 +324,21 @@ def test_noise_shares_of_both_modes_add_up_to_the_noise_figure(tmp_path):
 def test_group_that_holds_no_noise_may_be_left_out(tmp_path):
     shares = {group: value for group, value in SHARES.items() if group != "steering"}
     share_log(tmp_path, "tt", shares, 10 * np.log10(1 + sum(shares.values())))
-    nf_db, found, total = datasheet.noise_shares(tmp_path, "tt")
+    nf_db, found, total = tables.noise_shares(tmp_path, "tt")
     assert found["steering"] is None and total == pytest.approx(0.78)
-    assert datasheet.noise_shares(tmp_path, "tt", "nf_low") is None
-    assert datasheet.noise_shares(tmp_path, "ff_cold") is None
+    assert tables.noise_shares(tmp_path, "tt", "nf_low") is None
+    assert tables.noise_shares(tmp_path, "ff_cold") is None
 
 
 def test_noise_shares_that_miss_the_total_fail(tmp_path):
     share_log(tmp_path, "tt", SHARES, 2.0)
     with pytest.raises(DatasheetError, match="nf shares add to"):
-        datasheet.noise_shares(tmp_path, "tt")
+        tables.noise_shares(tmp_path, "tt")
     partial = dict(SHARES)
     del partial["gate"]
     share_log(tmp_path, "ss_hot", partial, 10 * np.log10(1 + sum(SHARES.values())))
     with pytest.raises(DatasheetError, match="nf shares add to 0.73"):
-        datasheet.noise_shares(tmp_path, "ss_hot")
+        tables.noise_shares(tmp_path, "ss_hot")
 
 
 # ---------------------------------------------------------------- both modes
@@ -294,50 +355,50 @@ def test_figures_of_both_modes_and_cells_for_those_not_run(tmp_path):
               "gain_low_db = 5.65e+00\n")
     bench_log(tmp_path, "ac", "tt", "post.log", "nf_db = 2.65419\nstep_db = 15.06\n")
     bench_log(tmp_path, "mode", "tt", "post.log", "Error: no hg edge found\n")
-    figures = datasheet.RunFigures(tmp_path)
+    figures = runs.RunFigures(tmp_path)
     assert figures.get("ac.gain_db", "tt") == pytest.approx(20.711103282)
     assert figures.get("ac.step_db", "tt") == pytest.approx(15.06)
     assert figures.get("ac.nf_low_db", "tt") == "not run"
     assert figures.get("ac.gain_db", "ss_hot") == "not run"
     assert figures.get("mode.settle_us", "tt") == "failed"
 
-    _, rows = datasheet.read_config(CONFIG)
-    text = datasheet.mode_table("Both modes", figures, ["tt", "ss_hot"], rows)
+    _, rows = runs.read_config(CONFIG)
+    text = tables.mode_table("Both modes", figures, ["tt", "ss_hot"], rows)
     lines = text.splitlines()
-    index = lines.index("   * - gain step")
-    assert lines[index:index + 5] == ["   * - gain step", "     - high less low", "     - dB",
-                                      "     - 15.06", "     - not run"]
+    index = lines.index("   * - gain step, against v(rfin)")
+    assert lines[index:index + 5] == ["   * - gain step, against v(rfin)", "     - high less low",
+                                      "     - dB", "     - 15.06", "     - not run"]
     index = lines.index("   * - noise figure at 2.44 GHz")
     assert lines[index + 3] == "     - 2.654"
     assert "     - failed" in lines
     assert "0.000" not in text and "     - \n" not in text + "\n"
     assert len([line for line in lines if line.startswith("   * - ")]) == 1 + sum(
-        len(pairs) for _, _, pairs in datasheet.MODE_FIGURES)
+        len(pairs) for _, _, pairs in tables.MODE_FIGURES)
 
 
 def test_figure_printed_twice_with_two_values_fails(tmp_path):
     bench_log(tmp_path, "ac", "tt", "run.log", "gain_db = 20.7\ngain_db = 5.6\n")
     with pytest.raises(DatasheetError, match="gain_db is printed as 20.7 and as 5.6"):
-        datasheet.RunFigures(tmp_path).get("ac.gain_db", "tt")
+        runs.RunFigures(tmp_path).get("ac.gain_db", "tt")
 
 
 def test_mode_figures_must_match_the_rows(tmp_path):
     run = make_run(tmp_path)
     bench_log(run, "ac", "tt", "run.log", "gain_db = 21.94766356\n")
-    _, rows = datasheet.read_config(CONFIG)
-    values, _ = datasheet.read_values(run)
-    datasheet.mode_agrees(datasheet.RunFigures(run), values, rows, "run")
+    _, rows = runs.read_config(CONFIG)
+    values, _ = runs.read_values(run)
+    datasheet.mode_agrees(runs.RunFigures(run), values, rows, "run")
     bench_log(run, "ac", "tt", "run.log", "gain_db = 20.7\n")
     with pytest.raises(DatasheetError, match="gain from the raw files is 20.7"):
-        datasheet.mode_agrees(datasheet.RunFigures(run), values, rows, "run")
+        datasheet.mode_agrees(runs.RunFigures(run), values, rows, "run")
 
 
 def test_off_current_row_joins_the_table_of_both_modes(tmp_path):
     config = tmp_path / "spec.toml"
     config.write_text(CONFIG.read_text() + '\n[[spec]]\nname = "off_hg_mid"\n'
                       'figure = "tran.idd_off_ua"\nmax = 1\nunit = "uA"\n')
-    _, rows = datasheet.read_config(config)
-    quantities = datasheet.mode_quantities(rows)
+    _, rows = runs.read_config(config)
+    quantities = tables.mode_quantities(rows)
     assert quantities[-1] == ("supply current, en low, hg at vdd/2", "uA",
                               [("en low", "tran.idd_off_ua")])
 
@@ -355,7 +416,7 @@ def compression_run(run, corners, text=None):
 def test_compression_levels_of_both_modes(tmp_path):
     lines = COMPRESSION.read_text().splitlines()
     shuffled = "\n".join([lines[0]] + lines[:0:-1]) + "\n"
-    data = datasheet.read_compression(compression_run(tmp_path, ["tt"], shuffled) /
+    data = curves.read_compression(compression_run(tmp_path, ["tt"], shuffled) /
                                       "spec" / "compression" / "tt")
     assert list(data) == ["high", "low"]
     assert data["high"]["level_dbm"] == pytest.approx(np.arange(-30, -4.9, 2.5))
@@ -373,16 +434,16 @@ def test_compression_levels_as_the_bench_writes_them(tmp_path):
     folder = tmp_path / "spec" / "compression" / "tt"
     folder.mkdir(parents=True)
     write_compression_csv(folder / "compression_levels.csv", rows)
-    data = datasheet.read_compression(folder)
+    data = curves.read_compression(folder)
     assert data["high"]["gain_db"][[0, 10]] == pytest.approx([21.0, 20.0])
     assert data["low"]["pout_dbm"][0] == pytest.approx(-22.5)
 
 
 def test_compression_table_gives_both_modes_and_corners_not_run(tmp_path):
-    found, missing = datasheet.compression_runs(compression_run(tmp_path, ["tt"]),
+    found, missing = curves.compression_runs(compression_run(tmp_path, ["tt"]),
                                                 ["tt", "ss_hot"])
     assert missing == ["ss_hot"]
-    text = datasheet.compression_table("One tone", found, ["tt", "ss_hot"])
+    text = tables.compression_table("One tone", found, ["tt", "ss_hot"])
     lines = text.splitlines()
     index = lines.index("   * - tt")
     assert lines[index:index + 7] == ["   * - tt", "     - high", "     - 20.70", "     - 0.18",
@@ -402,20 +463,20 @@ def test_compression_table_gives_both_modes_and_corners_not_run(tmp_path):
 def test_compression_case_that_does_not_fit_fails(tmp_path, edit, message):
     compression_run(tmp_path, ["tt"], edit(COMPRESSION.read_text()))
     with pytest.raises(DatasheetError, match=message):
-        datasheet.compression_runs(tmp_path, ["tt"])
+        curves.compression_runs(tmp_path, ["tt"])
 
 
 def test_compression_bench_folder_without_its_file_fails(tmp_path):
     (tmp_path / "spec" / "compression" / "tt").mkdir(parents=True)
     with pytest.raises(DatasheetError, match="compression_levels.csv: not found"):
-        datasheet.compression_runs(tmp_path, ["tt"])
+        curves.compression_runs(tmp_path, ["tt"])
 
 
 def test_compression_plot_is_a_small_png(tmp_path):
-    found, missing = datasheet.compression_runs(compression_run(tmp_path, ["tt", "ss_hot"]),
+    found, missing = curves.compression_runs(compression_run(tmp_path, ["tt", "ss_hot"]),
                                                 ["tt", "ss_hot", "ff_cold"])
     path = tmp_path / "compression.png"
-    datasheet.plot_compression(found, missing, "compression bench, synthetic case", path)
+    plots.plot_compression(found, missing, "compression bench, synthetic case", path)
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert path.stat().st_size < 150 * 1024
 
@@ -432,18 +493,18 @@ def model_tones(expansion_db=0.0):
 
 def high_gain(tmp_path):
     compression_run(tmp_path, ["tt"])
-    return datasheet.read_compression(tmp_path / "spec" / "compression" / "tt")["high"]
+    return curves.read_compression(tmp_path / "spec" / "compression" / "tt")["high"]
 
 
 def test_fit_limit_where_the_transistors_compress_by_one_db_against_a_flat_model(tmp_path):
     # drops of 0.75 dB at -15 dBm and 1.40 dB at -12.5 dBm against a flat model
-    limit = datasheet.fit_limit(model_tones(), high_gain(tmp_path))
+    limit = plots.fit_limit(model_tones(), high_gain(tmp_path))
     assert limit == pytest.approx(-15 + 0.25 / 0.65 * 2.5)
 
 
 def test_fit_limit_of_an_expanding_model_comes_sooner(tmp_path):
     high = high_gain(tmp_path)
-    assert datasheet.fit_limit(model_tones(0.5), high) < datasheet.fit_limit(model_tones(), high)
+    assert plots.fit_limit(model_tones(0.5), high) < plots.fit_limit(model_tones(), high)
 
 
 def test_fit_limit_that_holds_at_every_level(tmp_path):
@@ -451,30 +512,23 @@ def test_fit_limit_that_holds_at_every_level(tmp_path):
     tracking = model_tones()
     tracking["one_tone_dbv"] = tracking["one_tone_dbv"] + np.interp(
         tracking["tone_dbm"], high["level_dbm"], high["gain_db"] - high["gain_db"][0])
-    assert datasheet.fit_limit(tracking, high) == pytest.approx(-5.0)
+    assert plots.fit_limit(tracking, high) == pytest.approx(-5.0)
 
 
 def test_fit_limit_needs_model_tones_over_the_bench_levels(tmp_path):
     high = high_gain(tmp_path)
     short = {name: values[:15] for name, values in model_tones().items()}
     with pytest.raises(DatasheetError, match="do not span"):
-        datasheet.fit_limit(short, high)
+        plots.fit_limit(short, high)
 
 
-def test_two_tone_plot_stops_the_model_at_the_fit_limit(tmp_path, monkeypatch):
+def test_two_tone_plot_stops_the_model_at_the_fit_limit(tmp_path, plot_calls):
     high = high_gain(tmp_path)
     point = SimpleNamespace(pin_dbm=-35.0, fund_db=-45.0, im3_db=-105.0, iip3_dbm=0.0)
     upper = SimpleNamespace(pin_dbm=-27.0, fund_db=-37.0, im3_db=-81.0, iip3_dbm=0.0)
-    drawn = []
-    original = datasheet.plt.Axes.plot
-
-    def record(axis, *args, **kwargs):
-        drawn.append((kwargs.get("label"), args))
-        return original(axis, *args, **kwargs)
-
-    monkeypatch.setattr(datasheet.plt.Axes, "plot", record)
+    drawn = plot_calls
     path = tmp_path / "two_tone.png"
-    datasheet.plot_two_tone(model_tones(), {"lo": point, "hi": upper}, 0.5, high, -14.0,
+    plots.plot_two_tone(model_tones(), {"lo": point, "hi": upper}, 0.5, high, -14.0,
                             "synthetic case", path)
     curves = {label: args for label, args in drawn}
     assert curves["fundamental, model"][0].max() == pytest.approx(-21.0)
@@ -483,6 +537,6 @@ def test_two_tone_plot_stops_the_model_at_the_fit_limit(tmp_path, monkeypatch):
     assert path.stat().st_size < 150 * 1024
 
     drawn.clear()
-    datasheet.plot_two_tone(model_tones(), {"lo": point, "hi": upper}, 0.5, None, None,
+    plots.plot_two_tone(model_tones(), {"lo": point, "hi": upper}, 0.5, None, None,
                             "synthetic case", path)
     assert not any(label and "model" in label and "IIP3" not in label for label, _ in drawn)
