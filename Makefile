@@ -47,7 +47,7 @@ signoff: extract
 # ---------------------------------------------------------------- design
 sizing: setup
 	$(PY) scripts/gmid_sweep.py
-	$(PY) scripts/size.py
+	$(PY) scripts/sizing.py
 
 lm-sweep: setup
 	$(PY) scripts/lm_sweep.py
@@ -65,9 +65,10 @@ extract: layout
 	signoff extract signoff/lna_core.toml lna_core
 	$(PY) layout/merge_fingers.py --as-pcells build/extracted/lna_core.spice build/extracted/lna_core_pcells.spice
 	$(PY) layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
+	$(PY) layout/coupling.py build/extracted/lna_core_pcells.spice
 
 # ---------------------------------------------------------------- own checks
-.PHONY: rules crossings headroom en-cycle tradeoff
+.PHONY: rules crossings headroom en-cycle tradeoff esd
 
 CROSSINGS_OUT ?= build/crossings
 
@@ -93,18 +94,25 @@ tradeoff: extract
 	signoff sim benches/crossings.toml tradeoff --corner tt --samples 0 --out build/tradeoff
 	@cat build/tradeoff/spec/tradeoff/tt/tradeoff.csv
 
+# Peak voltages of M1 and the ESD pair's currents at +5 and +10 dBm.
+esd: setup
+	signoff sim benches/crossings.toml esd --schematic --corner tt --samples 0 --out build/esd
+	@cat build/esd/spec/table.md
+
 clean:
 	rm -rf build
 
 # ---------------------------------------------------------------- datasheet
 .PHONY: datasheet
 
-DATASHEET_RUN   ?= build/signoff/gazlna
-DATASHEET_MODEL ?= $(DATASHEET_RUN)
+DATASHEET_RUN      ?= build/signoff/gazlna
+DATASHEET_MODEL    ?= $(DATASHEET_RUN)
+DATASHEET_TRADEOFF ?= build/tradeoff/spec/tradeoff/tt/tradeoff.csv
 
 # The extracted view is read from the last sign-off run, while the schematic
 # view is simulated afresh on every call (about 5 minutes on 3 cores).
 datasheet: setup
 	@test -f $(DATASHEET_RUN)/spec/values.csv || { echo "$(DATASHEET_RUN) holds no sign-off run: run make test or make signoff first"; exit 1; }
+	@test -f $(DATASHEET_TRADEOFF) || { echo "$(DATASHEET_TRADEOFF) not found: run make tradeoff first"; exit 1; }
 	signoff sim -j 3 signoff/gazlna.toml $(BENCHES) --schematic --out build/datasheet/schematic
-	$(PY) scripts/datasheet.py --extracted $(DATASHEET_RUN) --model $(DATASHEET_MODEL) --schematic build/datasheet/schematic
+	$(PY) scripts/datasheet.py --extracted $(DATASHEET_RUN) --model $(DATASHEET_MODEL) --schematic build/datasheet/schematic --tradeoff $(DATASHEET_TRADEOFF)

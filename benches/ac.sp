@@ -24,6 +24,10 @@ vcm   cm   0   {vdd/2}
 vs    src  0   dc 0 ac 1
 rs    src  rfin 50 noisy=0
 
+* ------------------------------------------------------------- pad
+* The integrator's bond pad and its wiring, 100 fF in the last run only.
+cpad  rfin 0   1a
+
 * ------------------------------------------------------------- circuit
 xdut   rfin rfout iref en hg vdd 0 gazlna
 xref   iref vddr 0 iref_mirror
@@ -38,8 +42,10 @@ let v_vb1  = v(xdut.xcore.vb1)
 let v_vb2  = v(xdut.xcore.vb2)
 let v_iref = v(iref)
 let idd_ma = -i(vdd) * 1000
+let power_mw = idd_ma * v(vdd)
 let bias_ua = (-i(vdd) - l.xdut.xls.l1#branch) * 1e6
-print vds_m1 vds_m2 v_vb1 v_vb2 v_iref idd_ma bias_ua
+print vds_m1 vds_m2 v_vb1 v_vb2 v_iref idd_ma power_mw bias_ua
+set power_op = $&power_mw
 
 * vb2 source headroom
 * Device probes and the bias block's inner nets cannot be probed on the
@@ -69,6 +75,9 @@ let im_zin    = imag(zin)
 let s11_ac_db = db((zin - 50) / (zin + 50))
 print gain_db gain_d1 re_zin im_zin s11_ac_db
 set gain_high = $&gain_db
+set re_zin_high = $&re_zin
+let power_mw = $power_op
+write ac_gain.raw gain_db power_mw
 
 noise v(rfout) vs lin 1 2.44g 2.44g 1
 write ac_noise.raw all
@@ -88,10 +97,23 @@ let zin_low       = 50 * v(rfin) / (1 - v(rfin))
 let re_zin_low    = real(zin_low)
 let im_zin_low    = imag(zin_low)
 let s11_ac_low_db = db((zin_low - 50) / (zin_low + 50))
-print gain_low_db step_db re_zin_low im_zin_low s11_ac_low_db
+let re_zin_gap = $re_zin_high - re_zin_low
+print gain_low_db step_db re_zin_low im_zin_low s11_ac_low_db re_zin_gap
 
 noise v(rfout) vs lin 1 2.44g 2.44g 1
 write ac_noise_low.raw all
+
+* high gain with the pad
+alter vhg dc = $vdd_nominal
+alter cpad = 100f
+op
+ac lin 1 2.44g 2.44g
+let zin_pad    = 50 * v(rfin) / (1 - v(rfin))
+let s11_pad_db = db((zin_pad - 50) / (zin_pad + 50))
+print s11_pad_db
+
+noise v(rfout) vs lin 1 2.44g 2.44g 1
+write ac_noise_pad.raw all
 .endc
 
 .end

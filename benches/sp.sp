@@ -18,11 +18,22 @@ rhg   hg0  hg  1k
 vlo   lo   0   {vdd/2}
 vcm   cm   0   {vdd/2}
 
+* ------------------------------------------------------------- options
+* 1 Tohm from every node to ground. Without it the operating point of a
+* block with Ls returned to vdd (fault F1) does not converge at -20 C with
+* the kit's diodevss_2kv at rfin, and the run hangs in its transient
+* operating point. The figures of the intact block do not move.
+.option rshunt=1e12
+
 * ------------------------------------------------------------- ports
 * Port 2 holds rfout at the mixer's common mode, so the switches keep
 * their operating point.
 vp1   rfin  0  dc 0       ac 1 portnum 1 z0 50
 vp2   rfout 0  dc {vdd/2} ac 0 portnum 2 z0 50
+
+* ------------------------------------------------------------- pad
+* The integrator's bond pad and its wiring, 100 fF in the last run only.
+cpad  rfin 0   1a
 
 * ------------------------------------------------------------- circuit
 xdut   rfin rfout iref en hg vdd 0 gazlna
@@ -42,6 +53,13 @@ alter vhg dc = 0
 op
 sp lin 991 0.1g 10g
 write sp_low.raw all
+
+* high gain with the pad
+alter vhg dc = {vdd}
+alter cpad = 100f
+op
+sp lin 991 0.1g 10g
+write sp_pad.raw all
 .endc
 
 .end

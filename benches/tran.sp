@@ -70,6 +70,18 @@ op
 let idd_off_hgmid_ua = -i(vdd) * 1e6
 let v_hg_mid = v(hg)
 print idd_off_hgmid_ua v_hg_mid
+
+* enabled operating point in high gain
+* The ac bench's definition of the supply power, beside the transient's.
+let vdd_now = @vdd[dc]
+set vdd_level = $&vdd_now
+alter vhg dc = $&vdd_now
+alter rhg = 1e3
+alter @ven[pwl] = [ 0 $&vdd_now 1n $&vdd_now ]
+op
+let power_op_mw = -i(vdd) * $vdd_level * 1000
+print power_op_mw
+write tran_op.raw power_op_mw
 .endc
 
 .end

@@ -358,30 +358,95 @@ a comment above the header. The step group is now a row of the noise
 table, and comment lines are skipped. A test now writes the compression
 table with the bench's own writer and reads it back.
 
+1.28 Layout script on the resized core
+-------------------------------------
+
+The first extraction of the resized core stopped twice in
+layout/lna_core.py. The script required Cex, which the new input leaves
+out, so Cex is now drawn only when the netlist holds it, and the ls strap
+takes its place. With three replica fingers of M2 among eleven units the
+centroid of the high-gain and steering groups could not lie on the main
+unit, and the script stopped with "units on ('d2', 'vbh') are not centred
+on the row". The replica of M2 was given four fingers, an even count,
+1/12 of the six conducting units, so it runs 25 % denser than M2 at the
+replica's 83 uA (lna_bias.spice).
+
+1.29 Wake-up with a long replica feed
+-------------------------------------
+
+The PMOS feed of the replica was lengthened from 2 to 4 um for matching.
+Its 28 units then loaded npa with so much gate capacitance that the supply
+current settled 0.748 us after en rose at tt, inside the tran bench's
+window, and the tran rows gave no value. The feed went back to 2 um, and
+the matching was taken from the NMOS reference mirror (8 um long) and a
+fifth replica finger instead (1.30). The wake-up was then 0.45 us at tt and
+0.52 us at ss_cold, over the 0.5 us target, because vb1 charged Cin (3 pF)
+through 20 kohm of Rb behind vb2's 25 uA branch. Rb was cut to 16 kohm,
+which gives 0.38 us at tt and 0.48 us at ss_cold for 0.01 more of F - 1 in
+the bias group (2.876 against 2.859 dB at tt).
+
+1.30 Supply-current spread at 5 %
+---------------------------------
+
+With four replica fingers of M1 and the reference mirror's copies cut to
+one 4 um finger each, the supply current spread over 30 samples at tt was
+5.06 % of its mean, over the idd_spread row's 5 %. A fifth replica finger
+gave 4.68 %, and the reference mirror at 8 um length gave 3.88 %
+(``signoff sim`` of ac at tt with 30 samples). The sign-off run reads
+3.85 %.
+
+1.31 Fault F1 stalled at -20 C
+------------------------------
+
+With the kit's diodevss_2kv at rfin, the sp bench of fault F1 (Ls returned
+to vdd) found no operating point at ss_cold. gmin and source stepping
+failed, and the transient operating point ran for over 17 minutes before
+it was stopped. The same deck converged without diodevss_2kv, and with
+``.option rshunt=1e12``. The sp deck now carries that option, 1 Tohm from
+every node to ground, and the intact block's sp figures did not move in
+the fourth decimal at any corner.
+
+1.32 Operating-point figures across plots
+-----------------------------------------
+
+Two new deck lines failed on their first run. The ac bench took its
+nominal supply, a control variable, with the vector form ``$&``, and the
+tran bench read ``vdd_now``, a vector of the previous plot, after a new
+operating point had started a new plot, so the write of tran_op.raw found
+nothing. Both now pass the value through a control variable.
+
+1.33 Model bench and the kit's ESD library
+------------------------------------------
+
+The model bench rebuilt gazlna's top from spice/gazlna.spice without its
+includes of the listed cells and stopped on the new include of
+sg13g2_esd.lib as "not a listed cell". An include that names a file of
+the project is still refused, and an include that the project does not
+hold is kept for ngspice to find on the kit's source path.
+
 2 Budget misses
 ===============
 
 The following targets of the design budget are missed and are listed in
 signoff/pending. No limit of the specification and no own row is missed.
-The figures are from the sign-off run of ``.ci/run`` on commit b8f0993
-(extracted, one device a PCell) unless named otherwise.
+The figures are from the sign-off run (extracted, one device a PCell)
+named in section 8 unless named otherwise.
 
-- abs(delta) from 1 to 10 GHz is 0.930 to 0.937 at the four corners and
-  0.927 to 0.937 at the crossings (section 5), against 0.9. It is largest
-  at 10 GHz, where the output is almost a pure reactance. The row's limit
-  of 1 holds.
-- vb2's current source is 38.8 mV above its saturation voltage in the
-  worst of 30 samples at ss_cold, and 2 of the 30 are under 50 mV
-  (``make headroom``, schematic). A lower vb2 would take VDS of M1, 0.301 V
-  in its worst sample, below 0.3 V.
-- The gain step is 12.97 to 13.91 dB at the four corners and 12.68 to
-  14.43 dB at the crossings, against 15 to 17 dB, and 15.06 dB at tt on the
-  schematic. Section 1.26 gives the cause. The row's 12 to 18 dB holds.
-- The low-gain noise figure is 10.74 dB at ss_hot, against 10 dB. The main
-  unit's partition noise is 4.6 of F - 1 at tt on the schematic, near three
-  times the estimate of the plan. The row's 12 dB holds.
+- abs(delta) from 1 to 10 GHz is 0.952 to 0.954 in high gain and 0.963 to
+  0.966 in low gain at the four corners, and 0.947 to 0.957 at the
+  crossings (section 8.9), against 0.9. It is largest at 10 GHz, where the
+  output is almost a pure reactance. The row's limit of 1 holds.
+- The gain step is 14.51 to 15.06 dB at the four corners, so 0.06 dB over
+  the 13 to 15 dB target at ss_cold, and 13.66 to 15.46 dB at the
+  crossings. One unit fewer in each group gives 13.11 dB at tt and
+  13.21 dB at ss_hot (section 8.5), which leaves the slow corners and the
+  crossings with Lm low near 13 dB, so the count stays. The row's 12 to
+  18 dB holds.
+- Re(Zin) of the two modes differs by 4.85 ohm at tt and 6.70 ohm at
+  ff_cold, against 5 ohm. Three attempts are recorded in section 8.6.
+  S11 stays at -14.1 dB or below in both modes at every corner.
 
-The gain from rfin to d1 is 5.3 at tt on the extraction (ac bench,
+The gain from rfin to d1 is 5.8 at tt on the extraction (ac bench,
 gain_d1). It is reported only, because the rows re_zin and k hold what its
 old target protected.
 
@@ -822,3 +887,485 @@ tt for two levels on the extraction (``signoff sim`` of iip3 at tt), 25 s a
 level, so the model's two-tone curve of 51 levels from -50 to 0 dBm
 stands in for about 21 minutes of transients, a ratio of about 800 to its
 1.6 s.
+
+8 Low-current release
+=====================
+
+The third release sizes the amplifier again for a supply power near
+1 mW. The figures of this section come from the sign-off run of
+``.ci/run`` on commit CI_COMMIT (extracted, one device a PCell) unless a
+run is named.
+
+8.1 Trade-off of the second release
+-----------------------------------
+
+``make tradeoff`` (benches/tradeoff.sp) sweeps iref from 5 to 20 uA at tt
+in high gain on the extraction. The table below was printed on the
+second-release circuit (commit 20fe3a5, doc/data/tradeoff_second_release.csv).
+Lowering the current on those sizes cannot reach the target, because M1,
+the match and the pi were sized for 1.8 mA of core current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - iref (uA)
+     - power (mW)
+     - gain (dB)
+     - NF (dB)
+     - S11 (dB)
+     - figure of merit
+   * - 5.0
+     - 1.301
+     - 19.84
+     - 3.680
+     - -13.1
+     - 5.69
+   * - 7.1
+     - 1.756
+     - 21.14
+     - 3.113
+     - -16.2
+     - 5.70
+   * - 10.0
+     - 2.373
+     - 22.01
+     - 2.728
+     - -20.1
+     - 5.37
+   * - 14.1
+     - 3.229
+     - 22.66
+     - 2.435
+     - -25.6
+     - 4.89
+   * - 20.0
+     - 4.355
+     - 23.28
+     - 2.215
+     - -31.5
+     - 4.40
+
+8.2 Sizing at fixed current
+---------------------------
+
+``make sizing`` (scripts/sizing.py) copies the netlists under
+build/sizing for each point, draws M1 as 4-finger instances of the given
+width with Cex = 0, feeds the replica ideally at the core current over the
+mirror ratio, holds the capacitance at d1 with Cd1, matches Lg and Ls for
+50 ohm at tt with the pi and estimated wire loads in place, and prints the
+shares at tt, G, the input loop's Q, Re(Zin) in both modes and the noise
+figure at tt and ss_hot. The rows below are from its run in the working
+tree on the final netlists (Rdeq 1.6 kohm, eleven M2 units of 32 um), at
+0.8 mA. The other two currents are in the script's output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1 (um)
+     - gm/ID (S/A)
+     - coil
+     - channel
+     - cascode
+     - load
+     - G (mS)
+     - Q
+     - gap (ohm)
+     - NF tt / ss_hot (dB)
+     - fom
+   * - 128
+     - 14.9
+     - 0.520
+     - 0.259
+     - 0.093
+     - 0.036
+     - 31.9
+     - 2.53
+     - 7.5
+     - 3.24 / 3.73
+     - 8.4
+   * - 160
+     - 15.9
+     - 0.435
+     - 0.263
+     - 0.111
+     - 0.052
+     - 28.6
+     - 2.14
+     - 6.6
+     - 3.07 / 3.55
+     - 8.9
+   * - 192
+     - 16.7
+     - 0.379
+     - 0.263
+     - 0.134
+     - 0.070
+     - 26.2
+     - 1.88
+     - 6.0
+     - 2.99 / 3.48
+     - 8.9
+   * - 256
+     - 18.0
+     - 0.310
+     - 0.259
+     - 0.194
+     - 0.111
+     - 23.4
+     - 1.57
+     - 5.3
+     - 3.03 / 3.55
+     - 8.2
+   * - 384
+     - 19.9
+     - 0.242
+     - 0.240
+     - 0.351
+     - 0.202
+     - 21.2
+     - 1.29
+     - 4.8
+     - 3.42 / 4.05
+     - 6.2
+
+The coil term falls and the cascode and load terms rise with the width,
+as G falls with Ct. The noise figure is least near 192 to 224 um at every
+current, and the figure of merit is largest from 160 to 192 um. M1 was
+set to 192 um, twelve instances of four 4 um fingers, so the gate
+resistance is 3.3 ohm, and Cex was removed. The Re(Zin) gap between the
+modes grows as M1 narrows in this sweep, the opposite of the trend that
+section 8.3 of the plan expected from Cgd1.
+
+8.3 Power and design point
+--------------------------
+
+``make tradeoff`` on the new sizes gave the table below at tt on the
+extraction. The figure of merit is largest at 7.1 uA (11.1 at 0.77 mW),
+but there the noise figure at tt is 3.30 dB, over the 3.0 dB target, and
+the target of 3.0 dB is met from about 9 uA up. The nominal 10 uA was
+kept, with 1.05 mW and a figure of merit of 10.6. The noise figure at
+ss_hot over 30 samples is then 3.57 dB (mean plus 3 sigma), against the
+4.3 dB target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - iref (uA)
+     - power (mW)
+     - gain (dB)
+     - NF (dB)
+     - S11 (dB)
+     - figure of merit
+   * - 5.0
+     - 0.559
+     - 17.39
+     - 4.059
+     - -10.6
+     - 10.17
+   * - 7.1
+     - 0.766
+     - 19.64
+     - 3.303
+     - -16.4
+     - 11.13
+   * - 8.4
+     - 0.898
+     - 20.34
+     - 3.061
+     - -21.7
+     - 11.00
+   * - 10.0
+     - 1.053
+     - 20.84
+     - 2.876
+     - -32.0
+     - 10.56
+   * - 14.1
+     - 1.471
+     - 21.48
+     - 2.602
+     - -18.5
+     - 9.11
+   * - 20.0
+     - 2.032
+     - 21.74
+     - 2.423
+     - -12.3
+     - 7.52
+
+The pi was tuned again on the schematic with estimated wire loads. Cd1
+and Cs2 were stepped (0.35 to 0.66 pF and 0.80 to 1.60 pF), Lg and Ls
+matched again at each step, and the noise figure read at tt and at ss_hot
+with Lm at 7 nH and 10 % low and high. Cd1 = 0.50 pF with Cs2 = 0.95 pF
+gave the least worst case, 3.58 dB at ss_hot with Lm 10 % low, against
+3.78 dB for the first cut (0.55 and 1.18 pF) and 5.33 dB for 0.66 and
+1.60 pF, whose resonance falls below the band. The pi resonates at 2.54
+to 2.72 GHz over the corners on the extraction. Rdeq was raised from 540
+ohm to 1.6 kohm, which cut the load share from 0.14 to 0.09 at tt on the
+schematic, and K stays at 5.99 or more in high gain. Ld stays at 4 nH.
+Lg and Ls were centred on the extraction at 12.0 and 1.1 nH.
+
+8.4 Bias
+--------
+
+The bias draws 110.7 uA from vdd at tt (104.5 to 116.4 uA over the
+corners), the step's gates included. The replica runs at 83 uA with five
+M1 fingers, the vb2 branch at 25 uA into a 2.9 pF Cbyp, and the reference
+mirror gives 5 uA to each branch. The supply current spread over 30
+samples at tt is 3.85 % of its mean. The wake-up is 0.36 to 0.48 us over
+the corners in both modes, and vb2 moves by 7.7 to 10.0 % at an hg edge
+(mode bench, largest at ff_cold). ``make headroom`` (schematic, ss_cold, 30
+samples) gave 0.309 V of VDS for M1 and 56.6 mV of margin for vb2's source
+in their worst samples.
+
+8.5 Unit counts
+---------------
+
+The unit counts were chosen from the step and the low-gain noise figure
+at ss_hot, with each group one unit larger or smaller (``signoff sim`` of
+ac at tt and ss_hot on the extraction, build/units_4 and build/units_6,
+before Rb was cut to 16 kohm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - main, high-gain and steering units
+     - step tt / ss_hot (dB)
+     - nf_low tt / ss_hot (dB)
+     - NF tt / ss_hot (dB)
+   * - 1 + 4 + 4
+     - 13.11 / 13.21
+     - 7.56 / 8.77
+     - 2.89 / 3.43
+   * - 1 + 5 + 5
+     - 14.49 / 14.61
+     - 8.25 / 9.53
+     - 2.86 / 3.40
+   * - 1 + 6 + 6
+     - 15.56 / 15.72
+     - 8.82 / 10.15
+     - 2.84 / 3.38
+
+The low-gain noise figure rises by about 0.7 dB for each dB of step, and
+all three counts keep it under the 11.5 dB target at ss_hot. 1 + 5 + 5 was
+kept, because 1 + 4 + 4 leaves the slow corners and Lm 10 % low near 13 dB.
+
+The step's units cost the high-gain noise figure little at this current.
+At tt the high-gain units add 0.050 of F - 1, the steering units 0.0005 and
+lna_step with the bench's hg resistor 0.034, 0.085 of the 0.93 in all,
+about 0.2 dB. In the second release the step raised the noise figure from
+2.46 to 2.73 dB at tt.
+
+8.6 Wiring between d2 and s2, and the mode gap
+----------------------------------------------
+
+The cascode units are now contacted at their strip ends without the
+PCell's Metal2 pads, which took the capacitance between d2 and s2 from
+127.5 fF to 31.6 fF. Extracting one M2 unit alone showed that about 10 fF
+a 16-finger unit lies between the PCell's own Metal1 strips, so it cannot
+be routed away. Whether the kit's RF model already holds this strip
+coupling was not found. ``scripts/cap_classes.py`` removes each class of
+extracted capacitance from a copy of the netlist under build/cap_classes
+and runs the ac bench. Its run on the final circuit printed the table
+below at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - removed
+     - fF
+     - step (dB)
+     - NF (dB)
+     - nf_low (dB)
+     - Re(Zin) high / low (ohm)
+   * - nothing
+     - 0
+     - 14.51
+     - 2.876
+     - 8.25
+     - 50.8 / 45.9
+   * - d2 to s2
+     - 31.6
+     - 15.47
+     - 2.874
+     - 8.44
+     - 48.1 / 46.0
+   * - off units' gates to d2 and s2
+     - 31.6
+     - 14.52
+     - 2.875
+     - 8.27
+     - 51.1 / 46.2
+   * - s2 to vdd
+     - 25.9
+     - 14.46
+     - 2.884
+     - 8.26
+     - 51.5 / 46.5
+   * - d1 to s2 and d2
+     - 4.0
+     - 14.45
+     - 2.878
+     - 8.21
+     - 50.3 / 45.3
+
+The remaining d2 to s2 path still costs 1 dB of step and 2.7 ohm of the
+gap at tt. The other classes move the step by under 0.1 dB. The gap is
+4.85 ohm at tt, 1.81 at ss_cold, 0.83 at ss_hot and 6.70 ohm at ff_cold.
+Three attempts were made to bring ff_cold within 5 ohm, each on the
+extraction at the four corners with the match left as it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - gap tt / ff_cold (ohm)
+     - other effect
+   * - 150 ohm rppd from the steering drains to vdd, so s2 sees a load in
+       low gain
+     - 7.10 / 8.58
+     - step 13.3 dB at tt
+   * - Cd1 0.38 pF and Cs2 1.09 pF in place of 0.50 and 0.95 pF
+     - 6.14 / 7.22
+     - Re(Zin) 35 ohm at tt
+   * - M1 narrowed to 160 um, Lg and Ls matched again
+     - 6.27 / 8.33
+     - NF 2.97 dB at tt
+
+None narrowed the gap, so the design was left as it is and the miss is
+listed in signoff/pending. S11 is -14.1 dB or below in both modes at every
+corner, so the match holds the -12 dB target in both modes.
+
+8.7 Control nets
+----------------
+
+The bias channel now holds the signal nodes at its foot under the vss
+track, and hg, en and the logic nets at its head, and Rb sits first in
+the bias row, so g1's track is about 4 um long. layout/coupling.py, run
+by ``make extract``, prints 0.071 fF from hg and from en to g1 and at most
+0.018 fF from any other control net to g1, lg, d1, s2 or d2, against 75 fF
+before. The bench's hg and en resistors now add nothing measurable to the
+noise at g1 through the wiring.
+
+8.8 Strong input
+----------------
+
+``make esd`` (benches/esd.sp, schematic, tt, 100 ns a level) printed the
+figures below. M1's gate swings about 1.8 times the EMF's amplitude about
+its 0.47 V bias, because the input network resonates, so the gate passes
+the supply range long before either diode conducts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - available input
+     - peak VGS of M1 (V)
+     - peak VGD of M1 (V)
+     - least VGS (V)
+     - diode currents, to vdd / to vss (mA)
+   * - +5 dBm
+     - 2.51
+     - 2.52
+     - -1.91
+     - 0.33 / 0.49
+   * - +10 dBm
+     - 3.89
+     - 3.90
+     - -3.70
+     - 0.65 / 9.83
+
+The kit's documents on this machine are PDF files that no tool here could
+read as text, so no voltage rating of the thin-oxide device was taken from
+them. Against the 1.32 V top of the supply range, and with the gate swing
+taken as 1.8 times the EMF below +5 dBm, the largest input that keeps the
+peak VGS of M1 within 1.32 V is about -3 dBm available. This is an
+estimate from the +5 dBm run, not a run at that level.
+
+8.9 Crossings of the third release
+----------------------------------
+
+``make crossings`` printed the table below in the working tree on the
+final circuit. abs(delta) from 0.1 to 10 GHz is 0.9817 to 0.9866 in both
+modes at every crossing. The misses are of design budgets only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain (dB)
+     - NF (dB)
+     - S11 (dB)
+     - abs(delta) 1 to 10 GHz
+     - step (dB)
+     - nf_low (dB)
+     - S11 low gain (dB)
+   * - ss_rhigh_cold
+     - 20.24
+     - 2.51
+     - -20.5
+     - 0.950 (budget)
+     - 14.31
+     - 7.19
+     - -18.0
+   * - ss_rhigh_hot
+     - 19.50
+     - 3.47
+     - -12.6
+     - 0.947 (budget)
+     - 14.01
+     - 8.78
+     - -12.3
+   * - ff_low_hot
+     - 20.59
+     - 3.32
+     - -17.6
+     - 0.951 (budget)
+     - 14.38
+     - 9.03
+     - -19.0
+   * - ff_high_hot
+     - 20.78
+     - 3.26
+     - -20.9
+     - 0.953 (budget)
+     - 14.50
+     - 8.86
+     - -17.7
+   * - tt_passives_bcs
+     - 19.75
+     - 2.96
+     - -18.7
+     - 0.948 (budget)
+     - 14.26
+     - 8.11
+     - -17.3
+   * - tt_passives_wcs
+     - 22.14
+     - 2.84
+     - -21.8
+     - 0.957 (budget)
+     - 14.98
+     - 8.50
+     - -15.9
+   * - ss_hot, Lm 7 nH less 10 %
+     - 21.80
+     - 3.56
+     - -11.3 (budget)
+     - 0.952 (budget)
+     - 13.66
+     - 9.13
+     - -12.3
+   * - ss_hot, Lm 7 nH plus 10 %
+     - 20.38
+     - 3.49
+     - -19.6
+     - 0.952 (budget)
+     - 15.46 (budget)
+     - 10.38
+     - -15.6
+
+Over 30 samples at ss_hot the gain is 21.11 dB (mean less 3 sigma) and
+the noise figure 3.57 dB (mean plus 3 sigma). ``make en-cycle`` (hg taken
+low while en is low) woke the block in low gain with a step of 15.14 dB
+at tt and 15.36 dB at ss_hot, drawing 0.093 and 0.106 uA while en was
+low.

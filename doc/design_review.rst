@@ -279,3 +279,101 @@ named in the README, unless a row says otherwise.
        (en_cycle bench on the extraction at tt and ss_hot, outside CI):
        hg falls while en is low, and the block wakes in low gain with a
        step of 13.8 and 14.5 dB, drawing 0.19 and 0.22 uA while en is low.
+   * - U1
+     - The step on the extraction was 1.1 to 2 dB under the schematic's,
+       because 127.5 fF of wiring between d2 and s2 bypassed the steering.
+     - costs margin on step and s11_low
+     - The cascode units are contacted at their strip ends without the
+       PCell's Metal2 pads, 31.6 fF remain, most of it inside the PCells.
+     - ac on the extraction at every corner (step 14.51 to 15.06 dB);
+       ``scripts/cap_classes.py`` runs class by class, doc/design_notes.rst
+       8.6.
+   * - U2
+     - The noise groups named schematic paths, so most of F - 1 fell under
+       "other" on the extraction.
+     - misleads
+     - ``merge_fingers.py --as-pcells`` names every passive after its
+       schematic instance, and the groups take the flat names; the
+       high-gain units are a group of their own.
+     - ac at every corner in both modes: "other" is under 1e-14 of F - 1.
+       ``tests/test_merge_fingers.py`` and ``tests/test_noise.py``.
+   * - U3
+     - The step's off units raised the high-gain NF from 2.46 to 2.73 dB
+       at tt, a cost no budget named.
+     - costs margin
+     - The high-gain, steering and step groups are printed apart in both
+       modes, and the NF budget of 3.0 dB at tt holds with them.
+     - ac shares at tt and ss_hot: 0.085 of F - 1 at tt, about 0.2 dB
+       (doc/design_notes.rst 8.5).
+   * - U4
+     - Re(Zin) moved with the mode, by 8 ohm at tt.
+     - costs margin on s11_low
+     - Re(Zin) of both modes and their gap printed by ac and sp; S11 at
+       most -12 dB in both modes.
+     - ac and sp at every corner: gap 0.8 to 6.7 ohm, 6.7 at ff_cold over
+       the 5 ohm target after three attempts (signoff/pending); S11 at
+       most -14.1 dB in both modes.
+   * - U5
+     - The compression and mode benches give gain against the available
+       source voltage, ac and tran against v(rfin).
+     - misleads
+     - Every gain figure of the datasheet names its definition.
+     - scripts/datasheet_tables.py labels each gain row;
+       ``tests/test_datasheet.py`` fails on a gain row without one.
+   * - U6
+     - The low-gain mode does not raise the input's compression point or
+       IIP3.
+     - misleads
+     - The datasheet states that the low-gain mode protects the mixer and
+       baseband, not the amplifier's input.
+     - compression bench in both modes at every corner, iip3 bench in both
+       modes at tt.
+   * - U7
+     - The control nets coupled 75 fF onto M1's gate.
+     - costs margin on nf
+     - hg, en and the logic nets run at the head of the bias channel, the
+       signal nodes at its foot under vss.
+     - ``make extract`` runs layout/coupling.py, which fails above 2 fF:
+       0.071 fF at most. ``tests/test_coupling.py``.
+   * - V1
+     - The plan's optimum Ct of 0.8 pF was wrong; the coil and channel
+       terms are least near 0.48 pF.
+     - blocks nf at ss_hot
+     - ``make sizing`` sweeps M1's width both ways from 256 um with Cex = 0
+       at 0.7, 0.8 and 0.9 mA.
+     - scripts/sizing.py table (doc/design_notes.rst 8.2); M1 192 um, no
+       Cex; ac at every corner: NF 2.42 to 3.42 dB.
+   * - V2
+     - A 15 to 17 dB step on the extraction contradicts nf_low near 10 dB
+       at ss_hot.
+     - blocks nf_low
+     - Step aimed at 13 to 15 dB from a curve of nf_low against step at
+       ss_hot; nf_low target 11.5 dB.
+     - ac at tt and ss_hot with 1 + 4 + 4, 1 + 5 + 5 and 1 + 6 + 6 units
+       (doc/design_notes.rst 8.5); nf_low 9.53 dB at ss_hot.
+   * - V3
+     - Widening M1 was expected to widen the mode gap of Re(Zin).
+     - costs margin on s11_low
+     - The gap is an output of ``make sizing``; the steering-drain load
+       was tried as the fallback.
+     - sizing table (the gap grows as M1 narrows here); three recorded
+       attempts in doc/design_notes.rst 8.6; make crossings in low gain
+       with Lm 10 % off.
+   * - V4
+     - A bias near 100 uA holds only with droop, wake-up and spread at
+       their limits.
+     - costs margin on idd_spread, function, power
+     - Bias 110.7 uA at tt with copies of 5 uA, replica 83 uA, vb2 branch
+       25 uA, Cbyp 2.9 pF.
+     - bias_ua at every corner; idd_spread 3.85 % over 30 samples; tran in
+       both modes at every corner (wake-up 0.36 to 0.48 us); mode bench
+       droop 7.7 to 10.0 %.
+   * - V5
+     - The ESD pair conducts only near +8 dBm while M1's gate passes the
+       supply first; the kit's pin order is VDD PAD VSS.
+     - misleads
+     - diodevdd_2kv and diodevss_2kv in gazlna with VDD PAD VSS; the
+       datasheet gives the largest safe input and claims no rating.
+     - ``make esd`` (schematic transient at tt, +5 and +10 dBm, outside
+       CI): peak VGS of M1 2.51 and 3.89 V, diode currents up to 9.8 mA
+       (doc/design_notes.rst 8.8).

@@ -90,9 +90,11 @@ def top_file(folder):
         words = line.split()
         if words and words[0].lower() == ".include":
             name = Path(words[1].strip("'\"")).stem
-            if name not in CELLS:
+            if name in CELLS:
+                continue
+            if (TOP.parent / words[1].strip("'\"")).exists():
                 raise MeasurementError(f"{TOP}: includes {words[1]}, which is not a listed cell")
-            continue
+            # A kit library, found on the kit's source path.
         kept.append(line)
     path = folder / "top.spice"
     path.write_text("\n".join(kept) + "\n")

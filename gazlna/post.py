@@ -17,16 +17,20 @@ from gazlna.rawfile import need, read_raw
 from gazlna.spectrum import (gain_db, im3_slope, peak_swing, phasor, running_mean,
                              running_phasor, settle_time, two_tone, window_mean, window_min)
 from gazlna.twoport import (delta_at_lowest, largest_delta, least_k, network,
-                            worst_s11_db)
+                            real_zin_at, worst_s11_db)
 
 # ---------------------------------------------------------------- files and vectors
 
 AC_NOISE_RAW  = "ac_noise.raw"
 AC_LOW_RAW    = "ac_noise_low.raw"
+AC_PAD_RAW    = "ac_noise_pad.raw"
+AC_GAIN_RAW   = "ac_gain.raw"
 SP_RAW        = "sp.raw"
 SP_LOW_RAW    = "sp_low.raw"
+SP_PAD_RAW    = "sp_pad.raw"
 TRAN_RAW      = "tran.raw"
 TRAN_LOW_RAW  = "tran_low.raw"
+TRAN_OP_RAW   = "tran_op.raw"
 IIP3_LO_RAW   = "iip3_lo.raw"
 IIP3_HI_RAW   = "iip3_hi.raw"
 IIP3_LOW_RAW  = "iip3_low.raw"
@@ -40,6 +44,7 @@ EN_CYCLE_RAW  = "en_cycle.raw"
 TRADEOFF_RAW  = "tradeoff_{index}.raw"
 TRADEOFF_NOISE_RAW = "tradeoff_{index}_noise.raw"
 TRADEOFF_CSV  = "tradeoff.csv"
+ESD_RAW       = "esd_{level}.raw"
 
 FREQUENCY     = "frequency"
 TIME          = "time"
@@ -51,6 +56,9 @@ V_S2          = "v(xdut.s2)"
 V_D1          = "v(xdut.d1)"
 V_D2          = "v(xdut.d2)"
 V_LS          = "v(xdut.ls)"
+V_G1          = "v(xdut.xcore.xinput.g1)"
+I_ESD_VDD     = "i(@d.xdut.xesdp.diodevdd_2kv[id])"
+I_ESD_VSS     = "i(@d.xdut.xesdn.diodevss_2kv[id])"
 I_VDD         = ("i(vdd)", "vdd#branch")
 
 ENV_DIR       = "SIGNOFF_DIR"
@@ -85,6 +93,9 @@ MODE_CYCLES   = 10                     # RF cycles in the sliding gain
 MODE_BAND     = 0.5                    # dB, settled gain
 MODE_STEP     = 3.0                    # dB, least gain step that proves the edge
 
+ESD_LEVELS    = ("p5", "p10")          # +5 and +10 dBm available
+ESD_WINDOW    = (80e-9, 100e-9)        # s, after Cin has charged through Rb
+
 TRADEOFF_POINTS  = 9                   # iref from 5 to 20 uA, geometric
 TRADEOFF_NOMINAL = 4                   # index of the nominal 10 uA
 
@@ -103,6 +114,17 @@ def post_ac(folder):
         figures[f"nf{mode}_db"] = result.nf_db
         for group, share in result.shares.items():
             figures[f"nf{mode}_share_{group}"] = share
+
+    path = folder / AC_PAD_RAW
+    vectors, _ = read_raw(path)
+    figures["nf_pad_db"] = noise_breakdown(vectors, F_RF, source=str(path)).nf_db
+
+    path = folder / AC_GAIN_RAW
+    vectors, _ = read_raw(path)
+    with naming(path):
+        gain  = float(np.real(need(vectors, "gain_db", str(path))[0]))
+        power = float(np.real(need(vectors, "power_mw", str(path))[0]))
+        figures["fom"] = figure_of_merit(gain, figures["nf_db"], power)
     return figures
 
 
@@ -118,6 +140,13 @@ def post_sp(folder):
         s11_l, s11_l_freq     = worst_s11_db(low)
         k_l, k_l_freq         = least_k(low)
         delta_l, delta_l_freq = largest_delta(low)
+    pad = sp_network(folder / SP_PAD_RAW)
+    with naming(folder / SP_PAD_RAW):
+        s11_pad, _ = worst_s11_db(pad)
+    with naming(folder / SP_RAW):
+        re_zin = real_zin_at(ntw, F_RF)
+    with naming(folder / SP_LOW_RAW):
+        re_zin_low = real_zin_at(low, F_RF)
     return {"s11_db":             s11,
             "s11_freq_ghz":       s11_freq / 1e9,
             "k_min":              k,
@@ -130,7 +159,11 @@ def post_sp(folder):
             "k_low_min":          k_l,
             "k_low_freq_ghz":     k_l_freq / 1e9,
             "delta_low_max":      delta_l,
-            "delta_low_freq_ghz": delta_l_freq / 1e9}
+            "delta_low_freq_ghz": delta_l_freq / 1e9,
+            "s11_pad_db":         s11_pad,
+            "re_zin_sp":          re_zin,
+            "re_zin_low_sp":      re_zin_low,
+            "re_zin_gap_sp":      re_zin - re_zin_low}
 
 
 def sp_network(path):
@@ -144,12 +177,19 @@ def sp_network(path):
 def post_tran(folder):
     high = tran_figures(folder / TRAN_RAW)
     low  = tran_figures(folder / TRAN_LOW_RAW)
+    path = folder / TRAN_OP_RAW
+    vectors, _ = read_raw(path)
+    with naming(path):
+        power_op = float(np.real(need(vectors, "power_op_mw", str(path))[0]))
+    if not power_op > 0:
+        raise MeasurementError(f"{path}: operating-point power {power_op} mW is not positive")
     return {"gain_db":      high["gain_db"],
             "power_mw":     high["power_mw"],
             "wake_us":      high["wake_us"],
             "gain_low_db":  low["gain_db"],
             "power_low_mw": low["power_mw"],
-            "wake_low_us":  low["wake_us"]}
+            "wake_low_us":  low["wake_us"],
+            "power_agree_pct": 100.0 * (high["power_mw"] / power_op - 1.0)}
 
 
 def waveforms(path, *names):
@@ -516,9 +556,31 @@ def write_tradeoff_csv(path, rows):
             writer.writerow({name: f"{row[name]:.6g}" for name in names})
 
 
+def post_esd(folder):
+    """Peak gate-source and gate-drain voltages of M1 and the ESD pair's currents."""
+    figures = {}
+    for level in ESD_LEVELS:
+        path = folder / ESD_RAW.format(level=level)
+        time, g1, d1, ls, i_vdd_diode, i_vss_diode = waveforms(
+            path, V_G1, V_D1, V_LS, I_ESD_VDD, I_ESD_VSS)
+        with naming(path):
+            inside = (time >= ESD_WINDOW[0]) & (time <= ESD_WINDOW[1])
+            if not inside.any() or time[-1] < ESD_WINDOW[1] * (1 - 1e-9):
+                raise MeasurementError(f"window {ESD_WINDOW} s lies outside the data")
+            vgs = (g1 - ls)[inside]
+            vgd = (g1 - d1)[inside]
+            figures[f"vgs_max_{level}_v"]   = float(vgs.max())
+            figures[f"vgs_min_{level}_v"]   = float(vgs.min())
+            figures[f"vgd_max_{level}_v"]   = float(vgd.max())
+            figures[f"vds_max_{level}_v"]   = float((d1 - ls)[inside].max())
+            figures[f"i_esd_vdd_{level}_ma"] = float(np.abs(i_vdd_diode[inside]).max() * 1e3)
+            figures[f"i_esd_vss_{level}_ma"] = float(np.abs(i_vss_diode[inside]).max() * 1e3)
+    return figures
+
+
 BENCHES = {"ac": post_ac, "sp": post_sp, "tran": post_tran, "iip3": post_iip3,
            "compression": post_compression, "mode": post_mode, "en_cycle": post_en_cycle,
-           "tradeoff": post_tradeoff}
+           "tradeoff": post_tradeoff, "esd": post_esd}
 
 
 # ---------------------------------------------------------------- settings

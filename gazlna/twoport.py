@@ -80,3 +80,13 @@ def largest_delta(ntw):
 def delta_at_lowest(ntw):
     index = int(np.argmin(ntw.f))
     return float(np.abs(delta(ntw))[index]), float(ntw.f[index])
+
+
+def real_zin_at(ntw, frequency, z0=50.0, tolerance=1e-6):
+    """Re(Zin) at one frequency of the sweep, from Gamma_in with port 2 open."""
+    freqs = np.asarray(ntw.f)
+    index = int(np.argmin(np.abs(freqs - frequency)))
+    if abs(freqs[index] - frequency) > tolerance * frequency:
+        raise MeasurementError(f"no point at {frequency:.6g} Hz in the S-parameter sweep")
+    gamma = gamma_in_open(ntw)[index]
+    return float(np.real(z0 * (1 + gamma) / (1 - gamma)))

@@ -41,6 +41,7 @@ DUMMY_NG     = 2        # fingers of each end dummy
 GATE_BUS     = 2.6      # Metal2 gate bus under each row
 SOURCE_BUS   = 2.0      # Metal3 source bus under the gate bus
 DRAIN_BUS    = 2.0      # Metal3 drain bus over the row
+END_VIAS     = 2        # vias on each end contact of an M2 unit's strips
 STRAP        = 3.0      # TopMetal1 straps to the pins
 TRACK        = 0.5      # channel track width
 POWER_TRACK  = 1.2
@@ -50,9 +51,16 @@ EDGE         = 2.0
 
 ROW_M1    = {"units": r"xm1_\d+$", "block": "lna_input",   "replica": r"xm1r(_\d+)?$"}
 ROW_M2    = {"units": r"xm2_(m|h\d+|s\d+)$", "block": "lna_cascode", "replica": r"xm2r(_\d+)?$"}
-PLACED    = {"xcin", "xcex", "xcd1", "xcs2", "xcbyp", "xrdeq", "xct", "xcc"}
+PLACED    = {"xcin", "xcd1", "xcs2", "xcbyp", "xrdeq", "xct", "xcc"}
+OPTIONAL  = {"xcex"}
 EDGE_PINS = {"iref", "en", "hg", "vdd", "vss"}
 WIDE_NETS = {"vdd", "vss", "vb2", "vbh", "vbl"}
+# The channel keeps the signal nodes at its foot under the vss track, and
+# the control nets (the pins hg and en and the logic nets of lna_bias and
+# lna_step, by their names in the schematic) at its head, under the bias
+# devices that they switch, so bias nets and vss lie between the two.
+SIGNAL_NETS  = {"g1", "lg", "d1", "s2", "d2"}
+CONTROL_NETS = {"hg", "en", "enb", "hgn", "hgp", "nna"}
 
 
 # ---------------------------------------------------------------- netlist
@@ -233,24 +241,41 @@ def boxes(cell, layer):
 class Mos:
     """One kit RF MOS PCell with the positions of its terminals."""
 
-    def __init__(self, device=None, kind="rfnmos", w=None, l=None, ng=None):
+    def __init__(self, device=None, kind="rfnmos", w=None, l=None, ng=None, m2_pads=True):
         if device is not None:
             kind = "rfpmos" if "pmos" in device["model"] else "rfnmos"
             w, l = device["params"]["w"], device["params"]["l"]
             ng = device["params"].get("ng", "1")
         self.device = device
         self.kind = kind
-        self.cell = pcell(kind, w=w, l=l, ng=ng)
+        # Without its Metal2 pads (Met2Cont No) the PCell leaves each source
+        # and drain as a bare Metal1 strip, and the row contacts the strips
+        # at their ends only (Row.draw_end_contacts), which halves the
+        # coupling between drain and source inside the device.
+        self.m2_pads = m2_pads
+        if m2_pads:
+            self.cell = pcell(kind, w=w, l=l, ng=ng)
+        else:
+            self.cell = pcell(kind, w=w, l=l, ng=ng, Met2Cont="No")
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         if abs(x0) > 1e-6 or abs(y0) > 1e-6:
             raise SystemExit(f"{kind} PCell does not start at the origin")
         self.width, self.height = x1, y1
-        self.pads = sorted(boxes(self.cell, M2), key=lambda b: b[1])
         metal1 = boxes(self.cell, M1)
         frames = [b for b in metal1 if b[4] > 4]
-        if len(frames) != 1 or len(self.pads) != int(ng) + 1:
+        if len(frames) != 1:
             raise SystemExit(f"{kind} {w} {ng}: unexpected PCell shapes")
         self.frame = frames[0][:4]
+        if m2_pads:
+            self.pads = sorted(boxes(self.cell, M2), key=lambda b: b[1])
+        else:
+            # the source and drain strips: flat Metal1 bars inside the gate frame
+            fx0, fy0, fx1, fy1 = self.frame
+            self.pads = sorted((b[:4] for b in metal1 if b[4] == 4 and b[2] - b[0] > b[3] - b[1]
+                                and fx0 < b[0] and b[2] < fx1 and fy0 < b[1] and b[3] < fy1),
+                               key=lambda b: b[1])
+        if len(self.pads) != int(ng) + 1:
+            raise SystemExit(f"{kind} {w} {ng}: unexpected PCell shapes")
         self.ring_top = max((b for b in metal1 if b[4] == 4), key=lambda b: b[3])[:4]
         self.ring_bottom = min((b for b in metal1 if b[4] == 4), key=lambda b: b[1])[:4]
         self.source_pads = self.pads[0::2]
@@ -259,6 +284,15 @@ class Mos:
 
 
 # ---------------------------------------------------------------- channel, Metal4 tracks and Metal3 stubs
+
+def track_rank(net):
+    """Signal nodes, vss, vdd, bias nets and control nets, foot to head."""
+    if net in SIGNAL_NETS:
+        return (0, net)
+    if net in ("vss", "vdd"):
+        return (1, net != "vss")
+    return (3 if net in CONTROL_NETS else 2, net)
+
 
 class Channel:
     def __init__(self):
@@ -278,8 +312,7 @@ class Channel:
                     raise SystemExit(f"stubs of {net} and {other} meet at x = {x}")
 
     def draw(self, canvas, y0, nets, x_edge):
-        order = sorted({s[0] for s in self.stubs} | set(nets),
-                       key=lambda n: (n not in ("vss", "vdd"), n))
+        order = sorted({s[0] for s in self.stubs} | set(nets), key=track_rank)
         y, centre = y0, {}
         for net in order:
             width = POWER_TRACK if net in WIDE_NETS else TRACK
@@ -361,13 +394,18 @@ def centroid_order(units, gaps, replicas):
 
 # ---------------------------------------------------------------- M1 and M2 rows
 
+def end_contact_width():
+    size, space, margin = VIA_RULE[(19, 0)]
+    return snap(2 * margin + END_VIAS * size + (END_VIAS - 1) * space)
+
+
 class Row:
     """Units sharing a source bus, with the gate and drain buses of the
     centre unit, replica fingers spread among them and a dummy at each end.
     Units on other gate or drain nets reach the channel on their own."""
 
-    def __init__(self, units, replicas):
-        self.units = [Mos(d) for d in units]
+    def __init__(self, units, replicas, end_contacts=False):
+        self.units = [Mos(d, m2_pads=not end_contacts) for d in units]
         if len({d["nets"][2] for d in units}) != 1:
             raise SystemExit(f"row units differ in source: {[d['name'] for d in units]}")
         unit = units[0]["params"]
@@ -433,8 +471,27 @@ class Row:
 
     def straps(self, mos):
         px0, px1 = mos.pads[0][0], mos.pads[0][2]
+        if not mos.m2_pads:
+            # source at the left end of the strips, drain at the right end
+            width = end_contact_width()
+            if 2 * width + 1.0 > px1 - px0:
+                raise SystemExit(f"{mos.device['name']}: fingers too short for end contacts")
+            return (mos.x + px0, mos.x + px0 + width), (mos.x + px1 - width, mos.x + px1)
         width = (px1 - px0 - 0.3) / 2
         return (mos.x + px0, mos.x + px0 + width), (mos.x + px1 - width, mos.x + px1)
+
+    def draw_end_contacts(self, canvas, mos, pads, x0, x1):
+        """Via1 and Via2 stacks on the ends of bare Metal1 strips, each under a
+        Metal2 stub no longer than the strap above it, as the PCell's own pads
+        but over the strap's width only."""
+        size, space, margin = VIA_RULE[(19, 0)]
+        for pad in pads:
+            yc = mos.y + (pad[1] + pad[3]) / 2
+            canvas.rect(M2, x0, yc - 0.1, x1, yc + 0.1)
+            for index in range(END_VIAS):
+                vx = x0 + margin + index * (size + space)
+                for layer in ((19, 0), (29, 0)):
+                    canvas.rect(layer, snap(vx), snap(yc - size / 2), snap(vx + size), snap(yc + size / 2))
 
     def draw_device(self, canvas, channel, mos):
         drain, gate, source = mos.device["nets"][:3]
@@ -444,8 +501,11 @@ class Row:
 
         for pads, (ax0, ax1), net, bus in ((mos.source_pads, (sx0, sx1), source, self.source),
                                            (mos.drain_pads, (dx0, dx1), drain, self.drain)):
-            for pad in pads:
-                canvas.via_row((29, 0), ax0, ax1, y + (pad[1] + pad[3]) / 2)
+            if mos.m2_pads:
+                for pad in pads:
+                    canvas.via_row((29, 0), ax0, ax1, y + (pad[1] + pad[3]) / 2)
+            else:
+                self.draw_end_contacts(canvas, mos, pads, ax0, ax1)
             low, high = y + pads[0][1] - 0.1, y + pads[-1][3] + 0.1
             if net == bus and bus == self.source:
                 canvas.rect(M3, ax0, self.source_y[0], ax1, high)
@@ -603,7 +663,7 @@ def build():
     m2_units, m2_replicas = pick(ROW_M2)
     rows = {id(d) for d in m1_units + m1_replicas + m2_units + m2_replicas}
     bias_mos = [d for d in devices if "sg13_lv_" in d["model"] and id(d) not in rows]
-    bias_res = [d for d in devices if d["model"] == "rppd" and d["name"] not in PLACED]
+    bias_res = [d for d in devices if d["model"] == "rppd" and d["name"] not in PLACED | OPTIONAL]
     missing = PLACED - set(by_name)
     if missing:
         raise SystemExit(f"netlist lacks {sorted(missing)}")
@@ -616,9 +676,10 @@ def build():
         cell = pcell("cmim", w=p["w"], l=p["l"])
         return cell, micron(p["w"]), micron(p["l"])
 
-    row1, row2 = Row(m1_units, m1_replicas), Row(m2_units, m2_replicas)
+    # M2's units, on d2 and s2, are contacted at the ends of their strips.
+    row1, row2 = Row(m1_units, m1_replicas), Row(m2_units, m2_replicas, end_contacts=True)
     cin, cin_w, cin_l = cap("xcin")
-    cex, cex_w, cex_l = cap("xcex")
+    cex, cex_w, cex_l = cap("xcex") if "xcex" in by_name else (None, 0.0, 0.0)
     cd1, cd1_w, cd1_l = cap("xcd1")
     cs2, cs2_w, cs2_l = cap("xcs2")
     cbyp, cbyp_w, cbyp_l = cap("xcbyp")
@@ -645,18 +706,19 @@ def build():
 
     # Cex's top plate reaches back over a tongue of Cin's bottom plate, clear of Cin's top plate.
     cex_x = x1 + cin_w + 4.2
-    cex_y = min(row1.source_y[0] - 4.0 - cex_l, low + cin_l - cex_l)
-    if cex_y < low:
-        raise SystemExit("no room for Cex under the M1 row")
-    canvas.place(cex, cex_x, cex_y)
-    canvas.rect(M5, x1 + cin_w, cex_y + 1, x1 + cin_w + 2.8, cex_y + cex_l - 1)
-    canvas.rect(TM1, x1 + cin_w + 1.7, cex_y + 1, cex_x + 2, cex_y + cex_l - 1)
-    canvas.vias((125, 0), x1 + cin_w + 1.7, cex_y + 1, x1 + cin_w + 3.0, cex_y + cex_l - 1)
-
-    ls_x = cex_x + cex_w + 2.0
-    canvas.rect(M5, cex_x + cex_w, cex_y, ls_x + STRAP, cex_y + cex_l / 2)
+    ls_x = cex_x
+    if cex is not None:
+        cex_y = min(row1.source_y[0] - 4.0 - cex_l, low + cin_l - cex_l)
+        if cex_y < low:
+            raise SystemExit("no room for Cex under the M1 row")
+        canvas.place(cex, cex_x, cex_y)
+        canvas.rect(M5, x1 + cin_w, cex_y + 1, x1 + cin_w + 2.8, cex_y + cex_l - 1)
+        canvas.rect(TM1, x1 + cin_w + 1.7, cex_y + 1, cex_x + 2, cex_y + cex_l - 1)
+        canvas.vias((125, 0), x1 + cin_w + 1.7, cex_y + 1, x1 + cin_w + 3.0, cex_y + cex_l - 1)
+        ls_x = cex_x + cex_w + 2.0
+        canvas.rect(M5, cex_x + cex_w, cex_y, ls_x + STRAP, cex_y + cex_l / 2)
+        canvas.vias((125, 0), ls_x, cex_y, ls_x + STRAP, cex_y + cex_l / 2)
     canvas.rect(TM1, ls_x, 0, ls_x + STRAP, row1.source_y[1])
-    canvas.vias((125, 0), ls_x, cex_y, ls_x + STRAP, cex_y + cex_l / 2)
     canvas.stack(ls_x, row1.source_y[0], ls_x + STRAP, row1.source_y[1], M3, TM1)
     canvas.label("ls", TM1, ls_x + STRAP / 2, 0.8)
     if ls_x + STRAP > row1.bus_x[1]:
@@ -784,20 +846,35 @@ def build():
     tracks = nets | {s[0] for s in channel.stubs}
     y_bias = y_channel + len(tracks) * (TRACK + TRACK_SPACE) + len(tracks & WIDE_NETS) * (POWER_TRACK - TRACK) + 2.0
 
-    x = EDGE + 4.0
-    for device in bias_mos:
-        for mos in split_tall(device):
-            x = place_free(x, below_x, mos.width)
-            draw_bias_mos(canvas, channel, mos, x, y_bias)
-            x += mos.width + BIAS_GAP
-    for device in bias_res:
+    def place_resistor(device, x):
         cell = resistor_cell(device)
         (bx0, by0), (bx1, by1) = cell.bounding_box()
         length = by1 - by0
         while any(abs(s - leg) < STUB + 0.35 for s in below_x for leg in (x + 0.6, x + length - 0.6)):
             x += 1.0
         draw_bias_resistor(canvas, channel, device, cell, x, y_bias)
-        x += length + BIAS_GAP
+        return x + length + BIAS_GAP
+
+    # A resistor on a signal node (Rb on g1) comes first, its signal end to
+    # the left, over the row's gate stub, so that node's track stays short.
+    # Its ends are interchangeable, as LVS takes them. The other resistors
+    # follow, and the MOS devices last, where they fit among the stubs that
+    # reach down to the rows and the hanging switches.
+    front = [d for d in bias_res if SIGNAL_NETS & set(d["nets"][:2])]
+    x = EDGE + 4.0
+    for device in front:
+        first, second = device["nets"][:2]
+        if first not in SIGNAL_NETS:
+            device = dict(device, nets=[second, first] + device["nets"][2:])
+        x = place_resistor(device, x)
+    for device in bias_res:
+        if device not in front:
+            x = place_resistor(device, x)
+    for device in bias_mos:
+        for mos in split_tall(device):
+            x = place_free(x, below_x, mos.width)
+            draw_bias_mos(canvas, channel, mos, x, y_bias)
+            x += mos.width + BIAS_GAP
 
     top_channel = channel.draw(canvas, y_channel, EDGE_PINS, 0.0)
     if top_channel > y_bias - 1.0:

@@ -36,12 +36,12 @@ SAMPLES    = 30
 
 BUDGETS = {"gain":     ("min", 14.0),
            "nf":       ("max", 4.0),
-           "s11":      ("max", -10.0),
+           "s11":      ("max", -12.0),
            "k":        ("min", 1.5),
            "delta_1g": ("max", 0.9),
-           "step":     ("range", 15.0, 17.0),
-           "nf_low":   ("max", 10.0),
-           "s11_low":  ("max", -10.0),
+           "step":     ("range", 13.0, 15.0),
+           "nf_low":   ("max", 11.5),
+           "s11_low":  ("max", -12.0),
            "k_low":    ("min", 1.5)}
 NF_SPREAD_BUDGET = 4.3                 # dB, at ss_hot with Lm 10 % off or at mean plus 3 sigma
 GAIN_LV_BUDGET   = 12.0                # dB, mean less 3 sigma

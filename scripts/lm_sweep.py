@@ -59,10 +59,10 @@ def corner_header(name):
     return models, corner["vdd"]
 
 
-def deck(lm, lg, ls, noise, spice, corner="tt"):
+def deck(lm, lg, ls, noise, spice, corner="tt", control=None):
     models, vdd = corner_header(corner)
     interstage = f"xlm d1 s2 coil l={lm:.6g}" if lm > 0 else "vlm d1 s2 dc 0"
-    analyses = MEASURES
+    analyses = MEASURES if control is None else control
     if noise:
         analyses += "noise v(rfout) vs lin 1 2.44g 2.44g 1\nwrite noise.raw all\n"
     return f"""* lm sweep point
@@ -79,6 +79,8 @@ xls ls   vss coil l={ls:.6g}
 xld vdd  d2  coil l={{coil_ld}}
 xcore lg ls d1 s2 d2 rfout iref en hg vdd vss lna_core
 xwire lg ls d1 s2 d2 rfout vss lna_wires
+xesdp vdd rfin vss diodevdd_2kv
+xesdn vdd rfin vss diodevss_2kv
 .ends sweep_top
 
 vdd   vdd  0   {{vdd}}
@@ -194,7 +196,8 @@ def main():
         rows = list(pool.map(one, values))
 
     columns = ("lm_nh", "lg_nh", "ls_nh", "re_zin", "gain_d1", "gain_db", "nf_db",
-               "share_match", "share_gate", "share_input", "share_cascode", "share_load", "share_bias")
+               "share_match", "share_gate", "share_input", "share_cascode", "share_high_gain", "share_load",
+               "share_bias")
     print("  ".join(f"{name:>13}" for name in columns))
     failed = 0
     for row in rows:

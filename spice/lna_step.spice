@@ -20,12 +20,12 @@ xmpi   hgp hgn vdd vdd sg13_lv_pmos w=1u   l=0.13u          $ minimum CMOS
 xmni   hgp hgn vss vss sg13_lv_nmos w=0.5u l=0.13u          $ minimum CMOS
 
 * vb2 to vbh in high gain
-xmnh   vb2 hgp vbh vss sg13_lv_nmos w=20u  l=0.13u ng=4     $ NMOS half, weak near vb2, keeps the gate passing at ff and 1.32 V
-xmph   vb2 hgn vbh vdd sg13_lv_pmos w=300u l=0.13u ng=60    $ PMOS half, about 15 ohm into Cbyp: NF within 0.1 dB of a tied gate, its gate charge within the vb2 budget
+xmnh   vb2 hgp vbh vss sg13_lv_nmos w=8u   l=0.13u ng=2      $ NMOS half, weak near vb2, keeps the gate passing at ff and 1.32 V
+xmph   vb2 hgn vbh vdd sg13_lv_pmos w=120u l=0.13u ng=24    $ PMOS half, about 40 ohm into Cbyp for the four units' gates, its gate charge within the vb2 budget
 
 * vb2 to vbl in low gain
-xmnl   vb2 hgn vbl vss sg13_lv_nmos w=20u  l=0.13u ng=4     $ NMOS half, as in the high-gain gate
-xmpl   vb2 hgp vbl vdd sg13_lv_pmos w=300u l=0.13u ng=60    $ PMOS half, as in the high-gain gate, so both edges move the same charge
+xmnl   vb2 hgn vbl vss sg13_lv_nmos w=8u   l=0.13u ng=2      $ NMOS half, as in the high-gain gate
+xmpl   vb2 hgp vbl vdd sg13_lv_pmos w=120u l=0.13u ng=24    $ PMOS half, as in the high-gain gate, so both edges move the same charge
 
 * hold the idle group off
 xmdh   vbh hgn vss vss sg13_lv_nmos w=0.5u l=4u             $ about 10 uA, slow enough that the outgoing group carries M1's current until the other has taken it

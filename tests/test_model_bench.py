@@ -25,9 +25,14 @@ def test_top_file_drops_the_cells_that_signoff_supplies(tmp_path, monkeypatch):
     written = model_bench.top_file(tmp_path).read_text()
     assert ".include" not in written and ".param coil_lg = 5n" in written
 
+    # A project file that is not a listed cell fails; a kit library, which
+    # ngspice finds on the kit's source path, is kept.
+    (tmp_path / "other.spice").write_text("* other\n")
     top.write_text(".include other.spice\n")
     with pytest.raises(MeasurementError, match="not a listed cell"):
         model_bench.top_file(tmp_path)
+    top.write_text(".include sg13g2_esd.lib\n")
+    assert ".include sg13g2_esd.lib" in model_bench.top_file(tmp_path).read_text()
 
 
 def test_settings_need_signoff(monkeypatch, tmp_path):

@@ -10,7 +10,7 @@ import pytest
 from conftest import IIP3_EMF, IIP3_LEVELS, NUMBER, run_deck, run_post, write_raw
 from gazlna.spectrum import available_dbm
 
-GROUPS     = ["match", "gate", "input", "cascode", "steering", "load", "bias", "step", "other"]
+GROUPS     = ["match", "gate", "input", "cascode", "high_gain", "steering", "load", "bias", "step", "other"]
 NF_FIGURES = ["nf_db"] + [f"nf_share_{group}" for group in GROUPS]
 NF_LOW     = ["nf_low_db"] + [f"nf_low_share_{group}" for group in GROUPS]
 
@@ -33,12 +33,24 @@ def both_modes(run, folder, pairs):
 
 # ---------------------------------------------------------------- ac
 
-AC_PAIRS   = [("ac_noise.raw", "ac_noise_low.raw")]
+AC_PAIRS   = [("ac_noise.raw", "ac_noise_low.raw"), ("ac_noise.raw", "ac_noise_pad.raw")]
+AC_GAIN    = -3.0103
+AC_POWER   = 1.2
+
+
+def ac_folder(run, folder):
+    """A run of both modes and the pad, with the gain and power of the stub."""
+    both_modes(run, folder, AC_PAIRS)
+    write_raw(folder / "ac_gain.raw", ("frequency", [2.44e9]),
+              [("gain_db", [AC_GAIN]), ("power_mw", [AC_POWER])])
+    return folder
 
 
 def test_ac(pad_noise_run, tmp_path):
-    code, lines, figures = run_post("ac", both_modes(pad_noise_run, tmp_path, AC_PAIRS))
-    assert_clean(code, lines, figures, NF_FIGURES + NF_LOW)
+    code, lines, figures = run_post("ac", ac_folder(pad_noise_run, tmp_path))
+    assert_clean(code, lines, figures, NF_FIGURES + NF_LOW + ["nf_pad_db", "fom"])
+    assert figures["nf_pad_db"] == figures["nf_db"]
+    assert figures["fom"] == pytest.approx(AC_GAIN / ((figures["nf_db"] - 1) * AC_POWER), rel=1e-4)
     for names in (NF_FIGURES, NF_LOW):
         assert figures[names[0]] == pytest.approx(3.0103, abs=0.02)
         assert figures[names[-1]] == pytest.approx(1.0, abs=0.01)
@@ -46,11 +58,19 @@ def test_ac(pad_noise_run, tmp_path):
 
 
 def test_ac_on_kit_devices(kit_noise_run, tmp_path):
-    code, lines, figures = run_post("ac", both_modes(kit_noise_run, tmp_path, AC_PAIRS))
-    assert_clean(code, lines, figures, NF_FIGURES + NF_LOW)
+    code, lines, figures = run_post("ac", ac_folder(kit_noise_run, tmp_path))
+    assert_clean(code, lines, figures, NF_FIGURES + NF_LOW + ["nf_pad_db", "fom"])
     factor = 10 ** (figures["nf_db"] / 10)
     assert sum(figures[name] for name in NF_FIGURES[1:]) == pytest.approx(factor - 1, rel=1e-4)
     assert figures["nf_low_db"] == figures["nf_db"]
+
+
+def test_ac_needs_the_gain_and_power(pad_noise_run, tmp_path):
+    folder = ac_folder(pad_noise_run, tmp_path)
+    write_raw(folder / "ac_gain.raw", ("frequency", [2.44e9]), [("gain_db", [AC_GAIN])])
+    code, lines, _ = run_post("ac", folder)
+    assert code == 1
+    assert lines[-1].startswith("Error:") and "power_mw" in lines[-1]
 
 
 def test_ac_needs_the_low_gain_plot(pad_noise_run):
@@ -61,14 +81,19 @@ def test_ac_needs_the_low_gain_plot(pad_noise_run):
 
 # ---------------------------------------------------------------- sp
 
-def test_sp(pad_sp_run, tmp_path):
-    folder = both_modes(pad_sp_run, tmp_path, [("sp.raw", "sp_low.raw")])
+def test_sp(pad_sp_bench_grid_run, tmp_path):
+    folder = both_modes(pad_sp_bench_grid_run, tmp_path, [("sp.raw", "sp_low.raw"), ("sp.raw", "sp_pad.raw")])
     code, lines, figures = run_post("sp", folder)
     assert_clean(code, lines, figures, ["s11_db", "s11_freq_ghz", "k_min", "k_freq_ghz",
                                         "delta_max", "delta_freq_ghz", "delta_low",
                                         "s11_low_db", "s11_low_freq_ghz", "k_low_min",
                                         "k_low_freq_ghz", "delta_low_max",
-                                        "delta_low_freq_ghz"])
+                                        "delta_low_freq_ghz", "s11_pad_db", "re_zin_sp",
+                                        "re_zin_low_sp", "re_zin_gap_sp"])
+    # With port 2 open the pad's input is ra + rb, 150 ohm.
+    assert figures["re_zin_sp"] == pytest.approx(150.0, rel=1e-4)
+    assert figures["re_zin_gap_sp"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["s11_pad_db"] == pytest.approx(-6.0206, abs=1e-3)
     for mode in ("", "_low"):
         assert figures[f"s11{mode}_db"] == pytest.approx(-6.0206, abs=1e-3)
         assert 2.40 <= figures[f"s11{mode}_freq_ghz"] <= 2.48
@@ -83,10 +108,18 @@ def test_sp(pad_sp_run, tmp_path):
 TRAN_PAIRS = [("tran.raw", "tran_low.raw")]
 
 
+def stub_op(folder, power_mw):
+    write_raw(folder / "tran_op.raw", ("frequency", [0.0]), [("power_op_mw", [power_mw])])
+    return folder
+
+
 def test_tran(tran_run, tmp_path):
-    code, lines, figures = run_post("tran", both_modes(tran_run, tmp_path, TRAN_PAIRS))
+    folder = stub_op(both_modes(tran_run, tmp_path, TRAN_PAIRS), 1.5 * 1.2 / 1.01)
+    code, lines, figures = run_post("tran", folder)
     assert_clean(code, lines, figures, ["gain_db", "power_mw", "wake_us",
-                                        "gain_low_db", "power_low_mw", "wake_low_us"])
+                                        "gain_low_db", "power_low_mw", "wake_low_us",
+                                        "power_agree_pct"])
+    assert figures["power_agree_pct"] == pytest.approx(1.0, rel=1e-3)
     for mode in ("", "_low"):
         assert figures[f"gain{mode}_db"] == pytest.approx(20 * np.log10(4), abs=1e-3)
         assert figures[f"power{mode}_mw"] == pytest.approx(1.5 * 1.2, rel=1e-4)
@@ -94,11 +127,17 @@ def test_tran(tran_run, tmp_path):
 
 
 def test_tran_supply_from_environment(tran_run, tmp_path):
-    folder = both_modes(tran_run, tmp_path, TRAN_PAIRS)
+    folder = stub_op(both_modes(tran_run, tmp_path, TRAN_PAIRS), 1.62)
     code, lines, figures = run_post("tran", folder, SIGNOFF_VDD=1.08)
     assert code == 0, lines
     assert figures["power_mw"] == pytest.approx(1.5 * 1.08, rel=1e-4)
     assert figures["power_low_mw"] == pytest.approx(1.5 * 1.08, rel=1e-4)
+
+
+def test_tran_needs_the_operating_point(tran_run, tmp_path):
+    code, lines, _ = run_post("tran", both_modes(tran_run, tmp_path, TRAN_PAIRS))
+    assert code == 1
+    assert lines[-1].startswith("Error:") and "tran_op.raw" in lines[-1]
 
 
 def test_tran_low_gain_run_is_judged_apart(tmp_path):
@@ -125,7 +164,7 @@ def stub_tran(path, current_name, current_sign, stop=0.75e-6, vb2_tau=None):
 def test_tran_accepts_branch_current_name(tmp_path):
     stub_tran(tmp_path / "tran.raw", "vdd#branch", -1)
     stub_tran(tmp_path / "tran_low.raw", "vdd#branch", -1)
-    code, lines, figures = run_post("tran", tmp_path)
+    code, lines, figures = run_post("tran", stub_op(tmp_path, 2.4))
     assert code == 0, lines
     assert figures["power_mw"] == pytest.approx(2.4, rel=1e-9)
     assert figures["gain_db"] == pytest.approx(20 * np.log10(3), abs=1e-4)

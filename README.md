@@ -106,7 +106,7 @@ The table below gives every row at the four locked corners in both gain modes. T
 
 The model_nf row compares the noise figure of the block-cascade model (section 6) with the whole amplifier's at each corner on the same view. The tran gain reads 0.4 dB below the ac gain in high gain at tt, because the tran deck runs with chgtol = 1e-12 C (doc/design_notes.rst, section 1.25).
 
-Further figures of the same run follow. At tt the block draws 1.98 mA, of which 173 uA is bias. The wake-up after en rises is 0.42 us at tt in both modes and 0.41 to 0.49 us at the other corners. The input 1 dB compression point is -14.9 dBm at tt in high gain and -13.7 dBm in low gain (-16.0 and -15.5 dBm at ss_cold), and the peak swing at rfout at -20 dBm in low gain is 0.065 to 0.080 V. At an hg edge vb2 moves by 7.6 % at tt and 8.2 % at most over the corners (mode bench, droop_vb2_pct). The noise groups of the ac bench match the schematic's instance paths, so on the extraction, where lna_core is flattened, most of the noise factor falls under "other". The shares on the schematic are printed by the ac bench in the schematic run of `make datasheet` in the same clone (doc/datasheet.rst, section 6). At tt the cascode group, mostly its main unit, gives 4.6 of F - 1 in low gain, the steering units 0.30 and the load 3.7. `make en-cycle`, run in the working tree on the extraction of the same circuit, takes hg low while en is low, and the block wakes in low gain with a step of 13.8 dB at tt and 14.5 dB at ss_hot.
+Further figures of the same run follow. At tt the block draws 1.98 mA, of which 173 uA is bias. The wake-up after en rises is 0.42 us at tt in both modes and 0.41 to 0.49 us at the other corners. The input 1 dB compression point is -14.9 dBm at tt in high gain and -13.7 dBm in low gain (-16.0 and -15.5 dBm at ss_cold), and the peak swing at rfout at -20 dBm in low gain is 0.065 to 0.080 V. At an hg edge vb2 moves by 7.6 % at tt and 8.2 % at most over the corners (mode bench, droop_vb2_pct). The noise groups of the ac bench take both the schematic's instance paths and the flat names of the extraction, on which `layout/merge_fingers.py --as-pcells` names every capacitor and resistor after its schematic instance, so on the extraction "other" holds only the 1e15 ohm ties of floating nets. The shares on the schematic are printed by the ac bench in the schematic run of `make datasheet` in the same clone (doc/datasheet.rst, section 6). At tt in low gain the cascode group (main unit of M2, Lm, Cd1 and Cs2) gives 4.5 of F - 1 on the schematic and 3.7 on the extraction, the high-gain units 0.11 and 0.08, the steering units 0.30 and 0.28, and the load 3.7 and 3.0. `make en-cycle`, run in the working tree on the extraction of the same circuit, takes hg low while en is low, and the block wakes in low gain with a step of 13.8 dB at tt and 14.5 dB at ss_hot.
 
 ## 4 Layout
 
@@ -161,7 +161,7 @@ The model bench (gazlna/model_bench.py, equations in gazlna/model.py) cuts gazln
 
 Three planted circuit faults in spice/gazlna.spice are [[fault]] entries of signoff/gazlna.toml. F4 (tests/faults/f4_hg_to_en.patch) ties the core's hg to en, so the block never leaves high gain, and the step row catches it on the ac bench. F1 (tests/faults/f1_ls_to_vdd.patch) returns Ls to vdd, so M1 carries no current, and the sp bench fails s11 at every corner (-2.6 to -2.0 dB). F2 (tests/faults/f2_lg_decimal.patch) writes Lg as 49.6 nH, and the ac bench fails nf at every corner (15.0 to 17.7 dB), while the model's noise figure rises with the transistors' and nf_error_db stays below 0.001 dB. A slip inside lna_core's schematic does not reach the benches, because the drawn wiring does not follow the netlist. signoff then refuses the extraction as not of that cell, and LVS in signoff/lna_core.toml judges the slip.
 
-The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the finger merge against ngspice, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables and noise shares, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
+The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the finger merge against ngspice, the naming of extracted capacitors and resistors after their schematic instances with unmatched and ambiguous ones refused, the noise groups on schematic and flat instance names, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables and noise shares, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
 
 The whole of `.ci/run` on a clean clone took 7.4 minutes on 8 cores, with an empty HOME (commit 20fe3a5, 279 pytest cases passed, both configurations SIGNOFF PASS, F1 to F4 caught). In that run the wall time of the compression bench at ss_cold was 282 s, with other benches running beside it, within its CPU budget of 300 s a corner.
 
