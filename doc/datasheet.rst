@@ -9,14 +9,18 @@ gazlna datasheet
 
 gazlna is a low-noise amplifier hard block for the 2.40 to 2.48 GHz band
 of an IEEE 802.15.4 receiver. It is an inductively degenerated cascode of
-thin-oxide NMOS (sg13_lv_nmos with rfmode = 1) that draws 1.98 mA from
-1.2 V (extracted, section 9) and drives the sources of a passive mixer's
+thin-oxide NMOS (sg13_lv_nmos with rfmode = 1) that draws 0.877 mA from
+1.2 V (1.05 mW, extracted, section 9) and drives the sources of a passive mixer's
 four switches through a coupling capacitor. A series inductor Lm between
 the drain of the input device and the source of the cascode forms a pi
 with two cap_cmim capacitors and resonates just above the band, so the
-cascode adds little noise. The bias is a replica of the input device and
-the cascode at 1/16, fed by a reference mirror and held off by the enable
-pin, which is made of transistors.
+cascode adds little noise. The bias is a replica of the input device at
+1/9.6 and of the cascode at 1/12, fed by a reference mirror and held off
+by the enable pin, which is made of transistors. This third edition
+describes the low-current release. Its figure of merit, gain in dB over
+(NF in dB less 1) times power in mW, is 10.6 at tt on the extraction,
+against 6.6 for the optimized LNA of the reference paper (section 4). The
+kit's 2 kV ESD diodes sit at rfin (section 15).
 
 The gain has two modes, selected by the pin hg. The cascode M2 is split
 into eleven equal units that share its source s2. The main unit always
@@ -25,7 +29,7 @@ five steering units, whose drains are on vdd, take their place in low
 gain. The width that conducts at s2, the current of M1 and the input
 match therefore stay nearly the same in both modes, while the share of the
 signal current that reaches the tank falls to that of the main unit. The
-step is 13.0 to 13.9 dB on the extraction (section 10).
+step is 14.5 to 15.1 dB on the extraction (section 10).
 
 The four coils are lumped models with Q = 10 at 2.44 GHz and lie outside
 the drawn core (lna_core). Every other part is a device of the kit:
@@ -45,6 +49,7 @@ The signal path is shown below.
                     ls --(coil Ls)-- vss     vss  steering units, gate vbl, drains on vdd
  iref, en --> lna_bias (replica of M1 and M2, enable) --> vb1, vb2 (Cbyp to vss)
  hg, en --> lna_step (NAND, transmission gates) --> vb2 to vbh (hg high) or to vbl (hg low)
+rfin: diodevdd_2kv to vdd and diodevss_2kv to vss (the kit's ESD pair)
 
 2 Pins
 ======
@@ -62,7 +67,8 @@ right edges, with iref, en, hg, vdd and vss in Metal4 on its left edge.
      - function
    * - rfin
      - input
-     - RF input from a 50 ohm source, AC coupled inside the block (DC 0 V)
+     - RF input from a 50 ohm source, AC coupled inside the block (DC 0 V).
+       The kit's diodevdd_2kv and diodevss_2kv sit on it.
    * - rfout
      - output
      - RF output to the sources of the mixer switches, through Cc (5 pF)
@@ -76,7 +82,7 @@ right edges, with iref, en, hg, vdd and vss in Metal4 on its left edge.
    * - hg
      - input
      - gain select, CMOS level. vdd selects high gain and vss low gain
-       (13.0 to 13.9 dB less on the extraction). hg has no pull-up or
+       (14.5 to 15.1 dB less on the extraction). hg has no pull-up or
        pull-down of its own.
    * - vdd
      - supply
@@ -127,7 +133,7 @@ The figures of this datasheet hold under the conditions below.
      - ohm
    * - coils Lg, Ls, Lm, Ld (Q = 10 at 2.44 GHz)
      -
-     - 4.96, 1.75, 7, 4
+     - 12.0, 1.1, 7, 4
      -
      - nH
 
@@ -155,12 +161,26 @@ scripts/datasheet.py from those runs' logs and values, and section 14
 names the runs behind them. The locked rows judge the high-gain mode, and
 the rows of the low-gain mode are the project's own.
 
-Two definitions of gain are used. The ac, tran, mode and en_cycle benches
-give the voltage gain from rfin to rfout, v(rfout)/v(rfin). The
-compression bench gives v(rfout) over the available source voltage, half
-the EMF, so it reads lower where Re(Zin) is below 50 ohm. In low gain at
-tt on the extraction, where Re(Zin) is 37.3 ohm, the ac bench gives
-8.92 dB and the compression bench 7.55 dB at -30 dBm.
+Two definitions of gain are used, and every gain figure of the tables
+names its own. The ac, tran, mode and en_cycle benches give the voltage
+gain from rfin to rfout, v(rfout)/v(rfin). The compression bench gives
+v(rfout) over the available source voltage, half the EMF, so it reads
+lower where Re(Zin) is below 50 ohm. In low gain at tt on the extraction,
+where Re(Zin) is 45.9 ohm, the ac bench gives 6.34 dB and the compression
+bench 6.05 dB at -30 dBm, and in high gain 20.84 and 20.98 dB.
+
+The figure of merit is set beside the reference paper's below, from the
+sign-off run. The trade-off bench (``make tradeoff``, on the extraction at
+tt) sweeps the reference current from 5 to 20 uA. The plot after the
+table shows noise figure and gain against supply power for the sizes of
+the second release and for this release, from the same bench. The second
+release reached a figure of merit of 5.7 at most, and this release reaches
+11.1 at 0.77 mW, where its noise figure at tt is 3.30 dB. The nominal
+10 uA gives 10.6 with 2.88 dB.
+
+.. include:: datasheet_merit.rst
+
+.. image:: plots/tradeoff.png
 
 .. include:: datasheet_results.rst
 
@@ -185,21 +205,19 @@ model.
 =======
 
 The noise factor (F - 1) splits by contributor as below on the schematic,
-in both modes. The extraction renames its devices, so its noise cannot be
-grouped yet. At tt 0.55 of the 0.87 of F - 1 in high gain and 6.06 of the
-7.77 in low gain fall under other in the sign-off run. The design budget at
-tt was 0.27 for the match, 0.05 for the gate resistance, 0.40 for M1, 0.12
-for the cascode, 0.15 for the load and 0.03 for the bias, 1.02 in all
-(3.05 dB).
+in both modes. On the extraction the groups take the flat names of the
+written-back netlist, and less than 1e-14 of F - 1 falls under other. At
+tt in high gain the extraction gives 0.40 for the match (Lg, Ls, Cin and
+the ESD pair), 0.038 for the gate resistance, 0.21 for M1, 0.087 for the
+cascode group, 0.050 for the high-gain units, 0.079 for the load, 0.041
+for the bias and 0.034 for lna_step with the bench's hg resistor, 0.94 in
+all. The design budget of this release is 3.0 dB at tt.
 
 .. include:: datasheet_noise.rst
 
-In high gain the gain-step switches add 0.044 of F - 1 at tt and 0.074 at
-ss_hot on the schematic, 0.11 and 0.16 dB of noise figure. With the step in
-place the high-gain noise figure on the extraction is 2.73 dB at tt and
-3.33 dB at ss_hot, against 2.46 and 2.97 dB for the same view of the
-circuit before the step. In low gain the main unit's partition noise
-(under cascode) and the load dominate. Section 10.2 gives the reason.
+With 100 fF more at rfin for the bond pad and its wiring, the noise
+figure at tt is 2.93 dB on the extraction (ac bench, nf_pad_db), 0.05 dB
+above the block alone.
 
 7 Linearity
 ===========
@@ -215,13 +233,13 @@ hold beyond that.
 
 .. image:: plots/two_tone.png
 
-On the extraction the bench gives an IIP3 of +0.54 dBm in high gain and
--4.47 dBm in low gain at tt, and the model -1.52 dBm in high gain. On the
-schematic the bench gives -1.57 and -5.06 dBm, and the model -0.75 dBm. The
+On the extraction the bench gives an IIP3 of -2.66 dBm in high gain and
+-7.85 dBm in low gain at tt, and the model -10.50 dBm in high gain. The
 model takes gm and gm3 of M1 from a DC sweep at its bias and leaves out
 the feedback of Ls, the terms above the third order and the output
-conductance. The bench's IM3 slope is 3.56 on the extraction, which shows
-a term above the third order at -27 dBm.
+conductance. The bench's IM3 slope is 3.91 on the extraction, which shows
+terms above the third order at -27 dBm, and the 7.8 dB gap between the
+two was not traced.
 
 The compression bench steps one tone from -30 to -5 dBm in 2.5 dB levels
 in both modes. The plot below shows the gain and the least VDS of M1 at
@@ -233,9 +251,9 @@ each level on the extraction, and section 10.5 gives the figures.
 ===========
 
 Rollett K and abs(delta) from 0.1 to 10 GHz in high gain are shown below
-on the extraction. K is at least 6.36 and abs(delta) at most 0.987 at
-every corner in high gain, and K is at least 46.0 and abs(delta) at most
-0.987 in low gain, so the amplifier is unconditionally stable over that
+on the extraction. K is at least 5.99 and abs(delta) at most 0.986 at
+every corner in high gain, and K is at least 53.7 and abs(delta) at most
+0.986 in low gain, so the amplifier is unconditionally stable over that
 range in both modes.
 
 .. image:: plots/stability.png
@@ -244,15 +262,15 @@ range in both modes.
 ===========================
 
 The figures below are from the extracted sign-off run of section 14 (ac
-and tran benches, row idd_spread), with the schematic's spread from the
-schematic run. At tt the block draws 1.98 mA (2.38 mW), of which 173 uA is
-bias, and the supply power in low gain is the same within 0.05 %. Over 30
-mismatch samples at tt the supply current spreads by 4.5 % (sigma over the
-mean) on the extraction and 3.3 % on the schematic. After en
-rises the supply current and vb2 settle within 0.42 us at tt in both modes
-and within 0.41 to 0.49 us at the other corners. With en low the block
-draws at most 0.015 uA with iref at the reference's supply, with hg driven
-or held at vdd/2 through 1 Gohm.
+and tran benches, row idd_spread). At tt the block draws 0.877 mA
+(1.056 mW in the tran bench, 1.053 mW at the ac bench's operating point),
+of which 110.7 uA is bias, and the supply power in low gain is the same
+within 0.03 %. Over 30 mismatch samples at tt the supply current spreads
+by 3.9 % (sigma over the mean). After en rises the supply current and vb2
+settle within 0.38 us at tt in both modes and within 0.36 to 0.48 us at
+the other corners. With en low the block draws at most 0.010 uA with iref
+at the reference's supply, with hg driven or held at vdd/2 through
+1 Gohm.
 
 10 Gain step
 ============
@@ -261,7 +279,7 @@ or held at vdd/2 through 1 Gohm.
 -------------------
 
 The table below gives the step, high-gain less low-gain gain from the ac
-bench, and Re(Zin) at 2.44 GHz in both modes.
+bench (both against v(rfin)), and Re(Zin) at 2.44 GHz in both modes.
 
 .. list-table::
    :header-rows: 1
@@ -272,45 +290,46 @@ bench, and Re(Zin) at 2.44 GHz in both modes.
      - Re(Zin) high / low, extracted (ohm)
      - Re(Zin) high / low, schematic (ohm)
    * - tt
-     - 13.09
-     - 15.06
-     - 45.3 / 37.3
-     - 45.8 / 38.0
+     - 14.51
+     - 15.13
+     - 50.8 / 45.9
+     - 54.7 / 47.9
    * - ss_cold
-     - 13.91
-     - 15.17
-     - 45.4 / 40.7
-     - 47.4 / 41.6
+     - 15.06
+     - 15.78
+     - 54.5 / 52.7
+     - 59.3 / 54.7
    * - ss_hot
-     - 13.61
-     - 14.92
-     - 42.0 / 38.4
-     - 45.5 / 40.4
+     - 14.63
+     - 15.15
+     - 48.9 / 48.1
+     - 54.5 / 50.6
    * - ff_cold
-     - 12.97
+     - 14.53
      - 15.19
-     - 46.1 / 35.7
-     - 44.1 / 35.6
+     - 51.0 / 44.3
+     - 53.4 / 45.5
 
-The extraction loses 1.2 to 2.2 dB of step against the schematic. Most of
-it passes through 127.5 fF of wiring between d2 and s2, which bypasses the
-steering units (doc/design_notes.rst, section 1.26). The load at s2 differs
-between the modes, so Re(Zin) is 3.6 to 10.4 ohm lower in low gain on the
-extraction, and S11 in
-low gain is -13.7 to -18.6 dB on the extraction, against -16.8 to -21.3 dB
-in high gain.
+The cascode units are contacted at their strip ends, so only 31.6 fF of
+wiring remains between d2 and s2, most of it inside the kit's PCells, and
+the extraction loses 0.5 to 0.7 dB of step against the schematic
+(doc/design_notes.rst, section 8.6). The load at s2 differs between the
+modes, so Re(Zin) is 0.8 to 6.7 ohm lower in low gain on the extraction,
+over the 5 ohm target at tt and ff_cold. S11 is -14.1 dB or below in both
+modes at every corner.
 
 10.2 Noise in low gain
 ----------------------
 
 In high gain the high impedance at s2 hides the noise of the cascode. In
 low gain the main and steering units share M1's signal current, and their
-partition noise reaches the tank. On the schematic at tt the cascode group
-(mostly the main unit) gives 4.63 of F - 1 in low gain, the steering units
-0.30 and the load 3.71, against 0.20, 0.002 and 0.10 in high gain. The
-low-gain noise figure is 8.28 to 10.74 dB on the extraction and 8.97 to
-11.46 dB on the schematic, whose larger step raises it. A larger step
-raises it further, because the main unit's share of the width falls.
+partition noise reaches the tank. On the extraction at tt the cascode
+group (mostly the main unit) gives 2.01 of F - 1 in low gain, the steering
+units 0.14, the high-gain units 0.03 and the load 2.70, against 0.087,
+0.0005, 0.050 and 0.079 in high gain. The low-gain noise figure is 7.14 to
+9.53 dB on the extraction and 7.42 to 9.69 dB on the schematic. A larger
+step raises it by about 0.7 dB a dB, because the main unit's share of the
+width falls.
 
 10.3 Mode change
 ----------------
@@ -328,54 +347,54 @@ edges on the extraction.
      - ss_hot
      - ff_cold
    * - gain within 0.5 dB of its final value (us)
-     - 0.015
-     - 0.017
-     - 0.024
      - 0.010
+     - 0.011
+     - 0.015
+     - 0.007
    * - largest move of vb2 (%)
-     - 7.6
-     - 7.0
-     - 7.0
-     - 8.2
+     - 8.7
+     - 8.1
+     - 7.7
+     - 10.0
    * - largest move of s2 (%)
+     - 20.8
      - 23.8
-     - 27.6
-     - 23.7
-     - 23.6
+     - 21.4
+     - 22.5
    * - supply-current overshoot (%)
-     - 22.7
-     - 19.7
-     - 17.3
-     - 29.5
+     - 33.9
+     - 28.8
+     - 24.4
+     - 49.0
 
 The pull-downs of lna_step are weak (about 10 uA), so the outgoing group
 keeps conducting until the incoming one takes over (doc/design_notes.rst,
-section 1.21). s2 still moves by 24 to 28 % at an edge, while the gain
-settles within 25 ns.
+section 1.21). s2 still moves by 21 to 24 % at an edge, while the gain
+settles within 15 ns.
 
 10.4 hg while en is low
 -----------------------
 
 With en low the NAND of lna_step holds vbh and vbl at vss, whatever hg
-does. The tran bench holds hg at vdd/2 through 1 Gohm with en low, and the
-block draws 0.0003 to 0.015 uA (row off_hg_mid). The en_cycle bench
-(``make en-cycle``, outside CI) starts in high gain, takes en low at
-50 ns, takes hg low at 150 ns and en high again at 250 ns. On the
+does. A floating hg is therefore harmless while en is low, and the tran
+bench holds hg at vdd/2 through 1 Gohm with en low, where the block draws
+0.0002 to 0.010 uA (row off_hg_mid). With en high hg must be driven. The
+en_cycle bench (``make en-cycle``, outside CI) starts in high gain, takes
+en low at 50 ns, takes hg low at 150 ns and en high again at 250 ns. On the
 extraction the block wakes in low gain. The step from before en fell to
-after en rose is 13.8 dB at tt and 14.5 dB at ss_hot, and at tt the final
-low gain is the same as after an hg edge with en high in the mode bench
-(7.49 dB with the settings of both benches, which read both modes about
-0.7 dB low). The gain settles within 0.5 dB 0.17 us after en rises at tt
-and 0.15 us at ss_hot. Between 150 and 195 ns after en fell, the block
-draws 0.19 uA at tt and 0.22 uA at ss_hot.
+after en rose is 15.1 dB at tt and 15.4 dB at ss_hot. The gain settles
+within 0.5 dB 0.23 us after en rises at tt and 0.27 us at ss_hot, and
+while en is low the block draws 0.093 uA at tt and 0.106 uA at ss_hot.
 
 10.5 Compression
 ----------------
 
 The low-gain mode cuts the swing that reaches the mixer and the baseband.
-It does not protect the amplifier's own input, because steering leaves M1
-and d1 as they are. The input 1 dB compression point on the extraction is
-given below, with the gain drop at -20 dBm and the tables of section 4.
+It does not protect the amplifier's own input and does not raise its
+compression point or IIP3, because steering leaves M1 and d1 as they are.
+The input 1 dB compression point on the extraction is given below, against
+the available source power, with the gain drop at -20 dBm (against the
+available source voltage) and the tables of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -386,36 +405,40 @@ given below, with the gain drop at -20 dBm and the tables of section 4.
      - ss_hot
      - ff_cold
    * - input 1 dB point, high gain (dBm)
-     - -14.9
-     - -16.0
-     - -15.2
+     - -13.9
+     - -15.8
      - -14.8
-   * - input 1 dB point, low gain (dBm)
-     - -13.7
-     - -15.5
-     - -14.5
      - -13.0
+   * - input 1 dB point, low gain (dBm)
+     - -14.2
+     - -16.3
+     - -15.5
+     - -12.7
    * - gain drop at -20 dBm, high / low gain (dB)
-     - 0.13 / 0.12
-     - 0.19 / 0.17
-     - 0.17 / 0.15
-     - 0.12 / 0.13
+     - 0.00 / 0.00
+     - 0.04 / 0.11
+     - -0.05 / 0.05
+     - 0.14 / 0.02
    * - peak swing at rfout at -20 dBm, low gain (V)
+     - 0.066
      - 0.075
-     - 0.069
-     - 0.065
-     - 0.080
+     - 0.071
+     - 0.061
 
-The IIP3 in low gain is -4.47 dBm at tt against +0.54 dBm in high gain
+.. image:: plots/compression.png
+
+The IIP3 in low gain is -7.85 dBm at tt against -2.66 dBm in high gain
 (section 7).
 
 11 Interstage inductor
 ======================
 
-The table below compares the chosen pi with the ablation (Lm shorted, Lg
-and Ls matched again) and with a plain cascode (no Lm, Cd1 or Cs2), from
-``make lm-sweep`` on the schematic with the estimated wire loads and the
-cascode of eleven units, in high gain.
+The table below compares the chosen pi with a plain cascode (no Lm, Cd1
+or Cs2, Lg and Ls matched again), from scripts/lm_sweep.py on the
+schematic with the estimated wire loads, in high gain. The ablation with
+Lm shorted and the pi capacitors in place found no match for Zin = 50 ohm
+within the script's 12 Newton steps on this release's sizes, so it has no
+row (doc/design_notes.rst, section 1.34).
 
 .. list-table::
    :header-rows: 1
@@ -426,38 +449,33 @@ cascode of eleven units, in high gain.
      - NF at ss_hot (dB)
      - gain at ss_hot (dB)
    * - chosen pi, Lm = 7 nH
-     - 2.779
-     - 20.08
-     - 3.386
-     - 19.43
-   * - ablation, Lm shorted
-     - 4.213
-     - 18.60
-     - 5.473
-     - 17.16
+     - 3.097
+     - 20.06
+     - 3.652
+     - 20.84
    * - plain cascode
-     - 2.689
-     - 20.10
-     - 3.310
-     - 19.46
+     - 3.428
+     - 20.59
+     - 4.056
+     - 21.35
 
-Against the ablation the resonant Lm gains 1.43 dB of noise figure and
-1.5 dB of gain at tt (2.09 dB and 2.3 dB at ss_hot). Against the plain
-cascode it costs 0.09 dB of noise figure at tt and 0.08 dB at ss_hot,
-because the loss of a Q = 10 coil in the signal path nearly cancels the
-cascode noise that the resonance removes, and the pi with Cs2 also sets
-the step.
+Against the plain cascode the resonant Lm gains 0.33 dB of noise figure
+at tt and 0.40 dB at ss_hot at 0.8 mA, where the cascode's noise weighs
+more than at the second release's current.
 
 12 Layout
 =========
 
-The drawn core is 418.0 um by 134.9 um (56385 um2) without the coils. It
-is clean in the kit's DRC deck and matches its schematic in LVS
-(``signoff run signoff/lna_core.toml``). M1 and M2 lie in two rows with
-their replica fingers spread among their units and dummies at the ends.
-M2's row holds the eleven units in the order H S H S S M H H S S H (H
-high-gain, S steering, M main), so that the centroid of every group lies
-on the main unit.
+The drawn core is 430.4 um by 121.0 um (52074 um2) without the coils. It
+is clean in the kit's DRC deck and matches its schematic in LVS, 73
+devices and 11 ports (``signoff run signoff/lna_core.toml``). M1 and M2
+lie in two rows with their replica fingers spread among their units and
+dummies at the ends. M2's row holds the eleven units in the order H S H S
+S M H S H H S (H high-gain, S steering, M main), so that the centroid of
+every group lies on the main unit. The cascode units are contacted at the
+ends of their strips, and the control nets run at the head of the bias
+channel, away from the signal nodes under vss, with at most 0.071 fF from
+any of them to g1, lg, d1, s2 or d2.
 
 .. image:: ../layout/lna_core.png
 
@@ -469,7 +487,7 @@ two-ports in scikit-rf. Each block's S-parameters and noise correlation
 come from its own ``.sp`` run at the same corner, cut from the same
 netlist as the whole amplifier, so the model and the transistors are
 compared on one view. In high gain its noise figure agrees with the whole
-amplifier's within 0.005 dB from 2.3 to 2.6 GHz at every corner on the
+amplifier's within 0.0032 dB from 2.3 to 2.6 GHz at every corner on the
 extraction, against the 0.5 dB of the row model_nf. It gives IIP3 from a
 DC sweep of M1 and the voltage gain of the input match, and it draws the
 two-tone curves of section 7. The model does not cascade the low-gain mode.
@@ -492,7 +510,7 @@ The figures of this datasheet come from the runs below.
      - run
    * - extracted
      - ``signoff run signoff/gazlna.toml`` in ``.ci/run`` on a clean clone
-       of commit 20fe3a5, verdict SIGNOFF PASS
+       of commit e6974ee, verdict SIGNOFF PASS
    * - schematic
      - ``signoff sim signoff/gazlna.toml --schematic`` in ``make datasheet``
        in the same clone, after that run
@@ -501,22 +519,61 @@ The figures of this datasheet come from the runs below.
    * - layout
      - ``signoff run signoff/lna_core.toml`` in the same ``.ci/run``,
        verdict SIGNOFF PASS
-   * - en_cycle
-     - ``make en-cycle`` on the extraction of the same circuit, in the
-       working tree
+   * - trade-off
+     - ``make tradeoff`` in the same clone, on the extraction
+   * - en_cycle, esd, crossings, interstage sweep
+     - ``make en-cycle``, ``make esd``, ``make crossings`` and
+       scripts/lm_sweep.py on the same circuit, in the working tree
 
 Planted faults show that the sign-off catches slips. F1 returns Ls to vdd
-and fails s11 at every corner. F2 writes Lg as 49.6 nH and fails nf at
-every corner, while the model's noise figure follows the transistors'. F4
-ties the core's hg to en, so the block never leaves high gain, and fails
-the step row on the ac bench. F3 draws two Metal4 tracks 0.2 um apart,
-which the kit's DRC deck and layout/rules.py both catch.
+and fails s11 at every corner. F2 writes Lg as 120 nH and fails nf at
+every corner. F4 ties the core's hg to en, so the block never leaves high
+gain, and fails the step row on the ac bench. F3 draws two Metal4 tracks
+0.2 um apart, which the kit's DRC deck and layout/rules.py both catch.
 
 signoff/pending lists what is not met. No row of the specification and no
 own row is missed. The kit's DRC deck does not flag the wide-line space
-rules, so layout/rules.py stands in for it. Four design targets are
-missed: abs(delta) from 1 to 10 GHz (0.930 to 0.937 against 0.9, with the
-row's limit of 1 holding), vb2's source margin in the worst of 30 samples
-at ss_cold (38.8 mV against 50 mV), the step (12.97 to 13.91 dB against
-15 to 17 dB) and the low-gain noise figure at ss_hot (10.74 dB against
-10 dB).
+rules, so layout/rules.py stands in for it. Three design targets are
+missed: abs(delta) from 1 to 10 GHz (0.952 to 0.954 in high gain against
+0.9, with the row's limit of 1 holding), the step at ss_cold (15.06 dB
+against 13 to 15 dB) and the gap of Re(Zin) between the modes (6.70 ohm
+at ff_cold and 4.85 ohm at tt against 5 ohm).
+
+15 Strong input and ESD
+=======================
+
+rfin carries the kit's diodevdd_2kv (to vdd) and diodevss_2kv (to vss),
+both with their pins in the kit's order VDD PAD VSS. They add about 55 fF
+at rfin, which the match absorbs. The diode to vdd protects only through
+the pad ring's supply clamp, which the integrator must provide. gazlna
+claims no ESD rating of its own. With 100 fF more at rfin for the bond pad
+and its wiring, S11 is -20.1 dB and the noise figure 2.93 dB at tt on the
+extraction.
+
+The diodes do not clamp a strong in-band signal. ``make esd`` (schematic,
+tt, high gain) drives +5 and +10 dBm available at 2.44 GHz for 100 ns and
+gives the peaks below over the last 20 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - available input
+     - peak VGS of M1 (V)
+     - peak VGD of M1 (V)
+     - diode currents, to vdd / to vss (mA)
+   * - +5 dBm
+     - 2.51
+     - 2.52
+     - 0.33 / 0.49
+   * - +10 dBm
+     - 3.89
+     - 3.90
+     - 0.65 / 9.83
+
+M1's gate swings about 1.8 times the EMF's amplitude about its 0.47 V
+bias, because the input network resonates. No voltage rating of the
+thin-oxide device could be read from the kit's documents on this machine,
+so the largest safe input is given against the 1.32 V top of the supply
+range: the peak VGS of M1 stays within it up to about -3 dBm available,
+estimated from the +5 dBm run by the linear gate swing, not simulated at
+that level.

@@ -424,6 +424,19 @@ sg13g2_esd.lib as "not a listed cell". An include that names a file of
 the project is still refused, and an include that the project does not
 hold is kept for ngspice to find on the kit's source path.
 
+1.34 Interstage sweep without a match
+-------------------------------------
+
+``make lm-sweep`` on the resized circuit found no match for Zin = 50 ohm
+within its 12 Newton steps at Lm = 0, 2 nH and from 9 nH up, starting from
+the design's Lg and Ls, so the target stopped with an error and the
+ablation (Lm shorted) has no figure in this release. The match was found
+from 4 to 8 nH, and the plain cascode without Cd1 and Cs2 matched at once.
+The cause, a Ls that leaves its floor or a Re(Zin) that no positive Ls
+reaches, was not traced. The plain cascode gave 3.428 dB at tt and
+4.056 dB at ss_hot against 3.097 and 3.652 dB for the chosen pi
+(scripts/lm_sweep.py, schematic with the estimated wire loads).
+
 2 Budget misses
 ===============
 
@@ -452,6 +465,9 @@ old target protected.
 
 3 Interstage inductor
 =====================
+
+This section records the choice of the first and second releases. The
+pi of the third release is in sections 1.34 and 8.3.
 
 ``make lm-sweep`` sweeps Lm from 0 to 30 nH with Cd1 and Cs2 in place and
 matches Lg and Ls again at each value, on the schematic with estimated
@@ -893,7 +909,7 @@ stands in for about 21 minutes of transients, a ratio of about 800 to its
 
 The third release sizes the amplifier again for a supply power near
 1 mW. The figures of this section come from the sign-off run of
-``.ci/run`` on commit CI_COMMIT (extracted, one device a PCell) unless a
+``.ci/run`` on commit e6974ee (extracted, one device a PCell) unless a
 run is named.
 
 8.1 Trade-off of the second release
