@@ -533,11 +533,12 @@ gain, and fails the step row on the ac bench. F3 draws two Metal4 tracks
 
 signoff/pending lists what is not met. No row of the specification and no
 own row is missed. The kit's DRC deck does not flag the wide-line space
-rules, so layout/rules.py stands in for it. Three design targets are
+rules, so layout/rules.py stands in for it. Four design targets are
 missed: abs(delta) from 1 to 10 GHz (0.952 to 0.954 in high gain against
 0.9, with the row's limit of 1 holding), the step at ss_cold (15.06 dB
-against 13 to 15 dB) and the gap of Re(Zin) between the modes (6.70 ohm
-at ff_cold and 4.85 ohm at tt against 5 ohm).
+against 13 to 15 dB), the gap of Re(Zin) between the modes (6.70 ohm at
+ff_cold and 4.85 ohm at tt against 5 ohm) and S11 with Lg 10 % off
+(-9.35 dB at ss_hot against -12 dB).
 
 15 Strong input and ESD
 =======================

@@ -455,6 +455,9 @@ named in section 8 unless named otherwise.
   13.21 dB at ss_hot (section 8.5), which leaves the slow corners and the
   crossings with Lm low near 13 dB, so the count stays. The row's 12 to
   18 dB holds.
+- S11 with Lg 10 % off reaches -9.35 dB at ss_hot in high gain (Lg low)
+  and -10.4 dB at tt in low gain (Lg high), against -12 dB in both modes
+  (section 8.3). The row's -8 dB holds.
 - Re(Zin) of the two modes differs by 4.85 ohm at tt and 6.70 ohm at
   ff_cold, against 5 ohm. Three attempts are recorded in section 8.6.
   S11 stays at -14.1 dB or below in both modes at every corner.
@@ -1120,6 +1123,18 @@ to 2.72 GHz over the corners on the extraction. Rdeq was raised from 540
 ohm to 1.6 kohm, which cut the load share from 0.14 to 0.09 at tt on the
 schematic, and K stays at 5.99 or more in high gain. Ld stays at 4 nH.
 Lg and Ls were centred on the extraction at 12.0 and 1.1 nH.
+
+Two checks of section 8.1 of the plan were run on the extraction in the
+working tree after the sign-off run. With 60 fF more at d1 and at s2 (a
+copy of the netlist under build/pi_60f) the noise figure at ss_hot is
+3.47 dB with Lm at 7 nH and 3.51 and 3.68 dB with Lm 10 % low and high,
+nf_low at most 11.1 dB and S11 at most -12.1 dB in both modes. With each
+coil 10 % off (``signoff sim`` of ac and sp with ``--at``, build/coils_*)
+S11 stays within -12 dB in both modes for Ls and Ld, but Lg 10 % low gives
+-9.35 dB at ss_hot and -11.4 dB at tt in high gain, and Lg 10 % high gives
+-10.4 dB at tt in low gain. The input loop's Q of about 1.9 narrows the
+match, as the plan expected. The limit of -8 dB holds, and the miss of the
+-12 dB target is listed in signoff/pending.
 
 8.4 Bias
 --------

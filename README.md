@@ -180,4 +180,4 @@ The pytest cases in tests/ check the measurement code against known answers: the
 
 The whole of `.ci/run` on a clean clone took 6.5 minutes on 8 cores, with an empty HOME (commit e6974ee, 348 pytest cases passed, both configurations SIGNOFF PASS, F1 to F4 caught). In that run the wall time of the compression bench at ss_cold was 231 s, with other benches running beside it, within its CPU budget of 300 s a corner.
 
-doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: a tool gap in the kit's DRC deck and three budget misses (abs(delta) from 1 to 10 GHz, the step at ss_cold, 0.06 dB over its 13 to 15 dB target, and the gap of Re(Zin) between the modes at ff_cold). doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
+doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: a tool gap in the kit's DRC deck and four budget misses (abs(delta) from 1 to 10 GHz, the step at ss_cold, 0.06 dB over its 13 to 15 dB target, the gap of Re(Zin) between the modes at ff_cold, and S11 with Lg 10 % off). doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
