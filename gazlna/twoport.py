@@ -6,6 +6,7 @@ import numpy as np
 import skrf as rf
 
 from gazlna import MeasurementError
+from gazlna.noise import at_frequency
 
 BAND_LOW   = 2.40e9          # Hz
 BAND_HIGH  = 2.48e9          # Hz
@@ -84,9 +85,6 @@ def delta_at_lowest(ntw):
 
 def real_zin_at(ntw, frequency, z0=50.0, tolerance=1e-6):
     """Re(Zin) at one frequency of the sweep, from Gamma_in with port 2 open."""
-    freqs = np.asarray(ntw.f)
-    index = int(np.argmin(np.abs(freqs - frequency)))
-    if abs(freqs[index] - frequency) > tolerance * frequency:
-        raise MeasurementError(f"no point at {frequency:.6g} Hz in the S-parameter sweep")
+    index = at_frequency(ntw.f, frequency, "S-parameter sweep", tolerance)
     gamma = gamma_in_open(ntw)[index]
     return float(np.real(z0 * (1 + gamma) / (1 - gamma)))
