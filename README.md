@@ -178,6 +178,6 @@ Three planted circuit faults in spice/gazlna.spice are [[fault]] entries of sign
 
 The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the finger merge against ngspice, the naming of extracted capacitors and resistors after their schematic instances with unmatched and ambiguous ones refused, the noise groups on schematic and flat instance names, the coupling script at its 2 fF limit, just over it and on missing nets and garbled lines, the trade-off bench's figure of merit on a resistive pad, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables, noise shares, gain definitions, trade-off plot and figure-of-merit table, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
 
-The whole of `.ci/run` on a clean clone took 6.5 minutes on 8 cores, with an empty HOME (commit e6974ee, 348 pytest cases passed, both configurations SIGNOFF PASS, F1 to F4 caught). In that run the wall time of the compression bench at ss_cold was 231 s, with other benches running beside it, within its CPU budget of 300 s a corner.
+The whole of `.ci/run` on a clean clone took 6.5 minutes on 8 cores, with an empty HOME (commit e6974ee, 348 pytest cases passed, both configurations SIGNOFF PASS, F1 to F4 caught), and 9.0 minutes on commit 3c961cf, after one measurement helper was shared, with the same verdicts. In that run the wall time of the compression bench at ss_cold was 231 s, with other benches running beside it, within its CPU budget of 300 s a corner.
 
 doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: a tool gap in the kit's DRC deck and four budget misses (abs(delta) from 1 to 10 GHz, the step at ss_cold, 0.06 dB over its 13 to 15 dB target, the gap of Re(Zin) between the modes at ff_cold, and S11 with Lg 10 % off). doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
