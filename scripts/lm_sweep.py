@@ -105,18 +105,24 @@ xmixer rfout lo cm 0 mixer_fixture
 
 
 def simulate(folder, lm, lg, ls, noise=False, spice=ROOT / "spice", corner="tt"):
+    return run_point(folder, deck(lm, lg, ls, noise, spice, corner),
+                     ("re_zin", "im_zin", "gain_d1", "gain_db"))
+
+
+def run_point(folder, text, required):
+    """Run one deck in folder with one ngspice thread; the printed figures it must give."""
     folder.mkdir(parents=True, exist_ok=True)
     init = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    (folder / "point.sp").write_text(deck(lm, lg, ls, noise, spice, corner))
+    (folder / "point.sp").write_text(text)
     environment = os.environ | {"PDK": "ihp-sg13g2"}
     done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)\b|Timestep too small", text):
-        raise MeasurementError(f"ngspice failed in {folder}: {text[-400:]}")
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) += +(\S+)", text)}
-    missing = {"re_zin", "im_zin", "gain_d1", "gain_db"} - set(values)
+    log = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)\b|Timestep too small", log):
+        raise MeasurementError(f"ngspice failed in {folder}: {log[-400:]}")
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) += +(\S+)", log)}
+    missing = set(required) - set(values)
     if missing:
         raise MeasurementError(f"{folder}: no {', '.join(sorted(missing))} in the ngspice log")
     return values

@@ -5,10 +5,8 @@
 import argparse
 import csv
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -101,7 +99,7 @@ def write_point_spice(folder, width, current):
         shutil.rmtree(spice)
     shutil.copytree(ROOT / "spice", spice)
 
-    # M1 in instances of 8 fingers, Cd1 holding the node's capacitance
+    # M1 in instances of M1_UNIT, Cd1 holding the node's capacitance
     text = (spice / "lna_input.spice").read_text()
     units = round(width / M1_UNIT)
     m1 = [f"xm1_{k + 1} d1 g1 ls vss sg13_lv_nmos w={M1_UNIT}u l=0.13u ng={M1_UNIT // FINGER} rfmode=1"
@@ -171,24 +169,6 @@ print re_zin_low
     return lm_sweep.deck(lm_sweep.design_coils()["coil_lm"], lg, ls, False, spice, corner, control)
 
 
-def run_deck(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    init = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    (folder / "point.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder,
-                          env=os.environ | {"PDK": "ihp-sg13g2"},
-                          capture_output=True, text=True, timeout=300)
-    log = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)\b|Timestep too small", log):
-        raise MeasurementError(f"ngspice failed in {folder}: {log[-400:]}")
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) += +(\S+)", log)}
-    missing = {"gm1", "power_mw", "re_zin", "gain_db", "re_zin_low"} - set(values)
-    if missing:
-        raise MeasurementError(f"{folder}: no {', '.join(sorted(missing))} in the ngspice log")
-    return values
-
-
 # ---------------------------------------------------------------- one point
 
 def point(out, width, current):
@@ -201,7 +181,8 @@ def point(out, width, current):
     row = {"w_um": width, "i_ma": current, "id_w": density, "gm_id": gm_id,
            "lg_nh": lg * 1e9, "ls_nh": ls * 1e9}
     for corner in CORNERS:
-        values = run_deck(folder / corner, measure_deck(lg, ls, spice, corner, units))
+        values = lm_sweep.run_point(folder / corner, measure_deck(lg, ls, spice, corner, units),
+                                    ("gm1", "power_mw", "re_zin", "gain_db", "re_zin_low"))
         vectors, _ = read_raw(folder / corner / "noise.raw")
         noise = noise_breakdown(vectors, F_RF, source=str(folder / corner / "noise.raw"))
         row[f"nf_{corner}_db"] = noise.nf_db
