@@ -9,10 +9,11 @@ PY     := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac sp tran iip3 interstage model compression mode
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES    := ac sp tran iip3 interstage model compression mode
+SCHEMATICS := $(wildcard xschem/*.sch)
 
-.PHONY: setup run test pytest signoff sizing lm-sweep layout extract clean
+.PHONY: setup run test pytest symbols signoff sizing lm-sweep layout extract clean
 
 # ---------------------------------------------------------------- set-up
 $(VENV)/.installed: requirements.txt
@@ -31,12 +32,12 @@ run: extract
 	@cat build/run/spec/table.md
 
 # ---------------------------------------------------------------- tests
-test: setup pytest rules signoff
+test: setup symbols pytest rules signoff views-check
 	@echo "---------------------------------------------------------------- signoff/pending"
 	@cat signoff/pending
 
 pytest: setup
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -m "not views" tests
 
 signoff: extract
 	@for config in $(CONFIGS); do \
@@ -56,6 +57,7 @@ lm-sweep: setup
 # ---------------------------------------------------------------- layout
 layout: setup
 	$(PY) layout/lna_core.py
+	$(PY) layout/lef.py
 
 # Magic's finger-by-finger netlist, then the same fingers written back as
 # the schematic's devices, one line per PCell with its ng, which is the
@@ -101,6 +103,25 @@ esd: setup
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- views
+.PHONY: views views-check
+
+# Every schematic in xschem/ netlisted in batch, failing on any line of
+# xschem's log beyond its start-up messages.
+symbols: setup
+	$(PY) -m gazlna.symbols --out build/views/xschem $(SCHEMATICS)
+
+VIEWS_CORNERS := tt,ss_cold,ss_hot,ff_cold
+
+# Touchstone files of the block alone with noise, both modes, every corner.
+views: extract
+	signoff sim benches/views.toml views --corner $(VIEWS_CORNERS) --samples 0 --out build/views/run -j 4
+	$(PY) -m gazlna.views build/views/run build/views
+
+# Read back against the ac bench of the last sign-off run.
+views-check: views
+	$(PY) -m pytest -q -m views tests
 
 # ---------------------------------------------------------------- datasheet
 .PHONY: datasheet

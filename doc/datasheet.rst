@@ -97,6 +97,55 @@ simulated. While en is low, hg is ignored. The NAND of hg and en holds
 both unit groups at vss, so a floating or mid-level hg draws no current,
 and a change of hg takes effect when en rises (section 10.4).
 
+The drawn core lna_core has the pins below, in the order of its
+``.subckt`` line. Its LEF abstract and its xschem symbol carry the same
+directions and uses (section 16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 66
+
+   * - pin
+     - direction
+     - use
+     - connection
+   * - lg
+     - input
+     - signal
+     - Lg from rfin, to Cin and M1's gate
+   * - ls
+     - inout
+     - signal
+     - M1's source, to Ls and vss
+   * - d1
+     - inout
+     - signal
+     - M1's drain and Cd1, to Lm
+   * - s2
+     - inout
+     - signal
+     - M2's sources and Cs2, to Lm
+   * - d2
+     - inout
+     - signal
+     - M2's drains and the tank, to Ld and vdd
+   * - rfout
+     - output
+     - signal
+     - as on gazlna
+   * - iref, en, hg
+     - input
+     - signal
+     - as on gazlna
+   * - vdd
+     - inout
+     - power
+     - as on gazlna
+   * - vss
+     - inout
+     - ground
+     - as on gazlna
+
 3 Operating conditions
 ======================
 
@@ -187,17 +236,22 @@ release reached a figure of merit of 5.7 at most, and this release reaches
 5 Frequency response
 ====================
 
-S11 and S21 from 0.1 to 10 GHz in high gain are shown below on the
-extraction at the four corners. S11 is the reflection at rfin with port 2
-open, so the mixer is the only load (Gamma_in = S11 + S12 S21 / (1 - S22)).
-S21 is taken with port 2 at 50 ohm and vdd/2. The low-gain S11, K and
-abs(delta) are given in the tables of section 4.
+S11 and S21 from 0.1 to 10 GHz in both modes are shown below on the
+extraction at the four corners, from the sp bench of the sign-off run.
+S11 is the reflection at rfin with port 2 open, so the mixer is the only
+load (Gamma_in = S11 + S12 S21 / (1 - S22)). S21 is taken with port 2 at
+50 ohm and vdd/2. The low-gain S11 follows the high-gain one closely,
+because the width that conducts at s2 does not change with the mode,
+while S21 falls by the step. The Touchstone views of section 16 give the
+same block without the mixer.
 
 .. image:: plots/s_parameters.png
 
-Noise figure and gain from 2.3 to 2.6 GHz in high gain are shown below at
-each corner, from the whole amplifier's ac and noise runs and from the
-model.
+Noise figure and gain from 2.3 to 2.6 GHz in both modes are shown below
+at each corner, from the whole amplifier's ac and noise runs (solid) and
+from the model (dashed) of the same sign-off run. The two lie within
+0.03 dB of each other everywhere, so the dashed lines hide under the solid
+ones.
 
 .. image:: plots/nf_gain.png
 
@@ -486,13 +540,20 @@ gazlna/model.py cascades the input, cascode and tank blocks as noisy
 two-ports in scikit-rf. Each block's S-parameters and noise correlation
 come from its own ``.sp`` run at the same corner, cut from the same
 netlist as the whole amplifier, so the model and the transistors are
-compared on one view. In high gain its noise figure agrees with the whole
-amplifier's within 0.0032 dB from 2.3 to 2.6 GHz at every corner on the
-extraction, against the 0.5 dB of the row model_nf. It gives IIP3 from a
-DC sweep of M1 and the voltage gain of the input match, and it draws the
-two-tone curves of section 7. The model does not cascade the low-gain mode.
-doc/design_notes.rst (section 7) gives its equations and what each leaves
-out.
+compared on one view. It runs every block once in each mode, with hg held
+as in the whole amplifier that it is compared with. Its noise figure
+agrees with the whole amplifier's within 0.0032 dB from 2.3 to
+2.6 GHz in high gain and within 0.0094 dB in low gain at every
+corner on the extraction, against the 0.5 dB of the rows model_nf and
+model_nf_low. It gives IIP3 from a DC sweep of M1 and the voltage gain of
+the input match, and it draws the two-tone curves of section 7. In low
+gain at tt it gives -10.48 dBm against -7.85 dBm from the iip3 bench,
+2.6 dB below it, where in high gain it lies 7.8 dB below (-10.50 against
+-2.66 dBm). The model holds only M1's cubic term, which the step leaves as
+it is, so its IIP3 hardly moves with the mode, while the bench's falls by
+5.2 dB in low gain. The cause of either gap was not traced. The model tables of
+section 4 give its figures in both modes. doc/design_notes.rst (section 7)
+gives its equations and what each leaves out.
 
 The IP has no clocked logic. The enable and gain-step gates are
 transistors inside lna_bias and lna_step, so there is no SystemVerilog, no
@@ -521,6 +582,9 @@ The figures of this datasheet come from the runs below.
        verdict SIGNOFF PASS
    * - trade-off
      - ``make tradeoff`` in the same clone, on the extraction
+   * - Touchstone, LEF, symbols
+     - ``make views``, ``make layout`` and ``make symbols`` in the same
+       ``.ci/run``
    * - en_cycle, esd, crossings, interstage sweep
      - ``make en-cycle``, ``make esd``, ``make crossings`` and
        scripts/lm_sweep.py on the same circuit, in the working tree
@@ -578,3 +642,118 @@ so the largest safe input is given against the 1.32 V top of the supply
 range: the peak VGS of M1 stays within it up to about -3 dBm available,
 estimated from the +5 dBm run by the linear gate swing, not simulated at
 that level.
+
+16 Views
+========
+
+The views of gazlna are listed below with the file that each comes from,
+the command that makes it and what it was checked against. Every view is
+made by make from the netlists and the layout that are signed off, so no
+view is edited by hand except the sources and the symbols.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 18 42
+
+   * - view
+     - file
+     - command
+     - checked against
+   * - SPICE netlists
+     - spice/gazlna.spice, spice/lna_core.spice and the blocks of lna_core
+       (written by hand)
+     - none
+     - LVS of the drawn core, 73 devices and 11 ports
+       (``signoff run signoff/lna_core.toml``)
+   * - GDS
+     - build/gds/lna_core.gds
+     - ``make layout``
+     - the kit's DRC deck and LVS in ``signoff run signoff/lna_core.toml``,
+       and layout/rules.py (``make rules``)
+   * - extracted netlists
+     - build/extracted/lna_core.spice (finger by finger),
+       lna_core_pcells.spice (one device a PCell, signed off) and
+       lna_core_merged.spice
+     - ``make extract``
+     - signoff's match of the extraction to the schematic, the finger sums
+       of layout/merge_fingers.py and the 2 fF limit of layout/coupling.py
+   * - LEF abstract
+     - build/lef/lna_core.lef
+     - ``make layout`` (layout/lef.py)
+     - signoff's lef check in ``signoff run signoff/lna_core.toml``: size,
+       each pin on its own net's metal, every metal shape under a PIN or an
+       OBS
+   * - xschem symbols
+     - xschem/gazlna.sym and xschem/lna_core.sym, with the bench-only
+       mixer_fixture.sym and iref_mirror.sym and the schematics
+       xschem/gazlna_bench.sch and xschem/lna_core_ports.sch
+     - ``make symbols``
+     - tests/test_symbols.py: each netlisted instance against the
+       ``.subckt`` ports, a symbol with rfin and rfout swapped that must
+       fail, and an operating point of the netlisted bench at tt
+   * - Touchstone
+     - build/views/gazlna_high_CORNER.s2p and gazlna_low_CORNER.s2p for tt,
+       ss_cold, ss_hot and ff_cold
+     - ``make views``
+     - tests/test_views.py: the noise figure at 50 ohm from each file's
+       noise parameters within 0.05 dB of the ac bench's nf at the same
+       corner and mode
+   * - model
+     - gazlna/model.py and gazlna/model_bench.py
+     - the model bench of ``signoff run signoff/gazlna.toml``
+     - the whole amplifier on the same netlist, rows model_nf and
+       model_nf_low
+
+16.1 LEF abstract
+-----------------
+
+layout/lef.py writes the abstract from the drawn GDS on every
+``make layout``. It is a CLASS BLOCK of 430.360 um by 121.000 um with
+SYMMETRY X Y, so it may be mirrored but not turned. Each pin takes the
+metal under its label on the label's layer, with the direction and use of
+the core's pin table in section 2. lg, ls, d1, s2, d2 and rfout are on
+TopMetal1 and iref, en, hg, vdd and vss on Metal4. On every layer that the
+core draws on, one obstruction covers the layer's extent less each pin and
+its least spacing, so a router can land on a pin. TopMetal2 is obstructed
+over the whole block, because a wire routed there would couple into the RF
+nodes below. The generator stops without writing a LEF when a port has no
+label or a label has no metal under it. signoff's lef check passed on this
+abstract in the run of section 14.
+
+16.2 xschem symbols
+-------------------
+
+The symbols are of type primitive, so xschem writes an instance line of
+the hand-written subcircuit and does not look for a schematic of it. Their
+pins are numbered in the order of the ``.subckt`` lines (sim_pinnumber,
+which xschem 3.4.7 follows for @pinlist whatever the order of the pin
+boxes), with inputs on the left, rfout on the right, vdd at the top and
+vss at the bottom. xschem/gazlna_bench.sch places gazlna between its 50 ohm
+source and the mixer fixture, with the reference mirror and the supplies
+of the ac bench, and its code block includes the kit's tt libraries, so
+the netlisted deck runs in ngspice with the kit's .spiceinit in its
+folder. ``make symbols`` netlists both schematics into build/views/xschem/
+and fails on any line of xschem's log beyond its start-up messages, because
+xschem exits with 10 on an open pin as on a plain warning.
+
+16.3 Touchstone files
+---------------------
+
+``make views`` simulates benches/views.sp on the extraction at the four
+corners and writes eight two-port files with scikit-rf, one for each mode
+and corner. Each holds the S-parameters of gazlna alone from 0.1 to 10 GHz
+in 10 MHz steps, port 1 on rfin and port 2 on rfout held at vdd/2, both
+50 ohm, with no mixer fixture. Below them is a noise block from 2.3 to
+2.6 GHz in 10 MHz steps (NFmin, Gamma_opt and Rn over 50 ohm), made from
+ngspice's noise correlation of the block at the corner's own temperature
+and referred to a source at 290 K. The files are generated and are not
+kept in the repository.
+
+.. include:: datasheet_views.rst
+
+The noise figure at 50 ohm from the files lies 0.0025 to 0.0054 dB below
+the ac bench's nf in high gain and 0.029 to 0.045 dB below in low gain,
+because the ac bench carries the mixer fixture's switches on rfout and the
+views do not. The switches' noise counts for more in low gain, where the
+block's own gain is lower.
+

@@ -437,6 +437,40 @@ reaches, was not traced. The plain cascode gave 3.428 dB at tt and
 4.056 dB at ss_hot against 3.097 and 3.652 dB for the chosen pi
 (scripts/lm_sweep.py, schematic with the estimated wire loads).
 
+1.35 Touchstone noise frequencies in hertz
+------------------------------------------
+
+The first Touchstone file that gazlna/views.py wrote gave its
+S-parameters in GHz and its noise block in Hz (2300000000.0 for
+2.3 GHz), under the one option line ``# GHz S MA R 50``. scikit-rf 2.3
+writes the noise frequencies in the unit of the network's noise_freq,
+which Frequency.from_f leaves in Hz. A reader would have taken the noise
+as lying far above the sweep. The noise frequency is now set to GHz before
+the file is written, and tests/test_views.py reads the first noise
+frequency back as 2.3.
+
+1.36 xschem code block written empty
+------------------------------------
+
+The bench schematic's code block first netlisted as an empty line, with
+no message, because xschem 3.4.7 reads ``format="tcleval(@value)"`` as an
+attribute named ``value)``. ``tcleval(@value )`` with a space works.
+xschem also exits with 10 on an undriven net and on a missing symbol, as
+it does on a plain warning, so gazlna/symbols.py fails on any line of the
+log beyond xschem's start-up messages, and tests/test_symbols.py plants
+both cases (tests/cases/xschem_open_pin.sch and xschem_missing_symbol.sch).
+xschem creates $HOME/.xschem even when it is given ``--rcfile``, so HOME
+must be writable.
+
+1.37 LEF open on TopMetal2
+--------------------------
+
+The first LEF abstract of lna_core obstructed only the layers that the core
+draws on, so TopMetal2 was free across the whole block and a router could
+have run a wire over the RF nodes on TopMetal1. layout/lef.py now adds one
+obstruction over the whole block on TopMetal2. Via layers carry no
+obstruction.
+
 2 Budget misses
 ===============
 
@@ -895,7 +929,55 @@ one device a PCell) the model's noise figure agrees with the transistors'
 within 0.0034 dB at 2.44 GHz and 0.0047 dB from 2.3 to 2.6 GHz, and its
 gain within 0.048 dB, at every corner in high gain. Its IIP3 at tt is
 -1.52 dBm against +0.54 dBm from the iip3 bench. That 2.1 dB gap was not
-traced. The model cascades the high-gain mode only.
+traced.
+
+The model now runs the whole amplifier, the three blocks, the match runs
+and M1's sweep once in each mode, with hg at vdd or at vss in every deck,
+and prints the low-gain figures with _low before the unit
+(nf_error_low_db). The own row model_nf_low holds nf_error_low_db to
+0.5 dB at every corner. The table below was printed by the model bench on
+the extraction of the low-current circuit in the sign-off run of
+``.ci/run`` on a clean clone of commit @RUN@.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - NF error, high gain (dB)
+     - NF error, low gain (dB)
+     - largest NF error, 2.3 to 2.6 GHz, low gain (dB)
+     - gain error, low gain (dB)
+     - IIP3, model, high / low gain (dBm)
+   * - tt
+     - 0.0017
+     - 0.0011
+     - 0.0071
+     - 0.011
+     - -10.50 / -10.48
+   * - ss_cold
+     - 0.0018
+     - 0.0038
+     - 0.0075
+     - 0.0048
+     - -10.64 / -10.20
+   * - ss_hot
+     - 0.0024
+     - 0.0067
+     - 0.0093
+     - 0.0011
+     - -10.69 / -10.33
+   * - ff_cold
+     - 0.0015
+     - 0.0037
+     - 0.0062
+     - 0.0070
+     - -10.07 / -10.30
+
+The low-gain errors are a few times the high-gain ones but still two
+orders below the row. At tt the iip3 bench gives -2.66 dBm in high gain and
+-7.85 dBm in low gain, so the model lies 7.8 dB and 2.6 dB below it. The
+model holds M1's cubic term only, which the mode leaves as it is. What
+lowers the bench's IIP3 by 5.2 dB in low gain was not traced.
 
 A model run at one corner takes 1.6 s of ngspice for the blocks, M1's
 sweep and the match, against 0.43 s for the whole amplifier's ac and noise

@@ -36,19 +36,23 @@ DC_FIT_SPAN   = 0.06                            # V, polynomial fit window
 DC_STEP       = 1e-3                            # V
 TWO_TONE_DBM  = np.arange(-50.0, 0.01, 1.0)     # per tone, available
 
+UNITS  = ("_ma_v2", "_ma_v3", "_dbm", "_db", "_ms", "_s")
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 # ---------------------------------------------------------------- decks
-# Every deck that holds the bias drives hg high, because the model and its
-# row judge the high-gain mode.
+# Every deck that holds the bias sets hg from the same mode, so a block's
+# operating point is the one of the whole amplifier it is compared with.
+
+MODES = {"high": 1.0, "low": 0.0}              # hg as a share of vdd
 
 SUPPLIES = """\
 vdd   vdd  0   {vdd}
 vref  vddr 0   {vdd}
 ven   en0  0   {vdd}
 ren   en0  en  1k
-vhg   hg0  0   {vdd}
+vhg   hg0  0   {hg}
 rhg   hg0  hg  1k
 vlo   lo   0   {vdd_half}
 vcm   cm   0   {vdd_half}
@@ -101,8 +105,14 @@ def top_file(folder):
     return path
 
 
-def whole_deck(vdd):
-    body = SUPPLIES.format(vdd=vdd, vdd_half=vdd / 2) + """\
+def supplies(vdd, mode="high"):
+    if mode not in MODES:
+        raise MeasurementError(f"unknown gain mode {mode!r}; expected one of {', '.join(MODES)}")
+    return SUPPLIES.format(vdd=vdd, vdd_half=vdd / 2, hg=f"{vdd * MODES[mode]:.9g}")
+
+
+def whole_deck(vdd, mode="high"):
+    body = supplies(vdd, mode) + """\
 vs    src  0   dc 0 ac 1
 rs    src  rfin 50 noisy=0
 xdut   rfin rfout iref en hg vdd 0 gazlna
@@ -121,20 +131,20 @@ write whole_noise.raw inoise_spectrum onoise_spectrum"""
     return body, control
 
 
-def block_decks(bias):
+def block_decks(bias, mode="high"):
     """Body of each block's S-parameter run, in signal order."""
     d1, d2 = bias["op_d1"], bias["op_d2"]
     vdd = bias["vdd"]
-    supplies = SUPPLIES.format(vdd=vdd, vdd_half=vdd / 2)
+    held = supplies(vdd, mode)
     return {
-        "input": supplies + """\
+        "input": held + """\
 vp1   rfin 0 dc 0 ac 1 portnum 1 z0 50
 xblk  rfin d1 iref en hg vdd 0 g1 s1 core_input
 """ + tee("d1", 2, d1),
-        "cascode": supplies + tee("d1", 1, d1) + """\
+        "cascode": held + tee("d1", 1, d1) + """\
 xblk  d1 d2 iref en hg vdd 0 core_cascode
 """ + tee("d2", 2, d2),
-        "tank": supplies + tee("d2", 1, d2) + f"""\
+        "tank": held + tee("d2", 1, d2) + f"""\
 xblk  d2 rfout vdd 0 core_tank
 xmixer rfout lo cm 0 mixer_fixture
 vp2   rfout 0 dc {vdd / 2:.9g} ac 0 portnum 2 z0 50
@@ -142,10 +152,9 @@ vp2   rfout 0 dc {vdd / 2:.9g} ac 0 portnum 2 z0 50
     }
 
 
-def match_deck(bias):
+def match_deck(bias, mode="high"):
     """Input block with both ports held by voltage sources, for h_in and h_d1."""
-    vdd = bias["vdd"]
-    body = SUPPLIES.format(vdd=vdd, vdd_half=vdd / 2) + f"""\
+    body = supplies(bias["vdd"], mode) + f"""\
 vin   rfin 0 dc 0 ac 1
 xblk  rfin d1 iref en hg vdd 0 g1 s1 core_input
 vd1   d1   0 dc {bias["op_d1"]:.9g} ac 0
@@ -245,12 +254,8 @@ def corner_settings():
     return settings
 
 
-def measure(settings):
-    folder, header, netlist = settings["folder"], settings["header"], settings["netlist"]
-    folder.mkdir(parents=True, exist_ok=True)
-    top = top_file(folder)
-
-    # cut the same netlist that the whole amplifier simulates
+def cut_blocks(folder, netlist, top):
+    """The blocks and M1, cut from the same netlist that the whole amplifier simulates."""
     cells = read_file(netlist)
     cells.update(read_file(top))
     pieces = cut(flatten(cells, "gazlna", leaves={"coil"}))
@@ -260,10 +265,43 @@ def measure(settings):
     m1_cell = Subckt("core_m1", ["d1", pieces.gate, pieces.source, "vss"], pieces.m1)
     texts.append(subckt_text(m1_cell, "M1 of lna_core"))
     core_path.write_text("\n".join(texts))
+    return pieces, core_path
+
+
+def low_name(name):
+    """The low-gain name of a figure: _low before its unit (nf_error_db, nf_error_low_db)."""
+    for unit in UNITS:
+        if name.endswith(unit):
+            return name[: -len(unit)] + "_low" + unit
+    return name + "_low"
+
+
+def measure(settings):
+    folder, netlist = settings["folder"], settings["netlist"]
+    folder.mkdir(parents=True, exist_ok=True)
+    top = top_file(folder)
+    pieces, core_path = cut_blocks(folder, netlist, top)
+
+    figures = {}
+    for mode in MODES:
+        where = folder if mode == "high" else folder / mode
+        where.mkdir(exist_ok=True)
+        result = measure_mode(settings, mode, where, top, core_path)
+        if mode == "high":
+            figures.update(result)
+        else:
+            figures.update({low_name(name): value for name, value in result.items()})
+    figures["split_ff"] = pieces.split_f * 1e15
+    return figures
+
+
+def measure_mode(settings, mode, folder, top, core_path):
+    """Whole amplifier, blocks, cascade and M1's transfer in one gain mode."""
+    header, netlist = settings["header"], settings["netlist"]
 
     # whole amplifier
     started = time.perf_counter()
-    body, control = whole_deck(settings["vdd"])
+    body, control = whole_deck(settings["vdd"], mode)
     output = run(folder, "whole", deck("whole amplifier, ac and noise", body, control,
                                        header, netlist, top))
     whole_s = time.perf_counter() - started
@@ -281,7 +319,7 @@ def measure(settings):
     # blocks
     started = time.perf_counter()
     networks = []
-    for name, body in block_decks(bias).items():
+    for name, body in block_decks(bias, mode).items():
         run(folder, name, deck(f"{name} block, S-parameters and noise", body,
                                f"{sweep('sp')} 1\nwrite {name}.raw all", header, netlist, top,
                                core_path))
@@ -289,7 +327,7 @@ def measure(settings):
         same_grid(block_freqs, freqs, f"{name}.raw")
         networks.append(model.block(block_freqs, s, cy, name))
 
-    body, control = match_deck(bias)
+    body, control = match_deck(bias, mode)
     output = run(folder, "match", deck("input block driven from each port", body, control,
                                        header, netlist, top, core_path))
     bias.update(printed(output, ("op_g1", "op_s1"), folder / "match.log"))
@@ -342,7 +380,6 @@ def measure(settings):
             "gm2_ma_v2":          gm2 * 1e3,
             "gm3_ma_v3":          gm3 * 1e3,
             "gate_drive":         float(abs(drive[index])),
-            "split_ff":           pieces.split_f * 1e15,
             "whole_s":            whole_s,
             "blocks_s":           blocks_s}
 

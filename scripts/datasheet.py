@@ -13,15 +13,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from datasheet_plots import (TWO_TONE_PEAK_DB, fit_limit, plot_compression,  # noqa: E402
                              plot_match, plot_noise_gain, plot_stability, plot_tradeoff,
                              plot_two_tone)
-from datasheet_curves import (BAND_COLUMNS, DROP_LEVEL, MODEL_BAND, MODEL_TONES,  # noqa: E402
-                              TONE_COLUMNS, compression_runs, read_csv_columns, read_tradeoff,
+from datasheet_curves import (BAND_COLUMNS, DROP_LEVEL, MODEL_BAND, MODEL_LOW,  # noqa: E402
+                              MODEL_TONES, SP_LOW_RAW, TONE_COLUMNS, compression_runs, read_csv_columns, read_tradeoff,
                               sp_curves, transistor_two_tone)
 from datasheet_runs import (NOT_RUN, REPO, TYPICAL, DatasheetError, RunFigures,  # noqa: E402
                             agree, is_model_row, merged_values, model_figures, model_folder,
                             read_config, read_values, recorded, row_named, shown)
 from datasheet_tables import (AT_PIN, AT_SOURCE, MODEL_HEADER, TABLE_HEADER,  # noqa: E402
                               compression_table, list_table, merit_text, mode_quantities,
-                              mode_table, model_cells, noise_text, results_text, row_cells)
+                              mode_table, model_cells, noise_text, results_text, row_cells,
+                              views_text)
 from gazlna import MeasurementError                          # noqa: E402
 
 # ---------------------------------------------------------------- defaults
@@ -33,6 +34,8 @@ PLOTS          = "doc/plots"
 RESULTS        = "doc/datasheet_results.rst"
 NOISE          = "doc/datasheet_noise.rst"
 MERIT          = "doc/datasheet_merit.rst"
+VIEWS          = "doc/datasheet_views.rst"
+VIEWS_RUN      = "build/views/run"
 TRADEOFF       = "build/tradeoff/spec/tradeoff/tt/tradeoff.csv"
 SECOND_RELEASE = "doc/data/tradeoff_second_release.csv"
 PLOT_FILES     = ("s_parameters.png", "nf_gain.png", "two_tone.png", "stability.png",
@@ -54,23 +57,24 @@ def mode_agrees(figures, values, rows, source):
 
 
 def model_agrees(run, values, source, rows):
-    """The model bench's own log and the run's model_nf row give one figure."""
-    for corner in row_named(rows, "model_nf").corners:
-        agree(f"{shown(run)} model {corner}", "nf_error_db",
-              model_figures(run, corner)["nf_error_db"],
-              recorded(values, "model_nf", corner, source))
+    """The model bench's own log and the run's model_nf rows give one figure."""
+    for row, figure in (("model_nf", "nf_error_db"), ("model_nf_low", "nf_error_low_db")):
+        for corner in row_named(rows, row).corners:
+            agree(f"{shown(run)} model {corner}", figure, model_figures(run, corner)[figure],
+                  recorded(values, row, corner, source))
 
 
-def sp_checked(run, values, source, rows):
+def sp_checked(run, values, source, rows, raw=None, suffix=""):
     """S-parameter curves at each corner, checked against the run's own rows."""
     curves = {}
-    for corner in row_named(rows, "s11").corners:
-        data = sp_curves(Path(run) / "spec" / "sp" / corner)
+    for corner in row_named(rows, "s11" + suffix).corners:
+        folder = Path(run) / "spec" / "sp" / corner
+        data = sp_curves(folder, raw) if raw else sp_curves(folder)
         where = f"{shown(run)} sp {corner}"
-        agree(where, "s11_db", data["worst_s11_db"], recorded(values, "s11", corner, source))
-        agree(where, "k_min", float(np.min(data["k"])), recorded(values, "k", corner, source))
-        agree(where, "delta_max", float(np.max(data["delta"])),
-              recorded(values, "delta", corner, source))
+        for figure, row, value in (("s11_db", "s11", data["worst_s11_db"]),
+                                   ("k_min", "k", float(np.min(data["k"]))),
+                                   ("delta_max", "delta", float(np.max(data["delta"])))):
+            agree(where, figure, value, recorded(values, row + suffix, corner, source))
         curves[corner] = data
     return curves
 
@@ -107,8 +111,13 @@ def build(args):
 
     # plot data
     sp = sp_checked(extracted, values, values_source, rows)
+    sp_low = sp_checked(extracted, values, values_source, rows, SP_LOW_RAW, "_low")
+    band_corners = row_named(rows, "model_nf").corners
     bands = {corner: read_csv_columns(model_folder(model, corner) / MODEL_BAND, BAND_COLUMNS)
-             for corner in row_named(rows, "model_nf").corners}
+             for corner in band_corners}
+    bands_low = {corner: read_csv_columns(model_folder(model, corner) / MODEL_LOW / MODEL_BAND,
+                                          BAND_COLUMNS)
+                 for corner in band_corners}
     tones = read_csv_columns(model_folder(model, TYPICAL) / MODEL_TONES, TONE_COLUMNS)
     points = transistor_two_tone(extracted / "spec" / "iip3" / TYPICAL)
     agree(f"{shown(extracted)} iip3 {TYPICAL}", "iip3_dbm", points["lo"].iip3_dbm,
@@ -136,8 +145,9 @@ def build(args):
     tradeoff_source = (f"trade-off bench on the extracted layout, second release from "
                        f"{shown(second)}\ncurrent circuit from {shown(current)}")
     written = [plots / name for name in PLOT_FILES]
-    plot_match(sp, extracted_source, written[0])
-    plot_noise_gain(bands, f"transistors (solid) and model (dashed) from the {model_source}",
+    plot_match(sp, sp_low, f"sp bench, {extracted_source}", written[0])
+    plot_noise_gain(bands, bands_low,
+                    f"transistors (solid) and model (dashed) from the {model_source}",
                     written[1])
     plot_two_tone(tones, points, model_iip3, one_tone, limit, tone_source, written[2])
     plot_stability(sp, extracted_source, written[3])
@@ -172,10 +182,12 @@ def build(args):
         f"the run {shown(schematic)} on the schematic.\n",
         compression_table("One tone on the schematic", schematic_compression, corners),
         f"The figures below were printed by the model bench of run {shown(model)} on the "
-        f"extracted layout in high gain, each held to the limit of the row it estimates.\n",
+        f"extracted layout in both gain modes, each held to the limit of the row it "
+        f"estimates.\n",
         list_table("Model on the extracted layout", MODEL_HEADER, model_extracted),
         f"The figures below were printed by the model bench of run {shown(schematic)} on "
-        f"the schematic in high gain, each held to the limit of the row it estimates.\n",
+        f"the schematic in both gain modes, each held to the limit of the row it "
+        f"estimates.\n",
         list_table("Model on the schematic", MODEL_HEADER, model_schematic)]
     results = Path(args.results)
     results.parent.mkdir(parents=True, exist_ok=True)
@@ -185,7 +197,9 @@ def build(args):
     merit_path = Path(args.merit)
     merit_path.parent.mkdir(parents=True, exist_ok=True)
     merit_path.write_text(merit)
-    return written + [results, noise, merit_path]
+    views_path = Path(args.views_doc)
+    views_path.write_text(views_text(Path(args.views), values, corners, values_source))
+    return written + [results, noise, merit_path, views_path]
 
 
 def parse(argv):
@@ -203,6 +217,10 @@ def parse(argv):
     parser.add_argument("--noise", default=str(REPO / NOISE), help="generated noise table")
     parser.add_argument("--merit", default=str(REPO / MERIT),
                         help="generated table of the figure of merit")
+    parser.add_argument("--views", default=str(REPO / VIEWS_RUN),
+                        help="signoff sim run of the views bench, made by make views")
+    parser.add_argument("--views-doc", default=str(REPO / VIEWS),
+                        help="generated table of the Touchstone views")
     parser.add_argument("--tradeoff", default=str(REPO / TRADEOFF),
                         help="tradeoff.csv of make tradeoff on the current circuit")
     parser.add_argument("--second-release", default=str(REPO / SECOND_RELEASE),

@@ -12,7 +12,7 @@ import numpy as np
 from datasheet_runs import AGREEMENT, DatasheetError
 from gazlna import MeasurementError
 from gazlna.post import (F_TONE1, F_TONE2, FREQUENCY, IIP3_HI_RAW, IIP3_LEVELS, IIP3_LO_RAW,
-                         IIP3_WINDOW, S_PARAMETERS, SP_RAW, TIME, V_RFOUT, iip3_levels)
+                         IIP3_WINDOW, S_PARAMETERS, SP_LOW_RAW, SP_RAW, TIME, V_RFOUT, iip3_levels)
 from gazlna.rawfile import need, read_raw
 from gazlna.spectrum import two_tone
 from gazlna.twoport import delta, gamma_in_open, network, rollett_k, worst_s11_db
@@ -22,6 +22,7 @@ from gazlna.twoport import delta, gamma_in_open, network, rollett_k, worst_s11_d
 # model bench
 MODEL_BAND    = "model_band.csv"
 MODEL_TONES   = "model_two_tone.csv"
+MODEL_LOW     = "low"                          # the model's low-gain subfolder
 BAND_COLUMNS  = ["frequency_ghz", "model_gain_db", "model_nf_db",
                  "transistor_gain_db", "transistor_nf_db"]
 TONE_COLUMNS  = ["tone_dbm", "fundamental_dbv", "im3_dbv", "one_tone_dbv"]
@@ -118,9 +119,9 @@ def read_csv_columns(path, columns, comments=False):
     return data
 
 
-def sp_curves(folder):
+def sp_curves(folder, name=SP_RAW):
     """Gamma_in with port 2 open, S21, Rollett K and |delta| from a bench's sp.raw."""
-    path = Path(folder) / SP_RAW
+    path = Path(folder) / name
     vectors, _ = read_raw(path)
     freqs = need(vectors, FREQUENCY, str(path))
     ntw = network(freqs, *[need(vectors, name, str(path)) for name in S_PARAMETERS])

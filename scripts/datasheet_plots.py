@@ -99,11 +99,16 @@ def finish(figure, source, path, legend=True):
     image.save(path, optimize=True, pnginfo=info)
 
 
-def plot_match(curves, source, path):
+def plot_match(curves, low, source, path):
+    """S11 and S21 of both modes, high gain solid and low gain dashed."""
     figure, (top, bottom) = new_figure(2)
-    for colour, (corner, data) in zip(cycle(COLOURS), curves.items()):
-        top.plot(data["frequency_ghz"], data["s11_db"], color=colour, label=corner)
-        bottom.plot(data["frequency_ghz"], data["s21_db"], color=colour)
+    for colour, corner in zip(cycle(COLOURS), curves):
+        for data, style in ((curves[corner], "-"), (low[corner], "--")):
+            top.plot(data["frequency_ghz"], data["s11_db"], color=colour, ls=style,
+                     label=corner if style == "-" else None)
+            bottom.plot(data["frequency_ghz"], data["s21_db"], color=colour, ls=style)
+    top.plot([], [], color="0.3", label="high gain")
+    top.plot([], [], color="0.3", ls="--", label="low gain")
     for axis in (top, bottom):
         mark_band(axis)
         axis.set_xscale("log")
@@ -111,27 +116,32 @@ def plot_match(curves, source, path):
     top.set_ylabel("S11, port 2 open (dB)")
     bottom.set_ylabel("S21, port 2 at 50 ohm (dB)")
     bottom.set_xlabel("frequency (GHz), band 2.40 to 2.48 GHz shaded")
-    top_legend(figure, top, len(curves))
+    top_legend(figure, top, len(curves) + 2)
     finish(figure, source, path)
 
 
-def plot_noise_gain(bands, source, path):
-    figure, (top, bottom) = new_figure(2)
-    for colour, (corner, data) in zip(cycle(COLOURS), bands.items()):
-        top.plot(data["frequency_ghz"], data["transistor_nf_db"], color=colour, label=corner)
-        top.plot(data["frequency_ghz"], data["model_nf_db"], color=colour, ls="--")
-        bottom.plot(data["frequency_ghz"], data["transistor_gain_db"], color=colour)
-        bottom.plot(data["frequency_ghz"], data["model_gain_db"], color=colour, ls="--")
-    top.plot([], [], color="0.3", label="transistors")
-    top.plot([], [], color="0.3", ls="--", label="model")
-    for axis in (top, bottom):
-        mark_band(axis)
-        axis.set_xlim(2.3, 2.6)
-    top.set_ylabel("noise figure (dB)")
-    bottom.set_ylabel("voltage gain, rfin to rfout (dB)")
-    bottom.set_xlabel("frequency (GHz), band 2.40 to 2.48 GHz shaded")
-    top_legend(figure, top, len(bands) + 2)
-    finish(figure, source, path)
+def plot_noise_gain(bands, low, source, path):
+    """NF and gain over the band, high gain on the left and low gain on the right."""
+    figure, axes = plt.subplots(2, 2, figsize=FIGURE_SIZE, dpi=DPI, sharex=True)
+    for column, (mode, data_of) in enumerate((("high gain", bands), ("low gain", low))):
+        top, bottom = axes[0, column], axes[1, column]
+        for colour, (corner, data) in zip(cycle(COLOURS), data_of.items()):
+            top.plot(data["frequency_ghz"], data["transistor_nf_db"], color=colour,
+                     label=corner if column == 0 else None)
+            top.plot(data["frequency_ghz"], data["model_nf_db"], color=colour, ls="--")
+            bottom.plot(data["frequency_ghz"], data["transistor_gain_db"], color=colour)
+            bottom.plot(data["frequency_ghz"], data["model_gain_db"], color=colour, ls="--")
+        top.set_title(mode, fontsize=8)
+        for axis in (top, bottom):
+            mark_band(axis)
+            axis.set_xlim(2.3, 2.6)
+        bottom.set_xlabel("frequency (GHz)")
+    axes[0, 0].plot([], [], color="0.3", label="transistors")
+    axes[0, 0].plot([], [], color="0.3", ls="--", label="model")
+    axes[0, 0].set_ylabel("noise figure (dB)")
+    axes[1, 0].set_ylabel("voltage gain, rfin to rfout (dB)")
+    top_legend(figure, axes[0, 0], len(bands) + 2)
+    finish(figure, source + "\nband 2.40 to 2.48 GHz shaded", path)
 
 
 def plot_two_tone(tones, points, model_iip3_dbm, one_tone, limit, source, path):

@@ -24,10 +24,15 @@ NOT_RUN       = "not run"
 FAILED        = "failed"
 
 # model figure, the row whose limit it is held to, unit
-MODEL_FIGURES = [("nf_db",       "nf",       "dB"),
-                 ("gain_db",     "gain",     "dB"),
-                 ("iip3_dbm",    "iip3",     "dBm"),
-                 ("nf_error_db", "model_nf", "dB")]
+# figure, the row that it is held to (None for no row) and its unit
+MODEL_FIGURES = [("nf_db",           "nf",           "dB"),
+                 ("gain_db",         "gain",         "dB"),
+                 ("iip3_dbm",        "iip3",         "dBm"),
+                 ("nf_error_db",     "model_nf",     "dB"),
+                 ("nf_low_db",       "nf_low",       "dB"),
+                 ("gain_low_db",     None,           "dB"),
+                 ("iip3_low_dbm",    "iip3_low",     "dBm"),
+                 ("nf_error_low_db", "model_nf_low", "dB")]
 
 ONE_VALUE   = ("sigma/mean", "sigma", "mean")
 THREE_SIGMA = ("mean less 3 sigma", "mean plus 3 sigma")

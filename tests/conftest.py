@@ -21,6 +21,12 @@ sys.path.insert(0, str(REPO))
 NUMBER = re.compile(r"^(\w+) = ([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)$")
 
 
+# ---------------------------------------------------------------- markers
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "views: needs build/views from make views")
+
+
 # ---------------------------------------------------------------- ngspice
 
 def run_deck(name, folder, replace=(), kit=False, output=False):

@@ -33,6 +33,10 @@ gain_db = 21.9677
 iip3_dbm = {iip3}
 nf_error_db = {error}
 gain_error_db = 0.0200637
+nf_low_db = 8.25083
+gain_low_db = 6.34725
+iip3_low_dbm = -10.4813
+nf_error_low_db = {error}
 """
 
 
@@ -102,7 +106,7 @@ def test_missing_sample_value_fails(tmp_path):
 
 def test_value_not_in_configuration_fails(tmp_path):
     run = make_run(tmp_path, VALUES.read_text() + "iip3,ss_hot,-3.1,dBm,schematic\n")
-    with pytest.raises(DatasheetError, match=r":16: row iip3 at 'ss_hot' is not a row"):
+    with pytest.raises(DatasheetError, match=r":21: row iip3 at 'ss_hot' is not a row"):
         table(run)
 
 
@@ -122,7 +126,7 @@ def test_value_that_is_not_a_number_fails(tmp_path):
 
 def test_table_cells(tmp_path):
     cells = {(cell.row, cell.corner, cell.detail): cell for cell in table(make_run(tmp_path))}
-    assert len(cells) == 14
+    assert len(cells) == 19
 
     def status(row, corner, detail="nominal"):
         return cells[(row, corner, detail)].status
@@ -133,6 +137,8 @@ def test_table_cells(tmp_path):
     assert status("interstage", "tt") == "unmet"
     assert status("nf_stretch", "tt") == "unmet (stretch)"
     assert status("model_nf", "ss_hot") == "unmet"
+    assert status("model_nf_low", "tt") == "met"
+    assert status("model_nf_low", "ss_hot") == "unmet"
     assert status("idd_spread", "tt", "sigma/mean of 30 samples") == "met"
 
     # the two 3sigma values are listed high first, and the lesser is the mean less 3 sigma
@@ -203,6 +209,7 @@ def test_mode_compression_and_model_tables_name_the_gain_definition(tmp_path):
     lines = tables.list_table("Model", tables.MODEL_HEADER,
                               tables.model_cells(tmp_path, rows)).splitlines()
     assert lines.count("   * - gain_db, against v(rfin)") == 2
+    assert lines.count("   * - gain_low_db, against v(rfin)") == 2
     assert lines.count("   * - nf_db") == 2
 
 
@@ -219,7 +226,7 @@ def test_model_cells(tmp_path):
     write_model_log(tmp_path, "ss_hot", 4.7, -16.0, 0.6)
     _, rows = runs.read_config(CONFIG)
     cells = {(cell.row, cell.corner): cell for cell in tables.model_cells(tmp_path, rows)}
-    assert len(cells) == 8
+    assert len(cells) == 16
     assert cells[("nf_db", "tt")].status == "met"
     assert cells[("nf_db", "ss_hot")].status == "unmet"
     assert cells[("iip3_dbm", "tt")].status == "met"
@@ -227,6 +234,10 @@ def test_model_cells(tmp_path):
     assert cells[("iip3_dbm", "ss_hot")].limit == "at least -15 at tt"
     assert cells[("nf_error_db", "ss_hot")].status == "unmet"
     assert cells[("nf_error_db", "ss_hot")].detail == "model_nf"
+    assert cells[("nf_error_low_db", "ss_hot")].status == "unmet"
+    assert cells[("nf_error_low_db", "tt")].detail == "model_nf_low"
+    assert cells[("gain_low_db", "tt")].status == "not judged"
+    assert cells[("gain_low_db", "tt")].limit == "none"
 
 
 def test_model_corner_missing_fails(tmp_path):
@@ -540,3 +551,16 @@ def test_two_tone_plot_stops_the_model_at_the_fit_limit(tmp_path, plot_calls):
     plots.plot_two_tone(model_tones(), {"lo": point, "hi": upper}, 0.5, None, None,
                             "synthetic case", path)
     assert not any(label and "model" in label and "IIP3" not in label for label, _ in drawn)
+
+
+# ---------------------------------------------------------------- Touchstone views
+
+def test_views_table_needs_every_file(tmp_path):
+    folder = tmp_path / "spec" / "views" / "tt"
+    folder.mkdir(parents=True)
+    values = {("nf", "tt"): [(2.88, "dB", 2)], ("nf_low", "tt"): [(8.25, "dB", 3)]}
+    with pytest.raises(DatasheetError, match=r"tt/gazlna_high.s2p: not found; run make views"):
+        tables.views_text(tmp_path, values, ["tt"], "values.csv")
+    (folder / "gazlna_high.s2p").write_text("# GHz S MA R 50\n2.44 0 0 0 0 0 0 0 0\n")
+    with pytest.raises(DatasheetError, match=r"gazlna_high.s2p: holds no noise parameters"):
+        tables.views_text(tmp_path, values, ["tt"], "values.csv")

@@ -67,16 +67,34 @@ def instance_nets(text, name):
     return line.split()[1:-1]
 
 
-def test_every_deck_with_the_bias_holds_hg_high():
+def mode_decks(mode):
     bias = {"op_d1": 0.45, "op_d2": 1.1, "vdd": 1.2, "op_g1": 0.6, "op_s1": 0.02}
-    whole, _ = model_bench.whole_deck(1.2)
-    match, _ = model_bench.match_deck(bias)
-    decks = {"whole": whole, "match": match, **model_bench.block_decks(bias)}
-    for name, text in decks.items():
-        assert "vhg   hg0  0   1.2" in text and "rhg   hg0  hg  1k" in text, name
-    assert instance_nets(whole, "xdut")[4] == "hg"
-    assert instance_nets(decks["input"], "xblk")[4] == "hg"
-    assert instance_nets(decks["cascode"], "xblk")[4] == "hg"
+    whole, _ = model_bench.whole_deck(1.2, mode)
+    match, _ = model_bench.match_deck(bias, mode)
+    return {"whole": whole, "match": match, **model_bench.block_decks(bias, mode)}
+
+
+def test_every_deck_with_the_bias_holds_hg_at_its_mode():
+    for mode, level in (("high", "1.2"), ("low", "0")):
+        decks = mode_decks(mode)
+        for name, text in decks.items():
+            assert f"vhg   hg0  0   {level}\n" in text and "rhg   hg0  hg  1k" in text, name
+        assert instance_nets(decks["whole"], "xdut")[4] == "hg"
+        assert instance_nets(decks["input"], "xblk")[4] == "hg"
+        assert instance_nets(decks["cascode"], "xblk")[4] == "hg"
+
+
+def test_an_unknown_mode_fails():
+    with pytest.raises(MeasurementError, match="unknown gain mode 'mid'"):
+        model_bench.whole_deck(1.2, "mid")
+
+
+def test_low_gain_names_put_low_before_the_unit():
+    assert model_bench.low_name("nf_error_db") == "nf_error_low_db"
+    assert model_bench.low_name("iip3_dbm") == "iip3_low_dbm"
+    assert model_bench.low_name("gm2_ma_v2") == "gm2_low_ma_v2"
+    assert model_bench.low_name("whole_s") == "whole_low_s"
+    assert model_bench.low_name("gate_drive") == "gate_drive_low"
 
 
 def test_decks_match_the_ports_of_the_top_and_the_blocks():

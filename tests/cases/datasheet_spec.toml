@@ -76,3 +76,22 @@ name   = "model_nf"
 figure = "model.nf_error_db"
 max    = 0.5
 unit   = "dB"
+
+[[spec]]
+name   = "nf_low"
+figure = "ac.nf_low_db"
+max    = 12
+unit   = "dB"
+
+[[spec]]
+name    = "iip3_low"
+figure  = "iip3.iip3_low_dbm"
+min     = -15
+unit    = "dBm"
+corners = ["tt"]
+
+[[spec]]
+name   = "model_nf_low"
+figure = "model.nf_error_low_db"
+max    = 0.5
+unit   = "dB"

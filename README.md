@@ -54,16 +54,16 @@ Two commands do all the set-up on a fresh machine. Both install the Python packa
 | command | what it does |
 |---|---|
 | `make run` | draws and extracts the core, simulates every bench of the whole amplifier at tt and prints the results table |
-| `make test` | runs pytest, draws the core, runs the rule script, extracts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | netlists the xschem schematics, runs pytest, draws the core and writes its LEF, runs the rule script, extracts, then `signoff run` on every configuration in signoff/, writes the Touchstone views and reads them back against that run, then prints signoff/pending |
 
-The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff` judges every row of the specification at every corner, and DRC, LVS and extraction of the drawn core; only its verdict SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that all that failed is listed in signoff/pending. CI runs `.ci/run`, which calls `make test`. The Python packages are scikit-rf, spicelib, numpy, scipy, matplotlib, pillow, pytest, gdstk and klayout, pinned in requirements.txt, all served as named.
+The project needs these tools on the machine: ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff` judges every row of the specification at every corner, and DRC, LVS and extraction of the drawn core; only its verdict SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that all that failed is listed in signoff/pending. CI runs `.ci/run`, which calls `make test`. The Python packages are scikit-rf, spicelib, numpy, scipy, matplotlib, pillow, pytest, gdstk and klayout, pinned in requirements.txt, all served as named.
 
 The other targets are listed below.
 
 | target | what it does |
 |---|---|
-| `make layout` | layout/lna_core.py writes build/gds/lna_core.gds and layout/lna_core.png |
-| `make extract` | Magic's extraction (`signoff extract`), the netlists of section 6, and layout/coupling.py, which fails when a control net has over 2 fF to a signal node |
+| `make layout` | layout/lna_core.py writes build/gds/lna_core.gds and layout/lna_core.png, then layout/lef.py writes the LEF abstract build/lef/lna_core.lef |
+| `make extract` | Magic's extraction (`signoff extract`), the netlists of section 7, and layout/coupling.py, which fails when a control net has over 2 fF to a signal node |
 | `make rules` | layout/rules.py measures LU.b and the wide-line spaces on the core |
 | `make crossings` | ac and sp in both modes on the extracted core at the corner crossings (doc/design_notes.rst, 8.9) |
 | `make tradeoff` | tradeoff bench on the extracted core at tt: iref from 5 to 20 uA, supply power against gain, NF, S11 and figure of merit |
@@ -72,12 +72,15 @@ The other targets are listed below.
 | `make headroom` | saturation margins of M1, its replica and vb2's source over 30 samples at ss_cold, on the schematic |
 | `make sizing` | gm/ID tables, then scripts/sizing.py sweeps M1's width at three core currents with Cex = 0 (doc/design_notes.rst, 8.2) |
 | `make lm-sweep` | the interstage sweep of section 5 |
+| `make symbols` | netlists xschem/gazlna_bench.sch and xschem/lna_core_ports.sch in batch into build/views/xschem/ |
+| `make views` | benches/views.sp on the extracted core at the four corners, then build/views/gazlna_high_CORNER.s2p and gazlna_low_CORNER.s2p, S-parameters from 0.1 to 10 GHz and noise parameters from 2.3 to 2.6 GHz |
+| `make views-check` | `make views`, then tests/test_views.py reads every file back against the ac bench's nf of the last sign-off run |
 | `make datasheet` | simulates every bench on the schematic, then scripts/datasheet.py writes the plots in doc/plots/ and the results tables of doc/datasheet.rst from that run, the last sign-off run and the last `make tradeoff` (about 15 minutes) |
 | `make clean` | removes build/ |
 
 ## 3 Results
 
-The table below gives every row at the four locked corners in both gain modes. The figures come from `signoff run signoff/gazlna.toml` in the clean-clone run of `.ci/run` on commit e6974ee (SIGNOFF PASS), with lna_core simulated from its extraction written back as one device a PCell (build/extracted/lna_core_pcells.spice, section 6) and the coils from their SPICE model. signoff's own table calls these rows "met on the schematic", because the coils have no layout. doc/datasheet.rst gives the same rows on the schematic and the model from `make datasheet`, run in the same clone after it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). The ac and tran benches give gain against v(rfin), the compression bench against the available source voltage.
+The table below gives every row at the four locked corners in both gain modes. The figures come from `signoff run signoff/gazlna.toml` in the clean-clone run of `.ci/run` on commit e6974ee (SIGNOFF PASS), with lna_core simulated from its extraction written back as one device a PCell (build/extracted/lna_core_pcells.spice, section 7) and the coils from their SPICE model. signoff's own table calls these rows "met on the schematic", because the coils have no layout. doc/datasheet.rst gives the same rows on the schematic and the model from `make datasheet`, run in the same clone after it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). The ac and tran benches give gain against v(rfin), the compression bench against the available source voltage.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -92,6 +95,7 @@ The table below gives every row at the four locked corners in both gain modes. T
 | function_tt and function, tran gain (dB) | at least 10 | 20.90 | 21.97 | 21.72 | 20.06 |
 | nf_stretch (dB) | at most 3.5 | 2.88 | | | |
 | model_nf (dB) | at most 0.5 | 0.002 | 0.002 | 0.002 | 0.002 |
+| model_nf_low, the same in low gain (dB), own row | at most 0.5 | 0.001 | 0.004 | 0.007 | 0.004 |
 | fom, gain over (NF less 1) times power, own row | at least 7 | 10.56 | | | |
 | power_op, ac bench's operating point (mW), own row | at most 3.2 | 1.053 | | | |
 | interstage resonance (GHz), own row | 2.45 to 2.8 | 2.63 | 2.54 | 2.55 | 2.72 |
@@ -110,7 +114,7 @@ The table below gives every row at the four locked corners in both gain modes. T
 | mode_settle, after an hg edge (us), own row | at most 1 | 0.010 | 0.011 | 0.015 | 0.007 |
 | off_hg_mid, en low, hg at vdd/2 through 1 Gohm (uA), own row | at most 1 | 0.004 | 0.000 | 0.009 | 0.010 |
 
-The model_nf row compares the noise figure of the block-cascade model (section 6) with the whole amplifier's at each corner on the same view. The tran gain reads within 0.2 dB of the ac gain in high gain. The tran deck runs with chgtol = 1e-12 C (doc/design_notes.rst, section 1.25). The supply power of the ac bench's operating point and of the tran bench agree within 0.36 % at every corner (tran bench, power_agree_pct).
+The model_nf row compares the noise figure of the block-cascade model (section 7) with the whole amplifier's at each corner on the same view. The tran gain reads within 0.2 dB of the ac gain in high gain. The tran deck runs with chgtol = 1e-12 C (doc/design_notes.rst, section 1.25). The supply power of the ac bench's operating point and of the tran bench agree within 0.36 % at every corner (tran bench, power_agree_pct).
 
 Further figures of the same run follow. At tt the block draws 0.877 mA, of which 110.7 uA is bias. The wake-up after en rises is 0.38 us at tt in both modes and 0.36 to 0.48 us at the other corners. The input 1 dB compression point is -13.9 dBm at tt in high gain and -14.2 dBm in low gain (-15.8 and -16.3 dBm at ss_cold), and the peak swing at rfout at -20 dBm in low gain is 0.061 to 0.075 V. At an hg edge vb2 moves by 8.7 % at tt and 10.0 % at most, at ff_cold (mode bench, droop_vb2_pct). With 100 fF more at rfin for the bond pad, S11 is -20.1 dB and NF 2.93 dB at tt (ac and sp benches, s11_pad_db and nf_pad_db). The noise groups of the ac bench take the flat names of the extraction, on which `layout/merge_fingers.py --as-pcells` names every capacitor and resistor after its schematic instance, so "other" holds only the 1e15 ohm ties of floating nets, under 1e-14 of F - 1. At tt in high gain the match gives 0.40 of F - 1, M1's channel 0.21, the cascode group 0.087, the high-gain units 0.050, the load 0.079, the bias 0.041 and lna_step with the bench's hg resistor 0.034. `make en-cycle`, run in the working tree on the extraction of the same circuit, takes hg low while en is low, and the block wakes in low gain with a step of 15.1 dB at tt and 15.4 dB at ss_hot.
 
@@ -151,7 +155,23 @@ The core is 430.4 um by 121.0 um (52074 um2), without the coils, against 56385 u
 
 Against the plain cascode the resonant Lm gains 0.33 dB of noise figure at tt and 0.40 dB at ss_hot at 0.8 mA of core current. doc/design_notes.rst (sections 3 and 8.3) gives the reasons for the choice.
 
-## 6 Verification
+## 6 Views
+
+The views for an integrator are made by make from the signed-off netlists and layout, and doc/datasheet.rst (section 16) lists each with its source and check.
+
+| view | file | command | check |
+|---|---|---|---|
+| SPICE netlists | spice/*.spice | none | LVS of the drawn core |
+| GDS | build/gds/lna_core.gds | `make layout` | the kit's DRC deck and LVS, layout/rules.py |
+| extracted netlists | build/extracted/lna_core*.spice | `make extract` | signoff's extraction match, layout/merge_fingers.py, layout/coupling.py |
+| LEF abstract | build/lef/lna_core.lef | `make layout` | signoff's lef check in `signoff run signoff/lna_core.toml` |
+| xschem symbols | xschem/gazlna.sym, xschem/lna_core.sym | `make symbols` | tests/test_symbols.py: netlisted instances against the `.subckt` ports, a swapped-pin symbol that must fail |
+| Touchstone with noise | build/views/gazlna_{high,low}_CORNER.s2p | `make views` | tests/test_views.py: NF at 50 ohm within 0.05 dB of the ac bench's nf at every corner and mode |
+| model | gazlna/model.py | model bench | rows model_nf and model_nf_low |
+
+The Touchstone files hold gazlna alone, port 2 on rfout at vdd/2 without the mixer, and their noise parameters are referred to a source at 290 K. They are generated and are not committed. In the run of section 3 their noise figure at 50 ohm lies 0.0025 to 0.0054 dB below the ac bench's nf in high gain and 0.029 to 0.045 dB below in low gain, the noise of the mixer fixture that the ac bench carries.
+
+## 7 Verification
 
 The benches are plain ngspice decks in benches/, and the figures that need spectra or matrices are measured by the package gazlna/ from the raw files that the decks write. The table below lists them with the wall time of one run at tt on the extracted core in the run of section 3, taken from the times of its files. Each run has one ngspice thread, and the other benches ran beside it on the 8 cores.
 
@@ -172,7 +192,7 @@ The benches are plain ngspice decks in benches/, and the figures that need spect
 
 signoff/gazlna.toml simulates the core from build/extracted/lna_core_pcells.spice, which layout/merge_fingers.py --as-pcells writes from Magic's netlist with the fingers of each schematic MOS as one device with its ng and Magic's capacitance kept, the view the kit's RF model describes; it stops with an error when the finger sums differ from the schematic. The view with fingers merged by m (build/extracted/lna_core_merged.spice) is kept for comparison, and signoff/lna_core.toml simulates Magic's own finger-by-finger netlist, whose core_gain row is the printed finger-view check.
 
-The model bench (gazlna/model_bench.py, equations in gazlna/model.py) cuts gazlna, coils included, into its input, cascode and tank blocks at d1 and d2 (gazlna/cut.py), runs each block's `.sp` with noise at the corner, cascades the noisy two-ports in scikit-rf and compares the noise figure and gain with the whole amplifier's on the same netlist. In the run of section 3 it agrees within 0.0032 dB of noise figure and 0.029 dB of gain from 2.3 to 2.6 GHz at every corner in high gain, and takes IIP3 from a DC sweep of M1 (-10.50 dBm at tt on the extraction, against -2.66 dBm from the iip3 bench, whose IM3 slope of 3.91 shows terms above the cubic; the gap was not traced). The model does not cascade the low-gain mode yet. doc/design_notes.rst (section 7) gives its method, what each equation leaves out and its time against the transistor runs.
+The model bench (gazlna/model_bench.py, equations in gazlna/model.py) cuts gazlna, coils included, into its input, cascode and tank blocks at d1 and d2 (gazlna/cut.py), runs each block's `.sp` with noise at the corner, cascades the noisy two-ports in scikit-rf and compares the noise figure and gain with the whole amplifier's on the same netlist. In the run of section 3 it agrees within 0.0032 dB of noise figure and 0.029 dB of gain from 2.3 to 2.6 GHz at every corner in high gain, and takes IIP3 from a DC sweep of M1 (-10.50 dBm at tt on the extraction, against -2.66 dBm from the iip3 bench, whose IM3 slope of 3.91 shows terms above the cubic; the gap was not traced). It runs the same cascade in low gain, where it agrees within 0.0094 dB of noise figure from 2.3 to 2.6 GHz at every corner (own row model_nf_low) and gives IIP3 -10.48 dBm at tt against -7.85 dBm from the iip3 bench. doc/design_notes.rst (section 7) gives its method, what each equation leaves out and its time against the transistor runs.
 
 Three planted circuit faults in spice/gazlna.spice are [[fault]] entries of signoff/gazlna.toml. F4 (tests/faults/f4_hg_to_en.patch) ties the core's hg to en, so the block never leaves high gain, and the step row catches it on the ac bench. F1 (tests/faults/f1_ls_to_vdd.patch) returns Ls to vdd, so M1 carries no current, and the sp bench fails s11 at every corner (-2.17 to -1.79 dB). F2 (tests/faults/f2_lg_decimal.patch) writes Lg as 120 nH in place of 12.0 nH, and the ac bench fails nf at every corner (20.9 to 23.4 dB). A slip inside lna_core's schematic does not reach the benches, because the drawn wiring does not follow the netlist. signoff then refuses the extraction as not of that cell, and LVS in signoff/lna_core.toml judges the slip.
 
