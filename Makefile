@@ -130,10 +130,12 @@ DATASHEET_RUN      ?= build/signoff/gazlna
 DATASHEET_MODEL    ?= $(DATASHEET_RUN)
 DATASHEET_TRADEOFF ?= build/tradeoff/spec/tradeoff/tt/tradeoff.csv
 
-# The extracted view is read from the last sign-off run, while the schematic
-# view is simulated afresh on every call (about 5 minutes on 3 cores).
+# The extracted view is read from the last sign-off run and the Touchstone
+# views from the last make views, while the schematic view is simulated
+# afresh on every call (about 5 minutes on 3 cores).
 datasheet: setup
 	@test -f $(DATASHEET_RUN)/spec/values.csv || { echo "$(DATASHEET_RUN) holds no sign-off run: run make test or make signoff first"; exit 1; }
 	@test -f $(DATASHEET_TRADEOFF) || { echo "$(DATASHEET_TRADEOFF) not found: run make tradeoff first"; exit 1; }
+	@test -d build/views/run/spec/views || { echo "build/views/run holds no views run: run make views first"; exit 1; }
 	signoff sim -j 3 signoff/gazlna.toml $(BENCHES) --schematic --out build/datasheet/schematic
 	$(PY) scripts/datasheet.py --extracted $(DATASHEET_RUN) --model $(DATASHEET_MODEL) --schematic build/datasheet/schematic --tradeoff $(DATASHEET_TRADEOFF)

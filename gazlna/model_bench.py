@@ -218,17 +218,23 @@ def printed(output, names, source):
     return values
 
 
+def two_port(vectors, pattern, source):
+    """The (n, 2, 2) matrix of the vectors named pattern.format(i, j), ports from 1."""
+    columns = [need(vectors, pattern.format(i, j), source) for i in (1, 2) for j in (1, 2)]
+    return np.stack(columns, axis=-1).reshape(-1, 2, 2)
+
+
+def s_only(path):
+    vectors, _ = read_raw(path)
+    source = str(path)
+    return need(vectors, "frequency", source).real, two_port(vectors, "s_{}_{}", source)
+
+
 def s_and_cy(path):
     vectors, _ = read_raw(path)
     source = str(path)
-    freqs = need(vectors, "frequency", source).real
-    s = np.empty((freqs.size, 2, 2), dtype=complex)
-    cy = np.empty_like(s)
-    for i in range(2):
-        for j in range(2):
-            s[:, i, j] = need(vectors, f"s_{i + 1}_{j + 1}", source)
-            cy[:, i, j] = need(vectors, f"i(cy_{i + 1}_{j + 1})", source)
-    return freqs, s, cy
+    return (need(vectors, "frequency", source).real, two_port(vectors, "s_{}_{}", source),
+            two_port(vectors, "i(cy_{}_{})", source))
 
 
 def same_grid(freqs, reference, source):

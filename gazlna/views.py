@@ -11,9 +11,8 @@ import skrf as rf
 
 from gazlna import MeasurementError, print_figures
 from gazlna import model
-from gazlna.model_bench import s_and_cy
+from gazlna.model_bench import s_and_cy, s_only
 from gazlna.noise import at_frequency
-from gazlna.rawfile import need, read_raw
 
 F_RF      = 2.44e9             # Hz
 S_MATCH   = 1e-6               # S of the two sweeps at shared points, absolute
@@ -33,24 +32,13 @@ HEADER = """\
 
 # ---------------------------------------------------------------- networks
 
-def s_matrix(path):
-    vectors, _ = read_raw(path)
-    source = str(path)
-    freqs = need(vectors, "frequency", source).real
-    s = np.empty((freqs.size, 2, 2), dtype=complex)
-    for i in range(2):
-        for j in range(2):
-            s[:, i, j] = need(vectors, f"s_{i + 1}_{j + 1}", source)
-    return freqs, s
-
-
 def noisy_network(sp_path, noise_path, name, comments=""):
     """The wide S-parameter sweep with the noise of the narrow sweep.
 
     The noise sweep repeats the S-parameters on its own points, and both
     sweeps must agree there, so the noise belongs to the same circuit.
     """
-    freqs, s = s_matrix(sp_path)
+    freqs, s = s_only(sp_path)
     noise_freqs, noise_s, cy = s_and_cy(noise_path)
     noisy = model.block(noise_freqs, noise_s, cy, name)
 
@@ -76,7 +64,7 @@ def noise_at(network, frequency=F_RF):
     index = at_frequency(network.f, frequency, "S-parameter sweep")
     # The noise is NaN outside its own sweep, which only those points see.
     with np.errstate(invalid="ignore", divide="ignore"):
-            values = {"nf50_db":   10 * np.log10(np.real(network.nf(model.RS)[index])),
+        values = {"nf50_db":   float(10 * np.log10(np.real(network.nf(model.RS)[index]))),
                   "nfmin_db":  float(network.nfmin_db[index]),
                   "gopt_mag":  float(np.abs(network.g_opt[index])),
                   "gopt_deg":  float(np.degrees(np.angle(network.g_opt[index]))),

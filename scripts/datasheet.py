@@ -14,8 +14,9 @@ from datasheet_plots import (TWO_TONE_PEAK_DB, fit_limit, plot_compression,  # n
                              plot_match, plot_noise_gain, plot_stability, plot_tradeoff,
                              plot_two_tone)
 from datasheet_curves import (BAND_COLUMNS, DROP_LEVEL, MODEL_BAND, MODEL_LOW,  # noqa: E402
-                              MODEL_TONES, SP_LOW_RAW, TONE_COLUMNS, compression_runs, read_csv_columns, read_tradeoff,
-                              sp_curves, transistor_two_tone)
+                              MODEL_TONES, SP_LOW_RAW, SP_RAW, TONE_COLUMNS, compression_runs,
+                              read_csv_columns, read_tradeoff, sp_curves,
+                              transistor_two_tone)
 from datasheet_runs import (NOT_RUN, REPO, TYPICAL, DatasheetError, RunFigures,  # noqa: E402
                             agree, is_model_row, merged_values, model_figures, model_folder,
                             read_config, read_values, recorded, row_named, shown)
@@ -64,12 +65,11 @@ def model_agrees(run, values, source, rows):
                   recorded(values, row, corner, source))
 
 
-def sp_checked(run, values, source, rows, raw=None, suffix=""):
+def sp_checked(run, values, source, rows, raw=SP_RAW, suffix=""):
     """S-parameter curves at each corner, checked against the run's own rows."""
     curves = {}
     for corner in row_named(rows, "s11" + suffix).corners:
-        folder = Path(run) / "spec" / "sp" / corner
-        data = sp_curves(folder, raw) if raw else sp_curves(folder)
+        data = sp_curves(Path(run) / "spec" / "sp" / corner, raw)
         where = f"{shown(run)} sp {corner}"
         for figure, row, value in (("s11_db", "s11", data["worst_s11_db"]),
                                    ("k_min", "k", float(np.min(data["k"]))),

@@ -58,13 +58,13 @@ def test_file_holds_its_header_and_noise_frequencies_in_ghz(tmp_path):
 
 def test_sweeps_of_different_circuits_fail(tmp_path, monkeypatch):
     _, folder = pad_network(tmp_path, "16.85")
-    original = views.s_matrix
+    original = views.s_only
 
     def shifted(path):
         freqs, s = original(path)
         return freqs, s * 1.01
 
-    monkeypatch.setattr(views, "s_matrix", shifted)
+    monkeypatch.setattr(views, "s_only", shifted)
     with pytest.raises(MeasurementError, match="S differs"):
         views.noisy_network(folder / "views_sp.raw", folder / "views_noise.raw", "pad")
 
