@@ -571,7 +571,7 @@ The figures of this datasheet come from the runs below.
      - run
    * - extracted
      - ``signoff run signoff/gazlna.toml`` in ``.ci/run`` on a clean clone
-       of commit e6974ee, verdict SIGNOFF PASS
+       of commit 311e6d6, verdict SIGNOFF PASS
    * - schematic
      - ``signoff sim signoff/gazlna.toml --schematic`` in ``make datasheet``
        in the same clone, after that run

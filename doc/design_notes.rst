@@ -937,7 +937,7 @@ and prints the low-gain figures with _low before the unit
 (nf_error_low_db). The own row model_nf_low holds nf_error_low_db to
 0.5 dB at every corner. The table below was printed by the model bench on
 the extraction of the low-current circuit in the sign-off run of
-``.ci/run`` on a clean clone of commit @RUN@.
+``.ci/run`` on a clean clone of commit 311e6d6.
 
 .. list-table::
    :header-rows: 1

@@ -75,12 +75,12 @@ The other targets are listed below.
 | `make symbols` | netlists xschem/gazlna_bench.sch and xschem/lna_core_ports.sch in batch into build/views/xschem/ |
 | `make views` | benches/views.sp on the extracted core at the four corners, then build/views/gazlna_high_CORNER.s2p and gazlna_low_CORNER.s2p, S-parameters from 0.1 to 10 GHz and noise parameters from 2.3 to 2.6 GHz |
 | `make views-check` | `make views`, then tests/test_views.py reads every file back against the ac bench's nf of the last sign-off run |
-| `make datasheet` | simulates every bench on the schematic, then scripts/datasheet.py writes the plots in doc/plots/ and the results tables of doc/datasheet.rst from that run, the last sign-off run and the last `make tradeoff` (about 15 minutes) |
+| `make datasheet` | simulates every bench on the schematic, then scripts/datasheet.py writes the plots in doc/plots/ and the results tables of doc/datasheet.rst from that run, the last sign-off run, the last `make tradeoff` and the last `make views` (about 12 minutes) |
 | `make clean` | removes build/ |
 
 ## 3 Results
 
-The table below gives every row at the four locked corners in both gain modes. The figures come from `signoff run signoff/gazlna.toml` in the clean-clone run of `.ci/run` on commit e6974ee (SIGNOFF PASS), with lna_core simulated from its extraction written back as one device a PCell (build/extracted/lna_core_pcells.spice, section 7) and the coils from their SPICE model. signoff's own table calls these rows "met on the schematic", because the coils have no layout. doc/datasheet.rst gives the same rows on the schematic and the model from `make datasheet`, run in the same clone after it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). The ac and tran benches give gain against v(rfin), the compression bench against the available source voltage.
+The table below gives every row at the four locked corners in both gain modes. The figures come from `signoff run signoff/gazlna.toml` in the clean-clone run of `.ci/run` on commit 311e6d6 (SIGNOFF PASS), with lna_core simulated from its extraction written back as one device a PCell (build/extracted/lna_core_pcells.spice, section 7) and the coils from their SPICE model. signoff's own table calls these rows "met on the schematic", because the coils have no layout. doc/datasheet.rst gives the same rows on the schematic and the model from `make datasheet`, run in the same clone after it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). The ac and tran benches give gain against v(rfin), the compression bench against the available source voltage.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -177,14 +177,15 @@ The benches are plain ngspice decks in benches/, and the figures that need spect
 
 | bench | analysis | figures | time |
 |---|---|---|---|
-| ac | .op, .ac and .noise at 2.44 GHz in both modes, then high gain with 100 fF more at rfin | gain_db, nf_db, NF shares, power_mw, fom, VDS of M1, bias current, d(vb2)/d(vdd), Re(Zin) of both modes and their gap, nf_pad_db, s11_pad_db | 2 s |
+| ac | .op, .ac and .noise at 2.44 GHz in both modes, then high gain with 100 fF more at rfin | gain_db, nf_db, NF shares, power_mw, fom, VDS of M1, bias current, d(vb2)/d(vdd), Re(Zin) of both modes and their gap, nf_pad_db, s11_pad_db | 3 s |
 | sp | .sp from 0.1 to 10 GHz, port 2 at vdd/2, in both modes, then high gain with 100 fF more at rfin | s11_db (Gamma_in with port 2 open), k_min, delta_max, delta_low, their low-gain twins, s11_pad_db, Re(Zin) of both modes and their gap | 5 s |
-| tran | en at 50 ns, -40 dBm tone at 2.44 GHz, 0.75 us, DFT over 0.6 to 0.75 us, in both modes, then the operating point with en low and hg at vdd/2 through 1 Gohm | gain_db, power_mw, wake_us and their low-gain twins, idd_off_ua, idd_off_hgmid_ua, power_op_mw and power_agree_pct from an enabled operating point | 55 s |
-| iip3 | two tones at -35 and -27 dBm in high gain and at -35 dBm in low gain, 0.2 us each, DFT over 0.1 to 0.2 us | iip3_dbm, iip3_low_dbm, im3_slope, swings at d1 and d2, vds_m1_min_v | 107 s |
-| compression | one tone from -30 to -5 dBm in 2.5 dB levels, both modes | drop20_db, drop20_low_db, p1db_dbm, p1db_low_dbm, least VDS of M1 and swings at d1 and rfout at each level | 120 s |
-| mode | two runs from the operating point, hg falling and rising at 50 ns, -40 dBm tone, 1.2 us each | settle_us, droop_vb2_pct, droop_s2_pct, idd_overshoot_pct | 161 s |
-| interstage | .ac of the impedance at s2 from 1 to 20 GHz | fint_ghz | 1 s |
-| model | command bench: the whole amplifier's .ac and .noise, then the input, cascode and tank blocks through .sp with noise, cascaded in scikit-rf, and a DC sweep of M1 | nf_db, gain_db, iip3_dbm, nf_error_db, the transistors' figures, band errors from 2.3 to 2.6 GHz | 2 s |
+| tran | en at 50 ns, -40 dBm tone at 2.44 GHz, 0.75 us, DFT over 0.6 to 0.75 us, in both modes, then the operating point with en low and hg at vdd/2 through 1 Gohm | gain_db, power_mw, wake_us and their low-gain twins, idd_off_ua, idd_off_hgmid_ua, power_op_mw and power_agree_pct from an enabled operating point | 68 s |
+| iip3 | two tones at -35 and -27 dBm in high gain and at -35 dBm in low gain, 0.2 us each, DFT over 0.1 to 0.2 us | iip3_dbm, iip3_low_dbm, im3_slope, swings at d1 and d2, vds_m1_min_v | 131 s |
+| compression | one tone from -30 to -5 dBm in 2.5 dB levels, both modes | drop20_db, drop20_low_db, p1db_dbm, p1db_low_dbm, least VDS of M1 and swings at d1 and rfout at each level | 142 s |
+| mode | two runs from the operating point, hg falling and rising at 50 ns, -40 dBm tone, 1.2 us each | settle_us, droop_vb2_pct, droop_s2_pct, idd_overshoot_pct | 184 s |
+| interstage | .ac of the impedance at s2 from 1 to 20 GHz | fint_ghz | 2 s |
+| model | command bench: the whole amplifier's .ac and .noise, then the input, cascode and tank blocks through .sp with noise, cascaded in scikit-rf, and a DC sweep of M1, in both modes | nf_db, gain_db, iip3_dbm, nf_error_db, the transistors' figures, band errors from 2.3 to 2.6 GHz, and the same in low gain | 4 s |
+| views | .sp from 0.1 to 10 GHz and .sp with noise from 2.3 to 2.6 GHz of gazlna alone, port 2 at vdd/2, in both modes, run by `make views` | nf50_db, nfmin_db, gopt_mag, gopt_deg, rn_ohm and their low-gain twins, the Touchstone files | 4 s (in `make views` of the same `.ci/run`) |
 | headroom | .op, schematic only, run by `make headroom` | VDS against VDsat of M1, its replica and vb2's source | not in that run |
 | en_cycle | en low from 50 to 250 ns with hg falling at 150 ns, -40 dBm tone, 1.2 us, run by `make en-cycle` | gain_before_db, gain_after_db, step_db, settle_us, idd_off_ua | not in that run |
 | tradeoff | .op, .ac and .noise at 2.44 GHz for iref from 5 to 20 uA in nine steps, high gain, run by `make tradeoff` | power, gain, NF, S11, Re(Zin) and figure of merit of each point, tradeoff.csv | not in that run |
@@ -196,8 +197,8 @@ The model bench (gazlna/model_bench.py, equations in gazlna/model.py) cuts gazln
 
 Three planted circuit faults in spice/gazlna.spice are [[fault]] entries of signoff/gazlna.toml. F4 (tests/faults/f4_hg_to_en.patch) ties the core's hg to en, so the block never leaves high gain, and the step row catches it on the ac bench. F1 (tests/faults/f1_ls_to_vdd.patch) returns Ls to vdd, so M1 carries no current, and the sp bench fails s11 at every corner (-2.17 to -1.79 dB). F2 (tests/faults/f2_lg_decimal.patch) writes Lg as 120 nH in place of 12.0 nH, and the ac bench fails nf at every corner (20.9 to 23.4 dB). A slip inside lna_core's schematic does not reach the benches, because the drawn wiring does not follow the netlist. signoff then refuses the extraction as not of that cell, and LVS in signoff/lna_core.toml judges the slip.
 
-The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the finger merge against ngspice, the naming of extracted capacitors and resistors after their schematic instances with unmatched and ambiguous ones refused, the noise groups on schematic and flat instance names, the coupling script at its 2 fF limit, just over it and on missing nets and garbled lines, the trade-off bench's figure of merit on a resistive pad, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables, noise shares, gain definitions, trade-off plot and figure-of-merit table, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
+The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the finger merge against ngspice, the naming of extracted capacitors and resistors after their schematic instances with unmatched and ambiguous ones refused, the noise groups on schematic and flat instance names, the coupling script at its 2 fF limit, just over it and on missing nets and garbled lines, the trade-off bench's figure of merit on a resistive pad, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables, noise shares, gain definitions, trade-off plot and figure-of-merit table, the Touchstone writer on the same pad read back at two temperatures, the LEF generator on GDS files written by the tests (a port with no label or no metal under it refused), the xschem symbols against the `.subckt` ports with a swapped-pin copy that must fail, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
 
-The whole of `.ci/run` on a clean clone took 6.5 minutes on 8 cores, with an empty HOME (commit e6974ee, 348 pytest cases passed, both configurations SIGNOFF PASS, F1 to F4 caught), and 9.0 minutes on commit 3c961cf, after one measurement helper was shared, with the same verdicts. In that run the wall time of the compression bench at ss_cold was 231 s, with other benches running beside it, within its CPU budget of 300 s a corner.
+The whole of `.ci/run` on a clean clone took 7.9 minutes on 8 cores, with an empty HOME (commit 311e6d6: the xschem netlists, 381 pytest cases, both configurations SIGNOFF PASS with the lef check passed, F1 to F4 caught, then the eight Touchstone files and their 8 read-back cases). In that run the wall time of the compression bench at ss_cold was 266 s, with other benches running beside it, within its CPU budget of 300 s a corner. Earlier runs took 6.5 minutes (commit e6974ee) and 9.0 minutes (commit 3c961cf).
 
 doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: a tool gap in the kit's DRC deck and four budget misses (abs(delta) from 1 to 10 GHz, the step at ss_cold, 0.06 dB over its 13 to 15 dB target, the gap of Re(Zin) between the modes at ff_cold, and S11 with Lg 10 % off). doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
