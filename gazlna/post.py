@@ -11,12 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from gazlna import MeasurementError, print_figures
+from gazlna import MeasurementError, print_figures, views
 from gazlna.noise import noise_breakdown
 from gazlna.rawfile import need, read_raw
 from gazlna.spectrum import (gain_db, im3_slope, peak_swing, phasor, running_mean,
                              running_phasor, settle_time, two_tone, window_mean, window_min)
-from gazlna import views
 from gazlna.twoport import (delta_at_lowest, largest_delta, least_k, network,
                             real_zin_at, worst_s11_db)
 
@@ -557,10 +556,6 @@ def write_tradeoff_csv(path, rows):
             writer.writerow({name: f"{row[name]:.6g}" for name in names})
 
 
-def post_views(folder):
-    return views.post(folder)
-
-
 def post_esd(folder):
     """Peak gate-source and gate-drain voltages of M1 and the ESD pair's currents."""
     figures = {}
@@ -586,7 +581,7 @@ def post_esd(folder):
 BENCHES = {"ac": post_ac, "sp": post_sp, "tran": post_tran, "iip3": post_iip3,
            "compression": post_compression, "mode": post_mode, "en_cycle": post_en_cycle,
            "tradeoff": post_tradeoff, "esd": post_esd,
-           "views": post_views}
+           "views": views.post}
 
 
 # ---------------------------------------------------------------- settings
