@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gazlna import MeasurementError, print_figures, views
+from gazlna import MeasurementError, coils, print_figures, views
 from gazlna.noise import noise_breakdown
 from gazlna.rawfile import need, read_raw
 from gazlna.spectrum import (gain_db, im3_slope, peak_swing, phasor, running_mean,
@@ -581,7 +581,7 @@ def post_esd(folder):
 BENCHES = {"ac": post_ac, "sp": post_sp, "tran": post_tran, "iip3": post_iip3,
            "compression": post_compression, "mode": post_mode, "en_cycle": post_en_cycle,
            "tradeoff": post_tradeoff, "esd": post_esd,
-           "views": views.post}
+           "coils": coils.post, "views": views.post}
 
 
 # ---------------------------------------------------------------- settings
