@@ -1,6 +1,6 @@
 * gazlna compression bench: one tone from -30 to -5 dBm in both modes
 * ------------------------------------------------------------------------
-* compression.sp  gain, VDS of M1 and swings against input level
+* compression.sp  gain, swings, VDS of M1 and M2 against input level
 * ------------------------------------------------------------------------
 
 .include ../spice/gazlna.spice
@@ -43,7 +43,7 @@ xmixer rfout lo cm 0 mixer_fixture
 * method on the tank below 0.01 dB.
 .control
 option reltol=1e-3
-save v(rfin) v(rfout) v(xdut.d1) v(xdut.ls)
+save v(rfout) v(xdut.d1) v(xdut.ls) v(xdut.d2) v(xdut.s2) v(vdd)
 echo "* hg level_dbm emf_v" > compression_runs.txt
 foreach hg 1 0
   if $hg = 0
@@ -55,7 +55,7 @@ foreach hg 1 0
     set emf_v = $&emf
     alter @vs[sin] = [ 0 $emf_v 2.44g ]
     tran 5p 9.836066n 0 5p
-    write compression_hg{$hg}_{$index}.raw v(rfin) v(rfout) v(xdut.d1) v(xdut.ls)
+    write compression_hg{$hg}_{$index}.raw v(rfout) v(xdut.d1) v(xdut.ls) v(xdut.d2) v(xdut.s2) v(vdd)
     echo "$hg $level $emf_v" >> compression_runs.txt
     let next = $index + 1
     set index = $&next

@@ -15,7 +15,8 @@ from gazlna import MeasurementError, print_figures, views
 from gazlna.noise import noise_breakdown
 from gazlna.rawfile import need, read_raw
 from gazlna.spectrum import (gain_db, im3_slope, peak_swing, phasor, running_mean,
-                             running_phasor, settle_time, two_tone, window_mean, window_min)
+                             running_phasor, settle_time, two_tone, window_max, window_mean,
+                             window_min)
 from gazlna.twoport import (delta_at_lowest, largest_delta, least_k, network,
                             real_zin_at, worst_s11_db)
 
@@ -57,6 +58,7 @@ V_D1          = "v(xdut.d1)"
 V_D2          = "v(xdut.d2)"
 V_LS          = "v(xdut.ls)"
 V_G1          = "v(xdut.xcore.xinput.g1)"
+V_VDD         = "v(vdd)"
 I_ESD_VDD     = "i(@d.xdut.xesdp.diodevdd_2kv[id])"
 I_ESD_VSS     = "i(@d.xdut.xesdn.diodevss_2kv[id])"
 I_VDD         = ("i(vdd)", "vdd#branch")
@@ -296,16 +298,32 @@ def post_compression(folder):
     figures["vds_m1_min_v"] = min(row["vds_m1_min_v"] for hg in MODES for row in rows[hg])
     figures["gain_drift_max_db"] = max(abs(row["drift_db"]) for hg in MODES for row in rows[hg])
 
+    # peak of d2 and least VDS of M2, up to the drop level and over all levels
+    for hg, suffix in ((1, ""), (0, "_low")):
+        for span, rows_in in (("", rows[hg]),
+                              ("_to20", [row for row in rows[hg]
+                                         if row["level_dbm"] <= COMP_DROP_AT])):
+            figures[f"d2_peak_max{suffix}{span}_v"] = max(row["d2_peak_v"] for row in rows_in)
+            figures[f"vds_m2_min{suffix}{span}_v"]  = min(row["vds_m2_min_v"] for row in rows_in)
+
     for high, low in zip(rows[1], rows[0]):
         tag = level_tag(high["level_dbm"])
-        figures[f"gain_db_{tag}"]           = high["gain_db"]
-        figures[f"gain_low_db_{tag}"]       = low["gain_db"]
-        figures[f"vds_m1_min_{tag}"]        = high["vds_m1_min_v"]
-        figures[f"vds_m1_min_low_{tag}"]    = low["vds_m1_min_v"]
-        figures[f"swing_d1_{tag}"]          = high["swing_d1_v"]
-        figures[f"swing_d1_low_{tag}"]      = low["swing_d1_v"]
-        figures[f"swing_rfout_{tag}"]       = high["swing_rfout_v"]
-        figures[f"swing_rfout_low_{tag}"]   = low["swing_rfout_v"]
+        figures[f"gain_db_{tag}"]            = high["gain_db"]
+        figures[f"gain_low_db_{tag}"]        = low["gain_db"]
+        figures[f"vds_m1_min_{tag}"]         = high["vds_m1_min_v"]
+        figures[f"vds_m1_min_low_{tag}"]     = low["vds_m1_min_v"]
+        figures[f"swing_d1_{tag}"]           = high["swing_d1_v"]
+        figures[f"swing_d1_low_{tag}"]       = low["swing_d1_v"]
+        figures[f"swing_rfout_{tag}"]        = high["swing_rfout_v"]
+        figures[f"swing_rfout_low_{tag}"]    = low["swing_rfout_v"]
+        figures[f"d2_peak_{tag}"]            = high["d2_peak_v"]
+        figures[f"d2_peak_low_{tag}"]        = low["d2_peak_v"]
+        figures[f"vds_m2_d2_min_{tag}"]      = high["vds_m2_d2_min_v"]
+        figures[f"vds_m2_d2_min_low_{tag}"]  = low["vds_m2_d2_min_v"]
+        figures[f"vds_m2_vdd_min_{tag}"]     = high["vds_m2_vdd_min_v"]
+        figures[f"vds_m2_vdd_min_low_{tag}"] = low["vds_m2_vdd_min_v"]
+        figures[f"vds_m2_min_{tag}"]         = high["vds_m2_min_v"]
+        figures[f"vds_m2_min_low_{tag}"]     = low["vds_m2_min_v"]
     return figures
 
 
@@ -341,7 +359,7 @@ def compression_runs(folder):
 
 
 def compression_level(folder, hg, index, level, emf):
-    """Gain, least VDS of M1 and swings of one run, over COMP_WINDOW."""
+    """Gain, least VDS of M1 and M2, peak of d2 and swings of one run, over COMP_WINDOW."""
     path = folder / COMP_RAW.format(hg=hg, index=index)
     source = str(path)
     vectors, _ = read_raw(path)
@@ -349,6 +367,9 @@ def compression_level(folder, hg, index, level, emf):
     v_out = need(vectors, V_RFOUT, source)
     v_d1  = need(vectors, V_D1, source)
     v_ls  = need(vectors, V_LS, source)
+    v_d2  = need(vectors, V_D2, source)
+    v_s2  = need(vectors, V_S2, source)
+    v_vdd = need(vectors, V_VDD, source)
     t0, t1 = COMP_WINDOW
     middle = (t0 + t1) / 2
 
@@ -363,14 +384,23 @@ def compression_level(folder, hg, index, level, emf):
             raise MeasurementError(f"gain at {level:g} dBm moves by {drift:.3g} dB "
                                    "between the halves of the window")
         gain = float(20.0 * np.log10(abs(phasor(time, v_out, F_RF, t0, t1)) / (emf / 2)))
-        return {"level_dbm":     level,
-                "mode":          MODES[hg],
-                "gain_db":       gain,
-                "pout_dbm":      level + gain,
-                "vds_m1_min_v":  window_min(time, v_d1 - v_ls, t0, t1),
-                "swing_d1_v":    peak_swing(time, v_d1, t0, t1),
-                "swing_rfout_v": peak_swing(time, v_out, t0, t1),
-                "drift_db":      drift}
+
+        # The main and high-gain units drain into d2, the steering units
+        # into vdd, and all of them share s2.
+        vds_m2_d2  = window_min(time, v_d2 - v_s2, t0, t1)
+        vds_m2_vdd = window_min(time, v_vdd - v_s2, t0, t1)
+        return {"level_dbm":        level,
+                "mode":             MODES[hg],
+                "gain_db":          gain,
+                "pout_dbm":         level + gain,
+                "vds_m1_min_v":     window_min(time, v_d1 - v_ls, t0, t1),
+                "swing_d1_v":       peak_swing(time, v_d1, t0, t1),
+                "swing_rfout_v":    peak_swing(time, v_out, t0, t1),
+                "d2_peak_v":        window_max(time, v_d2, t0, t1),
+                "vds_m2_d2_min_v":  vds_m2_d2,
+                "vds_m2_vdd_min_v": vds_m2_vdd,
+                "vds_m2_min_v":     min(vds_m2_d2, vds_m2_vdd),
+                "drift_db":         drift}
 
 
 def compression_point(levels, gains, drop=COMP_DROP):
@@ -395,10 +425,12 @@ def level_tag(level):
 
 def write_compression_csv(path, rows):
     columns = ["level_dbm", "mode", "gain_db", "pout_dbm", "vds_m1_min_v",
-               "swing_d1_v", "swing_rfout_v"]
+               "swing_d1_v", "swing_rfout_v", "d2_peak_v", "vds_m2_d2_min_v",
+               "vds_m2_vdd_min_v", "vds_m2_min_v"]
     with open(path, "w", newline="") as stream:
         stream.write("# generated by python -m gazlna.post compression; "
-                     "pout_dbm is the fundamental at rfout in 50 ohm\n")
+                     "pout_dbm is the fundamental at rfout in 50 ohm; "
+                     "vds_m2_d2_min_v is d2 - s2, vds_m2_vdd_min_v is vdd - s2\n")
         writer = csv.writer(stream)
         writer.writerow(columns)
         for hg in MODES:

@@ -164,6 +164,12 @@ def window_min(time, values, t0, t1):
     return float(np.min(v))
 
 
+def window_max(time, values, t0, t1):
+    """Largest value over [t0, t1]."""
+    _, v = window_points(time, values, t0, t1)
+    return float(np.max(v))
+
+
 def sliding_grid(time, values, freq, cycles, t_end, points_per_period):
     """Samples on a uniform grid of points_per_period a cycle, with the span of cycles."""
     time, values = clean_time(time, values)

@@ -30,7 +30,8 @@ TONE_COLUMNS  = ["tone_dbm", "fundamental_dbv", "im3_dbv", "one_tone_dbv"]
 # compression bench
 COMPRESSION_CSV     = "compression_levels.csv"
 COMPRESSION_COLUMNS = ["level_dbm", "mode", "gain_db", "pout_dbm", "vds_m1_min_v",
-                       "swing_d1_v", "swing_rfout_v"]
+                       "swing_d1_v", "swing_rfout_v", "d2_peak_v", "vds_m2_d2_min_v",
+                       "vds_m2_vdd_min_v", "vds_m2_min_v"]
 COMPRESSION_LEVELS  = np.arange(-30.0, -4.99, 2.5)      # dBm, available
 MODES               = ("high", "low")
 DROP_LEVEL          = -20.0                             # dBm

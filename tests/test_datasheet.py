@@ -433,13 +433,17 @@ def test_compression_levels_of_both_modes(tmp_path):
     assert data["high"]["level_dbm"] == pytest.approx(np.arange(-30, -4.9, 2.5))
     assert data["low"]["gain_db"][[0, 4]] == pytest.approx([5.65, 5.50])
     assert data["high"]["swing_rfout_v"][-1] == pytest.approx(1.21)
+    assert data["high"]["d2_peak_v"][4] == pytest.approx(1.535)
+    assert data["low"]["vds_m2_vdd_min_v"][0] == pytest.approx(0.845)
+    assert data["low"]["vds_m2_min_v"][-1] == pytest.approx(0.555)
 
 
 def test_compression_levels_as_the_bench_writes_them(tmp_path):
     levels = np.arange(-30, -4.9, 2.5)
     rows = {hg: [{"level_dbm": level, "mode": mode, "gain_db": gain - 0.1 * index,
                   "pout_dbm": level + gain, "vds_m1_min_v": 0.39, "swing_d1_v": 0.01,
-                  "swing_rfout_v": 0.1}
+                  "swing_rfout_v": 0.1, "d2_peak_v": 1.3, "vds_m2_d2_min_v": 0.74,
+                  "vds_m2_vdd_min_v": 0.84, "vds_m2_min_v": 0.74}
                  for index, level in enumerate(levels)]
             for hg, mode, gain in ((1, "high", 21.0), (0, "low", 7.5))}
     folder = tmp_path / "spec" / "compression" / "tt"
@@ -448,6 +452,7 @@ def test_compression_levels_as_the_bench_writes_them(tmp_path):
     data = curves.read_compression(folder)
     assert data["high"]["gain_db"][[0, 10]] == pytest.approx([21.0, 20.0])
     assert data["low"]["pout_dbm"][0] == pytest.approx(-22.5)
+    assert data["low"]["vds_m2_vdd_min_v"][10] == pytest.approx(0.84)
 
 
 def test_compression_table_gives_both_modes_and_corners_not_run(tmp_path):
@@ -469,6 +474,7 @@ def test_compression_table_gives_both_modes_and_corners_not_run(tmp_path):
     (lambda text: text.replace(",low,", ",mid,", 1), "mode 'mid' is neither"),
     (lambda text: text.replace("5.64", "nan"), "is not finite"),
     (lambda text: text.replace("pout_dbm", "pout"), "columns are"),
+    (lambda text: text.replace(",vds_m2_min_v", ""), "columns are"),
     (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "low gain holds the levels"),
 ])
 def test_compression_case_that_does_not_fit_fails(tmp_path, edit, message):

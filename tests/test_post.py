@@ -2,6 +2,7 @@
 # test_post.py: python -m gazlna.post on ngspice and written raw files
 # ----------------------------------------------------------------------------
 
+import re
 import shutil
 
 import numpy as np
@@ -280,9 +281,28 @@ LEVELS       = [-30 + 2.5 * index for index in range(11)]
 DROPS_HIGH   = [0, 0, 0, 0, 0.1, 0.3, 0.7, 1.5, 2.5, 3.5, 4.5]
 DROPS_LOW    = [drop / 10 for drop in DROPS_HIGH]
 
+# d2 swings about vdd plus an offset and s2 in antiphase about S2_DC. The
+# largest d2 swing in high gain lies at -10 dBm and in low gain at -30 dBm,
+# and low gain sits 0.1 V above vdd, so that there the steering units'
+# vdd - s2 is the lesser VDS of M2.
+VDD          = 1.2
+S2_DC        = 0.35
+D2_SWING     = {1: [0.05, 0.07, 0.10, 0.14, 0.20, 0.28, 0.40, 0.55, 0.70, 0.60, 0.50],
+                0: [0.06, 0.05, 0.04, 0.03, 0.02, 0.02, 0.02, 0.02, 0.02, 0.02, 0.02]}
+S2_SWING     = {1: [0.010 + 0.005 * index for index in range(11)],
+                0: [0.060 - 0.005 * index for index in range(11)]}
+D2_OFFSET    = {1: 0.0, 0: 0.1}
+
 
 def emf_of(level):
     return float(np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)))
+
+
+def m2_vectors(time, phase, d2_swing=0.1, s2_swing=0.01, offset=0.0):
+    """d2, s2 and vdd of one run, d2 in antiphase with s2."""
+    return [("v(xdut.d2)", VDD + offset - d2_swing * np.cos(phase)),
+            ("v(xdut.s2)", S2_DC + s2_swing * np.cos(phase)),
+            ("v(vdd)", VDD + 0 * time)]
 
 
 def stub_compression(folder, gains={1: 20.0, 0: 5.0}, drops={1: DROPS_HIGH, 0: DROPS_LOW}):
@@ -296,8 +316,10 @@ def stub_compression(folder, gains={1: 20.0, 0: 5.0}, drops={1: DROPS_HIGH, 0: D
             v_in = emf / 2 * np.cos(phase)
             gain = 10 ** ((gains[hg] - drop) / 20)
             write_raw(folder / f"compression_hg{hg}_{index}.raw", ("time", time), [
-                ("v(rfin)", v_in), ("v(rfout)", 0.6 + gain * np.cos(phase + 0.3) * emf / 2),
-                ("v(xdut.d1)", 0.6 + 4.5 * v_in), ("v(xdut.ls)", 0.1 + 0 * time)])
+                ("v(rfout)", 0.6 + gain * np.cos(phase + 0.3) * emf / 2),
+                ("v(xdut.d1)", 0.6 + 4.5 * v_in), ("v(xdut.ls)", 0.1 + 0 * time),
+                *m2_vectors(time, phase, D2_SWING[hg][index - 1], S2_SWING[hg][index - 1],
+                            D2_OFFSET[hg])])
             lines.append(f"{hg} {level:g} {emf:.6g}")
     (folder / "compression_runs.txt").write_text("\n".join(lines) + "\n")
     return folder
@@ -327,19 +349,81 @@ def test_compression(tmp_path):
     table = [line.split(",") for line in (tmp_path / "compression_levels.csv").read_text()
              .splitlines() if not line.startswith("#")]
     assert table[0] == ["level_dbm", "mode", "gain_db", "pout_dbm", "vds_m1_min_v",
-                        "swing_d1_v", "swing_rfout_v"]
+                        "swing_d1_v", "swing_rfout_v", "d2_peak_v", "vds_m2_d2_min_v",
+                        "vds_m2_vdd_min_v", "vds_m2_min_v"]
     assert len(table) == 23 and table[1][:2] == ["-30", "high"] and table[12][:2] == ["-30", "low"]
     assert float(table[1][3]) == pytest.approx(-30 + 20.0, abs=1e-3)
+    assert [float(value) for value in table[5][7:]] == pytest.approx(
+        [1.4, 0.85 - 0.2 - 0.03, 0.85 - 0.03, 0.85 - 0.2 - 0.03], abs=1e-5)
+
+
+def test_compression_peak_of_d2_and_least_vds_of_m2_at_each_level(tmp_path):
+    code, lines, figures = run_post("compression", stub_compression(tmp_path))
+    assert code == 0, lines
+
+    # high gain, -20 dBm: d2 from 1.0 to 1.4 V, s2 from 0.32 to 0.38 V
+    assert figures["d2_peak_m20"] == pytest.approx(1.4, abs=1e-5)
+    assert figures["vds_m2_d2_min_m20"] == pytest.approx(1.0 - 0.38, abs=1e-5)
+    assert figures["vds_m2_vdd_min_m20"] == pytest.approx(1.2 - 0.38, abs=1e-5)
+    assert figures["vds_m2_min_m20"] == pytest.approx(0.62, abs=1e-5)
+
+    # low gain, -30 dBm: d2 from 1.24 to 1.36 V, s2 from 0.29 to 0.41 V,
+    # so the steering units' VDS is the lesser
+    assert figures["d2_peak_low_m30"] == pytest.approx(1.36, abs=1e-5)
+    assert figures["vds_m2_d2_min_low_m30"] == pytest.approx(1.24 - 0.41, abs=1e-5)
+    assert figures["vds_m2_vdd_min_low_m30"] == pytest.approx(1.2 - 0.41, abs=1e-5)
+    assert figures["vds_m2_min_low_m30"] == pytest.approx(0.79, abs=1e-5)
+
+    assert figures["d2_peak_m10"] == pytest.approx(1.9, abs=1e-5)
+    assert figures["vds_m2_min_m10"] == pytest.approx(0.85 - 0.70 - 0.05, abs=1e-5)
+    assert figures["vds_m2_vdd_min_low_m5"] == pytest.approx(0.85 - 0.01, abs=1e-5)
+    for name in ("d2_peak", "vds_m2_d2_min", "vds_m2_vdd_min", "vds_m2_min"):
+        assert sum(bool(re.fullmatch(rf"{name}_m[0-9p]+", figure)) for figure in figures) == 11
+        assert sum(bool(re.fullmatch(rf"{name}_low_m[0-9p]+", figure))
+                   for figure in figures) == 11
+
+
+def test_compression_largest_peak_of_d2_and_least_vds_of_m2_over_levels(tmp_path):
+    code, lines, figures = run_post("compression", stub_compression(tmp_path))
+    assert code == 0, lines
+
+    # high gain: d2 peaks at -10 dBm, past the drop level, and the least
+    # VDS lies there too
+    assert figures["d2_peak_max_v"] == pytest.approx(1.9, abs=1e-5)
+    assert figures["d2_peak_max_to20_v"] == pytest.approx(1.4, abs=1e-5)
+    assert figures["vds_m2_min_v"] == pytest.approx(0.10, abs=1e-5)
+    assert figures["vds_m2_min_to20_v"] == pytest.approx(0.62, abs=1e-5)
+
+    # low gain: the largest d2 swing and the largest s2 swing lie at -30 dBm
+    assert figures["d2_peak_max_low_v"] == pytest.approx(1.36, abs=1e-5)
+    assert figures["d2_peak_max_low_to20_v"] == pytest.approx(1.36, abs=1e-5)
+    assert figures["vds_m2_min_low_v"] == pytest.approx(0.79, abs=1e-5)
+    assert figures["vds_m2_min_low_to20_v"] == pytest.approx(0.79, abs=1e-5)
+
+
+@pytest.mark.parametrize("missing", ["v(xdut.d2)", "v(xdut.s2)", "v(vdd)"])
+def test_compression_run_without_the_m2_vectors(tmp_path, missing):
+    stub_compression(tmp_path)
+    time  = np.arange(24 * 40 + 1) / (40 * F_RF)
+    phase = 2 * np.pi * F_RF * time
+    v_in  = emf_of(-20) / 2 * np.cos(phase)
+    kept  = [pair for pair in m2_vectors(time, phase) if pair[0] != missing]
+    write_raw(tmp_path / "compression_hg0_5.raw", ("time", time), [
+        ("v(rfout)", 2 * v_in), ("v(xdut.d1)", 0.6 + v_in), ("v(xdut.ls)", 0 * time), *kept])
+    code, lines, _ = run_post("compression", tmp_path)
+    assert code == 1
+    assert "compression_hg0_5.raw" in lines[-1] and missing in lines[-1]
 
 
 def test_compression_gain_that_still_moves(tmp_path):
     stub_compression(tmp_path)
     time  = np.arange(24 * 40 + 1) / (40 * F_RF)
-    v_in  = 0.01 * np.cos(2 * np.pi * F_RF * time)
+    phase = 2 * np.pi * F_RF * time
+    v_in  = 0.01 * np.cos(phase)
     creep = 10 * (1 + 0.1 * time / time[-1])
     write_raw(tmp_path / "compression_hg1_2.raw", ("time", time), [
-        ("v(rfin)", v_in), ("v(rfout)", creep * v_in), ("v(xdut.d1)", 0.6 + v_in),
-        ("v(xdut.ls)", 0 * time)])
+        ("v(rfout)", creep * v_in), ("v(xdut.d1)", 0.6 + v_in),
+        ("v(xdut.ls)", 0 * time), *m2_vectors(time, phase)])
     code, lines, _ = run_post("compression", tmp_path)
     assert code == 1
     assert "compression_hg1_2.raw" in lines[-1] and "moves" in lines[-1]
@@ -348,11 +432,12 @@ def test_compression_gain_that_still_moves(tmp_path):
 def test_compression_gain_that_moves_deep_in_compression(tmp_path):
     stub_compression(tmp_path)
     time  = np.arange(24 * 40 + 1) / (40 * F_RF)
-    v_in  = emf_of(-5) / 2 * np.cos(2 * np.pi * F_RF * time)
+    phase = 2 * np.pi * F_RF * time
+    v_in  = emf_of(-5) / 2 * np.cos(phase)
     creep = 5 * (1 + 0.1 * time / time[-1])
     write_raw(tmp_path / "compression_hg1_11.raw", ("time", time), [
-        ("v(rfin)", v_in), ("v(rfout)", creep * v_in), ("v(xdut.d1)", 0.6 + v_in),
-        ("v(xdut.ls)", 0 * time)])
+        ("v(rfout)", creep * v_in), ("v(xdut.d1)", 0.6 + v_in),
+        ("v(xdut.ls)", 0 * time), *m2_vectors(time, phase)])
     code, lines, figures = run_post("compression", tmp_path)
     assert code == 0, lines
     assert figures["gain_drift_max_db"] == pytest.approx(20 * np.log10(1.0625 / 1.0375), abs=0.01)

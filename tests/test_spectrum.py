@@ -10,7 +10,7 @@ from gazlna.post import (compression_point, droop_pct, level_tag, overshoot_pct,
                          settle_after, wake_time)
 from gazlna.spectrum import (available_dbm, gain_db, im3_slope, peak_swing, phasor,
                              running_mean, running_phasor, settle_time, two_tone,
-                             window_mean, window_min)
+                             window_max, window_mean, window_min)
 
 F1 = 2.44e9
 F2 = 2.45e9
@@ -143,6 +143,16 @@ def test_window_min():
     assert window_min(time, -wave, T0, T1) == pytest.approx(-0.60, abs=2e-4)
     with pytest.raises(MeasurementError, match="outside the data"):
         window_min(time, wave, 0.1e-6, 0.2e-6)
+
+
+def test_window_max():
+    time = uneven_time(0.15e-6, 0.45e-6, 200)
+    wave = 0.45 + cosines(time, [(F1, 0.1, 0.0), (F2, 0.05, 0.0)])
+    # both tones reach +1 together at T0
+    assert window_max(time, wave, T0, T1) == pytest.approx(0.60, abs=2e-4)
+    assert window_max(time, -wave, T0, T1) == pytest.approx(-0.30, abs=2e-4)
+    with pytest.raises(MeasurementError, match="outside the data"):
+        window_max(time, wave, 0.1e-6, 0.2e-6)
 
 
 def test_running_mean_removes_the_tone():

@@ -118,6 +118,17 @@ The model_nf row compares the noise figure of the block-cascade model (section 7
 
 Further figures of the same run follow. At tt the block draws 0.877 mA, of which 110.7 uA is bias. The wake-up after en rises is 0.38 us at tt in both modes and 0.36 to 0.48 us at the other corners. The input 1 dB compression point is -13.9 dBm at tt in high gain and -14.2 dBm in low gain (-15.8 and -16.3 dBm at ss_cold), and the peak swing at rfout at -20 dBm in low gain is 0.061 to 0.075 V. At an hg edge vb2 moves by 8.7 % at tt and 10.0 % at most, at ff_cold (mode bench, droop_vb2_pct). With 100 fF more at rfin for the bond pad, S11 is -20.1 dB and NF 2.93 dB at tt (ac and sp benches, s11_pad_db and nf_pad_db). The noise groups of the ac bench take the flat names of the extraction, on which `layout/merge_fingers.py --as-pcells` names every capacitor and resistor after its schematic instance, so "other" holds only the 1e15 ohm ties of floating nets, under 1e-14 of F - 1. At tt in high gain the match gives 0.40 of F - 1, M1's channel 0.21, the cascode group 0.087, the high-gain units 0.050, the load 0.079, the bias 0.041 and lna_step with the bench's hg resistor 0.034. `make en-cycle`, run in the working tree on the extraction of the same circuit, takes hg low while en is low, and the block wakes in low gain with a step of 15.1 dB at tt and 15.4 dB at ss_hot.
 
+The compression bench also prints the peak of V(d2) and the least VDS of the M2 units at every level in both modes, d2 - s2 for the main and high-gain units and vdd - s2 for the steering units. These figures were added after the run of this section and come from `signoff sim signoff/gazlna.toml compression --corner tt` on the extraction of the same circuit. The main and high-gain units have their bulk on vss, so the peak of V(d2) is their largest VDB, against the kit's 1.6 V. The next table gives the high-gain levels around -20 dBm at tt.
+
+| input (dBm) | peak V(d2) (V) | least d2 - s2 (V) | least vdd - s2 (V) |
+|---|---|---|---|
+| -22.5 | 1.477 | 0.580 | 0.702 |
+| -20 | 1.575 | 0.508 | 0.666 |
+| -17.5 | 1.704 | 0.400 | 0.613 |
+| -15 | 1.849 | 0.270 | 0.550 |
+
+Over all levels up to -5 dBm, V(d2) peaks at 2.127 V in high gain and 1.349 V in low gain, and the least VDS of M2 is 0.155 V in high gain (d2 - s2 at -10 dBm) and 0.442 V in low gain. In low gain V(d2) peaks at 1.266 V at -20 dBm.
+
 The table below sets the figure of merit of this run (ac bench, row fom, gain against v(rfin)) beside the second release's at its nominal 10 uA (`make tradeoff` on the extraction of commit 20fe3a5) and the optimized LNA of "Design and Optimization of Ultra Low Power Low Noise Amplifier using Particle Swarm Optimization" (section 4, table 2). The second release, on its own sizes, reached 5.7 at most at any reference current from 5 to 20 uA, and this release 11.1 at 7.1 uA, where its noise figure at tt is 3.30 dB (doc/design_notes.rst, 8.1 and 8.3).
 
 | design | gain (dB) | NF (dB) | power (mW) | figure of merit |
@@ -181,7 +192,7 @@ The benches are plain ngspice decks in benches/, and the figures that need spect
 | sp | .sp from 0.1 to 10 GHz, port 2 at vdd/2, in both modes, then high gain with 100 fF more at rfin | s11_db (Gamma_in with port 2 open), k_min, delta_max, delta_low, their low-gain twins, s11_pad_db, Re(Zin) of both modes and their gap | 5 s |
 | tran | en at 50 ns, -40 dBm tone at 2.44 GHz, 0.75 us, DFT over 0.6 to 0.75 us, in both modes, then the operating point with en low and hg at vdd/2 through 1 Gohm | gain_db, power_mw, wake_us and their low-gain twins, idd_off_ua, idd_off_hgmid_ua, power_op_mw and power_agree_pct from an enabled operating point | 68 s |
 | iip3 | two tones at -35 and -27 dBm in high gain and at -35 dBm in low gain, 0.2 us each, DFT over 0.1 to 0.2 us | iip3_dbm, iip3_low_dbm, im3_slope, swings at d1 and d2, vds_m1_min_v | 131 s |
-| compression | one tone from -30 to -5 dBm in 2.5 dB levels, both modes | drop20_db, drop20_low_db, p1db_dbm, p1db_low_dbm, least VDS of M1 and swings at d1 and rfout at each level | 142 s |
+| compression | one tone from -30 to -5 dBm in 2.5 dB levels, both modes | drop20_db, drop20_low_db, p1db_dbm, p1db_low_dbm, least VDS of M1, swings at d1 and rfout, peak of V(d2) and least VDS of the M2 units at each level, and the largest peak of V(d2) and least VDS of M2 up to -20 dBm and over all levels | 142 s (146 s with the M2 figures, in the run that gave them) |
 | mode | two runs from the operating point, hg falling and rising at 50 ns, -40 dBm tone, 1.2 us each | settle_us, droop_vb2_pct, droop_s2_pct, idd_overshoot_pct | 184 s |
 | interstage | .ac of the impedance at s2 from 1 to 20 GHz | fint_ghz | 2 s |
 | model | command bench: the whole amplifier's .ac and .noise, then the input, cascode and tank blocks through .sp with noise, cascaded in scikit-rf, and a DC sweep of M1, in both modes | nf_db, gain_db, iip3_dbm, nf_error_db, the transistors' figures, band errors from 2.3 to 2.6 GHz, and the same in low gain | 4 s |
