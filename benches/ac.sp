@@ -74,6 +74,13 @@ let re_zin    = real(zin)
 let im_zin    = imag(zin)
 let s11_ac_db = db((zin - 50) / (zin + 50))
 print gain_db gain_d1 re_zin im_zin s11_ac_db
+
+* negated gain
+* signoff's 3sigma statistic is the mean plus three sigma, so a row on the
+* negated gain with a negated maximum judges the mean less three sigma.
+let gain_neg_db = -gain_db
+print gain_neg_db
+
 set gain_high = $&gain_db
 set re_zin_high = $&re_zin
 let power_mw = $power_op

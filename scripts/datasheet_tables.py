@@ -58,6 +58,7 @@ AT_SOURCE = "against the available source voltage"
 # The compression bench divides rfout by half the EMF, the ac and tran
 # benches and the model by v(rfin).
 GAIN_DEFINITIONS = {"ac.gain_db":                AT_PIN,
+                    "ac.gain_neg_db":            AT_PIN,
                     "ac.gain_low_db":            AT_PIN,
                     "model.gain_low_db":         AT_PIN,
                     "ac.step_db":                AT_PIN,

@@ -179,7 +179,7 @@ def test_every_row_and_mode_figure_of_the_signoff_has_a_gain_definition():
     _, rows = runs.read_config(REPO / "signoff" / "gazlna.toml")
     definitions = {row.figure: tables.gain_definition(row.figure) for row in rows}
     assert definitions["ac.gain_db"] == definitions["tran.gain_db"] == tables.AT_PIN
-    assert definitions["ac.step_db"] == tables.AT_PIN
+    assert definitions["ac.step_db"] == definitions["ac.gain_neg_db"] == tables.AT_PIN
     assert definitions["compression.drop20_db"] == tables.AT_SOURCE
     assert definitions["compression.drop20_low_db"] == tables.AT_SOURCE
     assert definitions["ac.nf_db"] == definitions["tran.power_mw"] == ""

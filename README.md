@@ -114,6 +114,8 @@ The table below gives every row at the four locked corners in both gain modes. T
 | mode_settle, after an hg edge (us), own row | at most 1 | 0.010 | 0.011 | 0.015 | 0.007 |
 | off_hg_mid, en low, hg at vdd/2 through 1 Gohm (uA), own row | at most 1 | 0.004 | 0.000 | 0.009 | 0.010 |
 
+The own row gain_lv_lower holds the ac bench's gain times -1 (gain_neg_db) to at most -9 dB as the mean plus three sigma of the same 30 samples at ss_cold and ss_hot, which is the mean less three sigma of the gain exactly. It stands in for the locked row gain_lv, for which the last sign-off run printed the mean plus three sigma (signoff/pending, gain_lv_statistic). The row was added after the run of this section. `signoff sim signoff/gazlna.toml ac --corner ss_cold,ss_hot --samples 30` on the extraction of the same circuit gives -21.67 dB at ss_cold and -21.11 dB at ss_hot, the gain_lv figures of the table with the sign changed, and runs each sample once for both rows.
+
 The model_nf row compares the noise figure of the block-cascade model (section 7) with the whole amplifier's at each corner on the same view. The tran gain reads within 0.2 dB of the ac gain in high gain. The tran deck runs with chgtol = 1e-12 C (doc/design_notes.rst, section 1.25). The supply power of the ac bench's operating point and of the tran bench agree within 0.36 % at every corner (tran bench, power_agree_pct).
 
 Further figures of the same run follow. At tt the block draws 0.877 mA, of which 110.7 uA is bias. The wake-up after en rises is 0.38 us at tt in both modes and 0.36 to 0.48 us at the other corners. The input 1 dB compression point is -13.9 dBm at tt in high gain and -14.2 dBm in low gain (-15.8 and -16.3 dBm at ss_cold), and the peak swing at rfout at -20 dBm in low gain is 0.061 to 0.075 V. At an hg edge vb2 moves by 8.7 % at tt and 10.0 % at most, at ff_cold (mode bench, droop_vb2_pct). With 100 fF more at rfin for the bond pad, S11 is -20.1 dB and NF 2.93 dB at tt (ac and sp benches, s11_pad_db and nf_pad_db). The noise groups of the ac bench take the flat names of the extraction, on which `layout/merge_fingers.py --as-pcells` names every capacitor and resistor after its schematic instance, so "other" holds only the 1e15 ohm ties of floating nets, under 1e-14 of F - 1. At tt in high gain the match gives 0.40 of F - 1, M1's channel 0.21, the cascode group 0.087, the high-gain units 0.050, the load 0.079, the bias 0.041 and lna_step with the bench's hg resistor 0.034. `make en-cycle`, run in the working tree on the extraction of the same circuit, takes hg low while en is low, and the block wakes in low gain with a step of 15.1 dB at tt and 15.4 dB at ss_hot.
@@ -212,4 +214,4 @@ The pytest cases in tests/ check the measurement code against known answers: the
 
 The whole of `.ci/run` on a clean clone took 7.9 minutes on 8 cores, with an empty HOME (commit 311e6d6: the xschem netlists, 381 pytest cases, both configurations SIGNOFF PASS with the lef check passed, F1 to F4 caught, then the eight Touchstone files and their 8 read-back cases). In that run the wall time of the compression bench at ss_cold was 266 s, with other benches running beside it, within its CPU budget of 300 s a corner. Earlier runs took 6.5 minutes (commit e6974ee) and 9.0 minutes (commit 3c961cf).
 
-doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: a tool gap in the kit's DRC deck and four budget misses (abs(delta) from 1 to 10 GHz, the step at ss_cold, 0.06 dB over its 13 to 15 dB target, the gap of Re(Zin) between the modes at ff_cold, and S11 with Lg 10 % off). doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
+doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: two tool gaps (the kit's DRC deck on the wide-line spaces, and signoff's 3sigma statistic on the minimum row gain_lv) and four budget misses (abs(delta) from 1 to 10 GHz, the step at ss_cold, 0.06 dB over its 13 to 15 dB target, the gap of Re(Zin) between the modes at ff_cold, and S11 with Lg 10 % off). doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
