@@ -74,8 +74,12 @@ extract: layout
 
 CROSSINGS_OUT ?= build/crossings
 
+# The rule script's output is kept, so that README section 4 can be
+# compared with it.
 rules: layout
-	$(PY) layout/rules.py build/gds/lna_core.gds
+	$(PY) layout/rules.py build/gds/lna_core.gds > build/rules.txt; status=$$?; \
+	    cat build/rules.txt; exit $$status
+	$(PY) layout/rules_table.py build/rules.txt README.md
 
 # The corner crossings take several minutes, so CI leaves them out.
 crossings: extract

@@ -64,7 +64,7 @@ The other targets are listed below.
 |---|---|
 | `make layout` | layout/lna_core.py writes build/gds/lna_core.gds and layout/lna_core.png, then layout/lef.py writes the LEF abstract build/lef/lna_core.lef |
 | `make extract` | Magic's extraction (`signoff extract`), the netlists of section 7, and layout/coupling.py, which fails when a control net has over 2 fF to a signal node |
-| `make rules` | layout/rules.py measures LU.b and the wide-line spaces on the core |
+| `make rules` | layout/rules.py measures LU.b and the wide-line spaces on the core, then layout/rules_table.py compares the table of section 4 with its output |
 | `make crossings` | ac and sp in both modes on the extracted core at the corner crossings (doc/design_notes.rst, 8.9) |
 | `make tradeoff` | tradeoff bench on the extracted core at tt: iref from 5 to 20 uA, supply power against gain, NF, S11 and figure of merit |
 | `make esd` | esd bench on the schematic at tt: +5 and +10 dBm at rfin, peak VGS and VGD of M1 and the ESD diodes' currents (about 30 minutes) |
@@ -147,15 +147,22 @@ The core is 430.4 um by 121.0 um (52074 um2), without the coils, against 56385 u
 
 `signoff run signoff/lna_core.toml` gives SIGNOFF PASS: no violation in the kit's DRC deck, LVS matching 73 devices and 11 ports, 2032 fF of wiring capacitance, and the row core_gain met on Magic's finger-by-finger extraction (19.36 dB at ff_cold, the least of tt, ss_hot and ff_cold), in the run of section 3. The planted layout fault F3 (tests/faults/f3_track_space.patch) draws the Metal4 tracks of the bias channel 0.2 um apart, and both the kit's deck (M4.b) and `make rules` (M4.e) catch it.
 
-`make rules` printed the figures below on the core. The kit's deck does not flag the wide-line space rules (doc/design_notes.rst, section 1.15), so this script is the only check of them.
+`make rules` prints the figures below on the drawn core (build/gds/lna_core.gds), then layout/rules_table.py compares them with this table and fails on any difference, so the table must be updated from the output whenever the layout changes. The kit's deck does not flag the wide-line space rules (doc/design_notes.rst, section 1.15), so this script is the only check of them. A space rule with no figure names what the script found in its place.
 
-| rule | figure | limit |
-|---|---|---|
-| LU.b, farthest N+ point from a substrate tie | 2.79 um | at most 20 um |
-| M1.e, space beside Metal1 wider than 0.3 um | 0.36 um | at least 0.22 um |
-| M2.e, M3.e, M4.e, M5.e | 0.29, 0.30, 0.40, 0.80 um | at least 0.24 um |
-| M5.f, lines wider than 10 um over 10 um | 0.80 um | at least 0.6 um |
-| M1.f to M4.f, TM2.bR | no line wide enough | |
+| rule | measured | figure | limit |
+|---|---|---|---|
+| LU.b | farthest N+ point from a substrate tie | 2.79 um | at most 20 um |
+| M1.e | space beside Metal1 wider than 0.3 um over 1 um | 0.36 um | at least 0.22 um |
+| M1.f | space beside Metal1 wider than 10 um over 10 um | no line wide enough | at least 0.6 um |
+| M2.e | space beside Metal2 wider than 0.39 um over 1 um | 0.29 um | at least 0.24 um |
+| M2.f | space beside Metal2 wider than 10 um over 10 um | no line wide enough | at least 0.6 um |
+| M3.e | space beside Metal3 wider than 0.39 um over 1 um | 0.30 um | at least 0.24 um |
+| M3.f | space beside Metal3 wider than 10 um over 10 um | no line wide enough | at least 0.6 um |
+| M4.e | space beside Metal4 wider than 0.39 um over 1 um | 0.40 um | at least 0.24 um |
+| M4.f | space beside Metal4 wider than 10 um over 10 um | no line wide enough | at least 0.6 um |
+| M5.e | space beside Metal5 wider than 0.39 um over 1 um | 1.40 um | at least 0.24 um |
+| M5.f | space beside Metal5 wider than 10 um over 10 um | nothing within 2 um | at least 0.6 um |
+| TM2.bR | space beside TopMetal2 wider than 5 um over 50 um | no shapes on the layer | at least 5 um |
 
 ## 5 Interstage inductor
 
