@@ -432,10 +432,13 @@ within its 12 Newton steps at Lm = 0, 2 nH and from 9 nH up, starting from
 the design's Lg and Ls, so the target stopped with an error and the
 ablation (Lm shorted) has no figure in this release. The match was found
 from 4 to 8 nH, and the plain cascode without Cd1 and Cs2 matched at once.
-The cause, a Ls that leaves its floor or a Re(Zin) that no positive Ls
-reaches, was not traced. The plain cascode gave 3.428 dB at tt and
-4.056 dB at ss_hot against 3.097 and 3.652 dB for the chosen pi
-(scripts/lm_sweep.py, schematic with the estimated wire loads).
+At every unmatched point the Newton steps end with Ls at its 0.05 nH
+floor and Re(Zin) still above 50 ohm (68.4 ohm at 0, 50.9 ohm at 2 nH and
+52.4 to 140.1 ohm from 9 to 30 nH), which points to a match that needs an
+Ls below that floor. The sweep prints these points as unmatched and fails
+only where the netlist's own Lm finds no match. The plain cascode gave
+3.428 dB at tt and 4.056 dB at ss_hot against 3.097 and 3.652 dB for the
+chosen pi (scripts/lm_sweep.py, schematic with the estimated wire loads).
 
 1.35 Touchstone noise frequencies in hertz
 ------------------------------------------

@@ -166,7 +166,7 @@ The core is 430.4 um by 121.0 um (52074 um2), without the coils, against 56385 u
 
 ## 5 Interstage inductor
 
-`make lm-sweep` (scripts/lm_sweep.py) sweeps Lm from 0 to 30 nH at tt on the schematic with estimated wire loads, matches Lg and Ls again for Zin = 50 ohm at each value, and prints Re(Zin), the gain from rfin to d1, the gain and the noise shares. Lm = 0 is the ablation, with d1 and s2 joined and the pi capacitors in place. `--without-pi` drops Cd1 and Cs2 as well, which gives a plain cascode. On this release's sizes the script found a match only from 4 to 8 nH, so the target ends with an error and the ablation has no figure (doc/design_notes.rst, section 1.34). The table below was printed by the script at tt and with `--corner ss_hot` (Lg and Ls matched at tt), in high gain.
+`make lm-sweep` (scripts/lm_sweep.py) sweeps Lm from 0 to 30 nH at tt on the schematic with estimated wire loads, matches Lg and Ls again for Zin = 50 ohm at each value, and prints Re(Zin), the gain from rfin to d1, the gain and the noise shares. Lm = 0 is the ablation, with d1 and s2 joined and the pi capacitors in place. `--without-pi` drops Cd1 and Cs2 as well, which gives a plain cascode. A point without a match is printed as unmatched, with the Zin, Lg and Ls at which the Newton steps ended. The target fails only where the netlist's own Lm (coil_lm in spice/gazlna.spice, marked chosen in the table) finds no match, where a simulation fails or where a file is missing. On this release's sizes `make lm-sweep` found a match only from 4 to 8 nH, 7 nH included, and took 67 s for both sweeps on two cores. At 0 and 2 nH and from 9 to 30 nH the steps end with Ls at its 0.05 nH floor and Re(Zin) still at 50.9 to 140.1 ohm, so the ablation has no figure (doc/design_notes.rst, section 1.34). The table below was printed by the script at tt and with `--corner ss_hot` (Lg and Ls matched at tt), in high gain.
 
 | circuit | NF at tt (dB) | gain at tt (dB) | NF at ss_hot (dB) | gain at ss_hot (dB) |
 |---|---|---|---|---|
@@ -217,7 +217,7 @@ The model bench (gazlna/model_bench.py, equations in gazlna/model.py) cuts gazln
 
 Three planted circuit faults in spice/gazlna.spice are [[fault]] entries of signoff/gazlna.toml. F4 (tests/faults/f4_hg_to_en.patch) ties the core's hg to en, so the block never leaves high gain, and the step row catches it on the ac bench. F1 (tests/faults/f1_ls_to_vdd.patch) returns Ls to vdd, so M1 carries no current, and the sp bench fails s11 at every corner (-2.17 to -1.79 dB). F2 (tests/faults/f2_lg_decimal.patch) writes Lg as 120 nH in place of 12.0 nH, and the ac bench fails nf at every corner (20.9 to 23.4 dB). A slip inside lna_core's schematic does not reach the benches, because the drawn wiring does not follow the netlist. signoff then refuses the extraction as not of that cell, and LVS in signoff/lna_core.toml judges the slip.
 
-The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the finger merge against ngspice, the naming of extracted capacitors and resistors after their schematic instances with unmatched and ambiguous ones refused, the noise groups on schematic and flat instance names, the coupling script at its 2 fF limit, just over it and on missing nets and garbled lines, the trade-off bench's figure of merit on a resistive pad, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables, noise shares, gain definitions, trade-off plot and figure-of-merit table, the Touchstone writer on the same pad read back at two temperatures, the LEF generator on GDS files written by the tests (a port with no label or no metal under it refused), the xschem symbols against the `.subckt` ports with a swapped-pin copy that must fail, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
+The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the peak of V(d2) and the least VDS of the M2 units of the compression bench, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the rule table of section 4 against the rule script's output (one figure off, garbled tables and output), the pass or fail of the interstage sweep (an unmatched point elsewhere, an unmatched chosen point, a missing file), the finger merge against ngspice, the naming of extracted capacitors and resistors after their schematic instances with unmatched and ambiguous ones refused, the noise groups on schematic and flat instance names, the coupling script at its 2 fF limit, just over it and on missing nets and garbled lines, the trade-off bench's figure of merit on a resistive pad, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables, noise shares, gain definitions, trade-off plot and figure-of-merit table, the Touchstone writer on the same pad read back at two temperatures, the LEF generator on GDS files written by the tests (a port with no label or no metal under it refused), the xschem symbols against the `.subckt` ports with a swapped-pin copy that must fail, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
 
 The whole of `.ci/run` on a clean clone took 7.9 minutes on 8 cores, with an empty HOME (commit 311e6d6: the xschem netlists, 381 pytest cases, both configurations SIGNOFF PASS with the lef check passed, F1 to F4 caught, then the eight Touchstone files and their 8 read-back cases). In that run the wall time of the compression bench at ss_cold was 266 s, with other benches running beside it, within its CPU budget of 300 s a corner. Earlier runs took 6.5 minutes (commit e6974ee) and 9.0 minutes (commit 3c961cf).
 
