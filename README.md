@@ -64,7 +64,7 @@ The other targets are listed below.
 |---|---|
 | `make layout` | layout/lna_core.py writes build/gds/lna_core.gds and layout/lna_core.png, then layout/lef.py writes the LEF abstract build/lef/lna_core.lef |
 | `make extract` | Magic's extraction (`signoff extract`), the netlists of section 7, and layout/coupling.py, which fails when a control net has over 2 fF to a signal node |
-| `make rules` | layout/rules.py measures LU.b and the wide-line spaces on the core |
+| `make rules` | layout/rules.py measures LU.b and the wide-line spaces on the core, then layout/rules_table.py compares the table of section 4 with its output |
 | `make crossings` | ac and sp in both modes on the extracted core at the corner crossings (doc/design_notes.rst, 8.9) |
 | `make tradeoff` | tradeoff bench on the extracted core at tt: iref from 5 to 20 uA, supply power against gain, NF, S11 and figure of merit |
 | `make esd` | esd bench on the schematic at tt: +5 and +10 dBm at rfin, peak VGS and VGD of M1 and the ESD diodes' currents (about 30 minutes) |
@@ -114,9 +114,22 @@ The table below gives every row at the four locked corners in both gain modes. T
 | mode_settle, after an hg edge (us), own row | at most 1 | 0.010 | 0.011 | 0.015 | 0.007 |
 | off_hg_mid, en low, hg at vdd/2 through 1 Gohm (uA), own row | at most 1 | 0.004 | 0.000 | 0.009 | 0.010 |
 
+The own row gain_lv_lower holds the ac bench's gain times -1 (gain_neg_db) to at most -9 dB as the mean plus three sigma of the same 30 samples at ss_cold and ss_hot, which is the mean less three sigma of the gain exactly. It stands in for the locked row gain_lv, for which the last sign-off run printed the mean plus three sigma (signoff/pending, gain_lv_statistic). The row was added after the run of this section. `signoff sim signoff/gazlna.toml ac --corner ss_cold,ss_hot --samples 30` on the extraction of the same circuit gives -21.67 dB at ss_cold and -21.11 dB at ss_hot, the gain_lv figures of the table with the sign changed, and runs each sample once for both rows.
+
 The model_nf row compares the noise figure of the block-cascade model (section 7) with the whole amplifier's at each corner on the same view. The tran gain reads within 0.2 dB of the ac gain in high gain. The tran deck runs with chgtol = 1e-12 C (doc/design_notes.rst, section 1.25). The supply power of the ac bench's operating point and of the tran bench agree within 0.36 % at every corner (tran bench, power_agree_pct).
 
 Further figures of the same run follow. At tt the block draws 0.877 mA, of which 110.7 uA is bias. The wake-up after en rises is 0.38 us at tt in both modes and 0.36 to 0.48 us at the other corners. The input 1 dB compression point is -13.9 dBm at tt in high gain and -14.2 dBm in low gain (-15.8 and -16.3 dBm at ss_cold), and the peak swing at rfout at -20 dBm in low gain is 0.061 to 0.075 V. At an hg edge vb2 moves by 8.7 % at tt and 10.0 % at most, at ff_cold (mode bench, droop_vb2_pct). With 100 fF more at rfin for the bond pad, S11 is -20.1 dB and NF 2.93 dB at tt (ac and sp benches, s11_pad_db and nf_pad_db). The noise groups of the ac bench take the flat names of the extraction, on which `layout/merge_fingers.py --as-pcells` names every capacitor and resistor after its schematic instance, so "other" holds only the 1e15 ohm ties of floating nets, under 1e-14 of F - 1. At tt in high gain the match gives 0.40 of F - 1, M1's channel 0.21, the cascode group 0.087, the high-gain units 0.050, the load 0.079, the bias 0.041 and lna_step with the bench's hg resistor 0.034. `make en-cycle`, run in the working tree on the extraction of the same circuit, takes hg low while en is low, and the block wakes in low gain with a step of 15.1 dB at tt and 15.4 dB at ss_hot.
+
+The compression bench also prints the peak of V(d2) and the least VDS of the M2 units at every level in both modes, d2 - s2 for the main and high-gain units and vdd - s2 for the steering units. These figures were added after the run of this section and come from `signoff sim signoff/gazlna.toml compression --corner tt` on the extraction of the same circuit. The main and high-gain units have their bulk on vss, so the peak of V(d2) is their largest VDB, against the kit's 1.6 V. The next table gives the high-gain levels around -20 dBm at tt.
+
+| input (dBm) | peak V(d2) (V) | least d2 - s2 (V) | least vdd - s2 (V) |
+|---|---|---|---|
+| -22.5 | 1.477 | 0.580 | 0.702 |
+| -20 | 1.575 | 0.508 | 0.666 |
+| -17.5 | 1.704 | 0.400 | 0.613 |
+| -15 | 1.849 | 0.270 | 0.550 |
+
+Over all levels up to -5 dBm, V(d2) peaks at 2.127 V in high gain and 1.349 V in low gain, and the least VDS of M2 is 0.155 V in high gain (d2 - s2 at -10 dBm) and 0.442 V in low gain. In low gain V(d2) peaks at 1.266 V at -20 dBm.
 
 The table below sets the figure of merit of this run (ac bench, row fom, gain against v(rfin)) beside the second release's at its nominal 10 uA (`make tradeoff` on the extraction of commit 20fe3a5) and the optimized LNA of "Design and Optimization of Ultra Low Power Low Noise Amplifier using Particle Swarm Optimization" (section 4, table 2). The second release, on its own sizes, reached 5.7 at most at any reference current from 5 to 20 uA, and this release 11.1 at 7.1 uA, where its noise figure at tt is 3.30 dB (doc/design_notes.rst, 8.1 and 8.3).
 
@@ -134,19 +147,26 @@ The core is 430.4 um by 121.0 um (52074 um2), without the coils, against 56385 u
 
 `signoff run signoff/lna_core.toml` gives SIGNOFF PASS: no violation in the kit's DRC deck, LVS matching 73 devices and 11 ports, 2032 fF of wiring capacitance, and the row core_gain met on Magic's finger-by-finger extraction (19.36 dB at ff_cold, the least of tt, ss_hot and ff_cold), in the run of section 3. The planted layout fault F3 (tests/faults/f3_track_space.patch) draws the Metal4 tracks of the bias channel 0.2 um apart, and both the kit's deck (M4.b) and `make rules` (M4.e) catch it.
 
-`make rules` printed the figures below on the core. The kit's deck does not flag the wide-line space rules (doc/design_notes.rst, section 1.15), so this script is the only check of them.
+`make rules` prints the figures below on the drawn core (build/gds/lna_core.gds), then layout/rules_table.py compares them with this table and fails on any difference, so the table must be updated from the output whenever the layout changes. The kit's deck does not flag the wide-line space rules (doc/design_notes.rst, section 1.15), so this script is the only check of them. A space rule with no figure names what the script found in its place.
 
-| rule | figure | limit |
-|---|---|---|
-| LU.b, farthest N+ point from a substrate tie | 2.79 um | at most 20 um |
-| M1.e, space beside Metal1 wider than 0.3 um | 0.36 um | at least 0.22 um |
-| M2.e, M3.e, M4.e, M5.e | 0.29, 0.30, 0.40, 0.80 um | at least 0.24 um |
-| M5.f, lines wider than 10 um over 10 um | 0.80 um | at least 0.6 um |
-| M1.f to M4.f, TM2.bR | no line wide enough | |
+| rule | measured | figure | limit |
+|---|---|---|---|
+| LU.b | farthest N+ point from a substrate tie | 2.79 um | at most 20 um |
+| M1.e | space beside Metal1 wider than 0.3 um over 1 um | 0.36 um | at least 0.22 um |
+| M1.f | space beside Metal1 wider than 10 um over 10 um | no line wide enough | at least 0.6 um |
+| M2.e | space beside Metal2 wider than 0.39 um over 1 um | 0.29 um | at least 0.24 um |
+| M2.f | space beside Metal2 wider than 10 um over 10 um | no line wide enough | at least 0.6 um |
+| M3.e | space beside Metal3 wider than 0.39 um over 1 um | 0.30 um | at least 0.24 um |
+| M3.f | space beside Metal3 wider than 10 um over 10 um | no line wide enough | at least 0.6 um |
+| M4.e | space beside Metal4 wider than 0.39 um over 1 um | 0.40 um | at least 0.24 um |
+| M4.f | space beside Metal4 wider than 10 um over 10 um | no line wide enough | at least 0.6 um |
+| M5.e | space beside Metal5 wider than 0.39 um over 1 um | 1.40 um | at least 0.24 um |
+| M5.f | space beside Metal5 wider than 10 um over 10 um | nothing within 2 um | at least 0.6 um |
+| TM2.bR | space beside TopMetal2 wider than 5 um over 50 um | no shapes on the layer | at least 5 um |
 
 ## 5 Interstage inductor
 
-`make lm-sweep` (scripts/lm_sweep.py) sweeps Lm from 0 to 30 nH at tt on the schematic with estimated wire loads, matches Lg and Ls again for Zin = 50 ohm at each value, and prints Re(Zin), the gain from rfin to d1, the gain and the noise shares. Lm = 0 is the ablation, with d1 and s2 joined and the pi capacitors in place. `--without-pi` drops Cd1 and Cs2 as well, which gives a plain cascode. On this release's sizes the script found a match only from 4 to 8 nH, so the target ends with an error and the ablation has no figure (doc/design_notes.rst, section 1.34). The table below was printed by the script at tt and with `--corner ss_hot` (Lg and Ls matched at tt), in high gain.
+`make lm-sweep` (scripts/lm_sweep.py) sweeps Lm from 0 to 30 nH at tt on the schematic with estimated wire loads, matches Lg and Ls again for Zin = 50 ohm at each value, and prints Re(Zin), the gain from rfin to d1, the gain and the noise shares. Lm = 0 is the ablation, with d1 and s2 joined and the pi capacitors in place. `--without-pi` drops Cd1 and Cs2 as well, which gives a plain cascode. A point without a match is printed as unmatched, with the Zin, Lg and Ls at which the Newton steps ended. The target fails only where the netlist's own Lm (coil_lm in spice/gazlna.spice, marked chosen in the table) finds no match, where a simulation fails or where a file is missing. On this release's sizes `make lm-sweep` found a match only from 4 to 8 nH, 7 nH included, and took 67 s for both sweeps on two cores. At 0 and 2 nH and from 9 to 30 nH the steps end with Ls at its 0.05 nH floor and Re(Zin) still at 50.9 to 140.1 ohm, so the ablation has no figure (doc/design_notes.rst, section 1.34). The table below was printed by the script at tt and with `--corner ss_hot` (Lg and Ls matched at tt), in high gain.
 
 | circuit | NF at tt (dB) | gain at tt (dB) | NF at ss_hot (dB) | gain at ss_hot (dB) |
 |---|---|---|---|---|
@@ -181,7 +201,7 @@ The benches are plain ngspice decks in benches/, and the figures that need spect
 | sp | .sp from 0.1 to 10 GHz, port 2 at vdd/2, in both modes, then high gain with 100 fF more at rfin | s11_db (Gamma_in with port 2 open), k_min, delta_max, delta_low, their low-gain twins, s11_pad_db, Re(Zin) of both modes and their gap | 5 s |
 | tran | en at 50 ns, -40 dBm tone at 2.44 GHz, 0.75 us, DFT over 0.6 to 0.75 us, in both modes, then the operating point with en low and hg at vdd/2 through 1 Gohm | gain_db, power_mw, wake_us and their low-gain twins, idd_off_ua, idd_off_hgmid_ua, power_op_mw and power_agree_pct from an enabled operating point | 68 s |
 | iip3 | two tones at -35 and -27 dBm in high gain and at -35 dBm in low gain, 0.2 us each, DFT over 0.1 to 0.2 us | iip3_dbm, iip3_low_dbm, im3_slope, swings at d1 and d2, vds_m1_min_v | 131 s |
-| compression | one tone from -30 to -5 dBm in 2.5 dB levels, both modes | drop20_db, drop20_low_db, p1db_dbm, p1db_low_dbm, least VDS of M1 and swings at d1 and rfout at each level | 142 s |
+| compression | one tone from -30 to -5 dBm in 2.5 dB levels, both modes | drop20_db, drop20_low_db, p1db_dbm, p1db_low_dbm, least VDS of M1, swings at d1 and rfout, peak of V(d2) and least VDS of the M2 units at each level, and the largest peak of V(d2) and least VDS of M2 up to -20 dBm and over all levels | 142 s (146 s with the M2 figures, in the run that gave them) |
 | mode | two runs from the operating point, hg falling and rising at 50 ns, -40 dBm tone, 1.2 us each | settle_us, droop_vb2_pct, droop_s2_pct, idd_overshoot_pct | 184 s |
 | interstage | .ac of the impedance at s2 from 1 to 20 GHz | fint_ghz | 2 s |
 | model | command bench: the whole amplifier's .ac and .noise, then the input, cascode and tank blocks through .sp with noise, cascaded in scikit-rf, and a DC sweep of M1, in both modes | nf_db, gain_db, iip3_dbm, nf_error_db, the transistors' figures, band errors from 2.3 to 2.6 GHz, and the same in low gain | 4 s |
@@ -197,8 +217,8 @@ The model bench (gazlna/model_bench.py, equations in gazlna/model.py) cuts gazln
 
 Three planted circuit faults in spice/gazlna.spice are [[fault]] entries of signoff/gazlna.toml. F4 (tests/faults/f4_hg_to_en.patch) ties the core's hg to en, so the block never leaves high gain, and the step row catches it on the ac bench. F1 (tests/faults/f1_ls_to_vdd.patch) returns Ls to vdd, so M1 carries no current, and the sp bench fails s11 at every corner (-2.17 to -1.79 dB). F2 (tests/faults/f2_lg_decimal.patch) writes Lg as 120 nH in place of 12.0 nH, and the ac bench fails nf at every corner (20.9 to 23.4 dB). A slip inside lna_core's schematic does not reach the benches, because the drawn wiring does not follow the netlist. signoff then refuses the extraction as not of that cell, and LVS in signoff/lna_core.toml judges the slip.
 
-The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the finger merge against ngspice, the naming of extracted capacitors and resistors after their schematic instances with unmatched and ambiguous ones refused, the noise groups on schematic and flat instance names, the coupling script at its 2 fF limit, just over it and on missing nets and garbled lines, the trade-off bench's figure of merit on a resistive pad, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables, noise shares, gain definitions, trade-off plot and figure-of-merit table, the Touchstone writer on the same pad read back at two temperatures, the LEF generator on GDS files written by the tests (a port with no label or no metal under it refused), the xschem symbols against the `.subckt` ports with a swapped-pin copy that must fail, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
+The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the peak of V(d2) and the least VDS of the M2 units of the compression bench, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the rule table of section 4 against the rule script's output (one figure off, garbled tables and output), the pass or fail of the interstage sweep (an unmatched point elsewhere, an unmatched chosen point, a missing file), the finger merge against ngspice, the naming of extracted capacitors and resistors after their schematic instances with unmatched and ambiguous ones refused, the noise groups on schematic and flat instance names, the coupling script at its 2 fF limit, just over it and on missing nets and garbled lines, the trade-off bench's figure of merit on a resistive pad, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables, noise shares, gain definitions, trade-off plot and figure-of-merit table, the Touchstone writer on the same pad read back at two temperatures, the LEF generator on GDS files written by the tests (a port with no label or no metal under it refused), the xschem symbols against the `.subckt` ports with a swapped-pin copy that must fail, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
 
 The whole of `.ci/run` on a clean clone took 7.9 minutes on 8 cores, with an empty HOME (commit 311e6d6: the xschem netlists, 381 pytest cases, both configurations SIGNOFF PASS with the lef check passed, F1 to F4 caught, then the eight Touchstone files and their 8 read-back cases). In that run the wall time of the compression bench at ss_cold was 266 s, with other benches running beside it, within its CPU budget of 300 s a corner. Earlier runs took 6.5 minutes (commit e6974ee) and 9.0 minutes (commit 3c961cf).
 
-doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: a tool gap in the kit's DRC deck and four budget misses (abs(delta) from 1 to 10 GHz, the step at ss_cold, 0.06 dB over its 13 to 15 dB target, the gap of Re(Zin) between the modes at ff_cold, and S11 with Lg 10 % off). doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
+doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: two tool gaps (the kit's DRC deck on the wide-line spaces, and signoff's 3sigma statistic on the minimum row gain_lv) and four budget misses (abs(delta) from 1 to 10 GHz, the step at ss_cold, 0.06 dB over its 13 to 15 dB target, the gap of Re(Zin) between the modes at ff_cold, and S11 with Lg 10 % off). doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
