@@ -21,7 +21,8 @@ from datasheet_runs import (NOT_RUN, REPO, TYPICAL, DatasheetError, RunFigures, 
                             agree, is_model_row, merged_values, model_figures, model_folder,
                             read_config, read_values, recorded, row_named, shown)
 from datasheet_tables import (AT_PIN, AT_SOURCE, MODEL_HEADER, TABLE_HEADER,  # noqa: E402
-                              compression_table, list_table, merit_text, mode_quantities,
+                              coil_spreads, coils_table, compression_table, list_table,
+                              merit_text, mode_quantities,
                               mode_table, model_cells, noise_text, results_text, row_cells,
                               views_text)
 from gazlna import MeasurementError                          # noqa: E402
@@ -39,6 +40,7 @@ VIEWS          = "doc/datasheet_views.rst"
 VIEWS_RUN      = "build/views/run"
 TRADEOFF       = "build/tradeoff/spec/tradeoff/tt/tradeoff.csv"
 SECOND_RELEASE = "doc/data/tradeoff_second_release.csv"
+THIRD_RELEASE  = "doc/data/tradeoff_third_release.csv"
 PLOT_FILES     = ("s_parameters.png", "nf_gain.png", "two_tone.png", "stability.png",
                   "compression.png", "tradeoff.png")
 
@@ -127,8 +129,11 @@ def build(args):
     schematic_compression, _ = compression_runs(schematic, corners)
     one_tone = compression[TYPICAL]["high"] if TYPICAL in compression else None
     limit = fit_limit(tones, one_tone) if one_tone is not None else None
-    second, current = Path(args.second_release), Path(args.tradeoff)
-    sizings = {"second release": read_tradeoff(second), "current circuit": read_tradeoff(current)}
+    second, third, current = (Path(args.second_release), Path(args.third_release),
+                              Path(args.tradeoff))
+    sizings = {"second release": read_tradeoff(second), "third release": read_tradeoff(third),
+               "current circuit": read_tradeoff(current)}
+    reactance_spread, least_gain, largest_gain = coil_spreads(extracted_figures, corners)
 
     # plots
     plots = Path(args.plots)
@@ -143,7 +148,8 @@ def build(args):
         tone_source += ("one tone: compression bench of the same run; two-tone model curves "
                         f"end {TWO_TONE_PEAK_DB:.0f} dB below the fit limit, at the same peak")
     tradeoff_source = (f"trade-off bench on the extracted layout, second release from "
-                       f"{shown(second)}\ncurrent circuit from {shown(current)}")
+                       f"{shown(second)}, third from {shown(third)}\n"
+                       f"current circuit from {shown(current)}")
     written = [plots / name for name in PLOT_FILES]
     plot_match(sp, sp_low, f"sp bench, {extracted_source}", written[0])
     plot_noise_gain(bands, bands_low,
@@ -181,6 +187,14 @@ def build(args):
         f"The table below gives one tone at {DROP_LEVEL:g} dBm from the compression bench of "
         f"the run {shown(schematic)} on the schematic.\n",
         compression_table("One tone on the schematic", schematic_compression, corners),
+        f"The table below gives the coils bench of the sign-off run {shown(extracted)} on the "
+        f"extracted layout, with Lg, Ls, Lm and Ld each at 0.9 or 1.1 times its value in all "
+        f"16 combinations. A combination is written as four digits in the order Lg, Ls, Lm "
+        f"and Ld, 9 for 0.9 times and 1 for 1.1 times. Gains are {AT_PIN}. Over the "
+        f"corners and both modes the centre reactance spans {reactance_spread:.1f} ohm, and "
+        f"the high-gain gain in the band spans {least_gain:.2f} to {largest_gain:.2f} dB over "
+        f"the corners and combinations.\n",
+        coils_table("Coil tolerance on the extracted layout", extracted_figures, corners),
         f"The figures below were printed by the model bench of run {shown(model)} on the "
         f"extracted layout in both gain modes, each held to the limit of the row it "
         f"estimates.\n",
@@ -225,6 +239,8 @@ def parse(argv):
                         help="tradeoff.csv of make tradeoff on the current circuit")
     parser.add_argument("--second-release", default=str(REPO / SECOND_RELEASE),
                         help="tradeoff.csv of the second release")
+    parser.add_argument("--third-release", default=str(REPO / THIRD_RELEASE),
+                        help="tradeoff.csv of the third release")
     args = parser.parse_args(argv)
     if args.model is None:
         args.model = args.extracted

@@ -242,11 +242,12 @@ def compression_table(title, found, corners):
     """Gain and swings of one tone at -20 dBm, both modes at every corner."""
     title = f"{title}, gain {AT_SOURCE}"
     body = [["Corner", "Mode", "Gain at -30 dBm (dB)", "Drop at -20 dBm (dB)",
-             "Least VDS of M1 (V)", "Peak swing at d1 (V)", "Peak swing at rfout (V)"]]
+             "Least VDS of M1 (V)", "Peak swing at d1 (V)", "Peak swing at rfout (V)",
+             "Peak of V(d2) (V)", "Least VDS of M2 (V)"]]
     for corner in corners:
         for mode in MODES:
             if corner not in found:
-                body.append([corner, mode, *[NOT_RUN] * 5])
+                body.append([corner, mode, *[NOT_RUN] * 7])
                 continue
             data = found[corner][mode]
             small = float(data["gain_db"][0])
@@ -254,8 +255,63 @@ def compression_table(title, found, corners):
                          f"{small - at_level(data, 'gain_db', DROP_LEVEL):.2f}",
                          f"{at_level(data, 'vds_m1_min_v', DROP_LEVEL):.3f}",
                          f"{at_level(data, 'swing_d1_v', DROP_LEVEL):.3f}",
-                         f"{at_level(data, 'swing_rfout_v', DROP_LEVEL):.3f}"])
+                         f"{at_level(data, 'swing_rfout_v', DROP_LEVEL):.3f}",
+                         f"{at_level(data, 'd2_peak_v', DROP_LEVEL):.3f}",
+                         f"{at_level(data, 'vds_m2_min_v', DROP_LEVEL):.3f}"])
     return "\n".join(table_lines(title, body)) + "\n"
+
+
+# ---------------------------------------------------------------- coil tolerance
+
+# label, format and the coils bench's figure in each mode
+COIL_FIGURES = [
+    ("worst S11, 2.40 to 2.48 GHz (dB)",  "{:.2f}",  "s11_coils_db",         "s11_coils_low_db"),
+    ("its combination",                   "{:04.0f}", "s11_coils_combo",     "s11_coils_low_combo"),
+    ("worst NF at 2.44 GHz (dB)",         "{:.2f}",  "nf_coils_db",          "nf_coils_low_db"),
+    ("its combination",                   "{:04.0f}", "nf_coils_combo",      "nf_coils_low_combo"),
+    ("least gain in the band (dB)",       "{:.2f}",  "gain_coils_min_db",    "gain_coils_low_min_db"),
+    ("its combination",                   "{:04.0f}", "gain_coils_min_combo", "gain_coils_low_min_combo"),
+    ("largest gain in the band (dB)",     "{:.2f}",  "gain_coils_max_db",    "gain_coils_low_max_db"),
+    ("tilt, nominal coils (dB)",          "{:+.2f}", "tilt_db",              "tilt_low_db"),
+    ("centre reactance, nominal (ohm)",   "{:+.1f}", "x_centre_ohm",         "x_centre_low_ohm"),
+    ("centre resistance, nominal (ohm)",  "{:.1f}",  "r_centre_ohm",         "r_centre_low_ohm"),
+]
+REACTANCE = [high for _, _, high, _ in COIL_FIGURES].index("x_centre_ohm")
+
+
+def coil_figure(figures, index, mode, corner):
+    _, _, high, low = COIL_FIGURES[index]
+    return figures.get(f"coils.{high if mode == 'high' else low}", corner)
+
+
+def coils_table(title, figures, corners):
+    """Worst S11, NF and gain over the 16 coil combinations, both modes at every corner."""
+    body = [["Quantity", "Mode", *corners]]
+    for mode in MODES:
+        for index, (label, form, _, _) in enumerate(COIL_FIGURES):
+            cells = []
+            for corner in corners:
+                value = coil_figure(figures, index, mode, corner)
+                cells.append(value if isinstance(value, str) else form.format(value))
+            body.append([label, mode, *cells])
+    return "\n".join(table_lines(title, body)) + "\n"
+
+
+def coil_spreads(figures, corners):
+    """Spread of the centre reactance and of the gain over corners, modes and combinations."""
+    reactances, gains = [], []
+    for corner in corners:
+        for mode in MODES:
+            value = coil_figure(figures, REACTANCE, mode, corner)
+            if isinstance(value, str):
+                raise DatasheetError(f"coils bench at {corner}: no centre reactance in {mode} gain")
+            reactances.append(value)
+        for name in ("gain_coils_min_db", "gain_coils_max_db"):
+            value = figures.get(f"coils.{name}", corner)
+            if isinstance(value, str):
+                raise DatasheetError(f"coils bench at {corner}: no {name}")
+            gains.append(value)
+    return max(reactances) - min(reactances), min(gains), max(gains)
 
 
 # ---------------------------------------------------------------- noise shares

@@ -8,10 +8,10 @@
 
 * ------------------------------------------------------------- coils
 * Global, so that the interstage bench builds the same top around lna_core.
-.param coil_lg = 12.0n         $ tunes out Cgs1 with Ls at 2.44 GHz, no Cex
-.param coil_ls = 1.1n          $ Re(Zin) of 50 ohm with Lm and the pi in place
-.param coil_lm = 7n            $ pi resonance 2.54 to 2.72 GHz extracted, least NF at ss_hot with Cd1 and Cs2
-.param coil_ld = 4n            $ resonates the d2 node with Ct at 2.44 GHz
+.param coil_lg = 11.0n         $ tunes out Cgs1 and Cex with Ls, centres the input reactance over corners and modes
+.param coil_ls = 1.95n         $ Re(Zin) of 50 ohm with Cex, Lm and the pi in place
+.param coil_lm = 7n            $ pi resonance 2.48 to 2.64 GHz extracted, least NF at ss_hot with Cd1 and Cs2
+.param coil_ld = 4.8n          $ with Ct, the least gain at least 17 dB over the coil tolerance at every corner
 
 .subckt gazlna rfin rfout iref en hg vdd vss
 xlg   rfin lg  coil l={coil_lg}

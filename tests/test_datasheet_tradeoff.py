@@ -25,6 +25,7 @@ MERIT_CONFIG   = CASES / "datasheet_merit.toml"
 MERIT_VALUES   = CASES / "datasheet_merit_values.csv"
 TRADEOFF       = CASES / "datasheet_tradeoff.csv"
 SECOND_RELEASE = REPO / "doc" / "data" / "tradeoff_second_release.csv"
+THIRD_RELEASE  = REPO / "doc" / "data" / "tradeoff_third_release.csv"
 
 
 def merit(run, config=MERIT_CONFIG, text=None):
@@ -96,6 +97,14 @@ def test_second_release_points_in_order_of_power():
     assert data["iref_ua"][[0, -1]] == pytest.approx([5.0, 20.0])
     assert data["power_mw"][data["nominal"]] == pytest.approx([2.37251])
     assert data["gain_db"][data["nominal"]] == pytest.approx([22.0105])
+
+
+def test_third_release_points_in_order_of_power():
+    data = curves.read_tradeoff(THIRD_RELEASE)
+    assert data["power_mw"].size == 9
+    assert np.all(np.diff(data["power_mw"]) > 0)
+    assert data["power_mw"][data["nominal"]] == pytest.approx([1.0525])
+    assert data["nf_db"][data["nominal"]] == pytest.approx([2.87555])
 
 
 def test_points_listed_out_of_order_are_sorted(tmp_path):

@@ -160,7 +160,7 @@ The core is 430.4 um by 121.0 um (52074 um2), without the coils, against 56385 u
 | M3.f | space beside Metal3 wider than 10 um over 10 um | no line wide enough | at least 0.6 um |
 | M4.e | space beside Metal4 wider than 0.39 um over 1 um | 0.40 um | at least 0.24 um |
 | M4.f | space beside Metal4 wider than 10 um over 10 um | no line wide enough | at least 0.6 um |
-| M5.e | space beside Metal5 wider than 0.39 um over 1 um | 1.40 um | at least 0.24 um |
+| M5.e | space beside Metal5 wider than 0.39 um over 1 um | 0.80 um | at least 0.24 um |
 | M5.f | space beside Metal5 wider than 10 um over 10 um | nothing within 2 um | at least 0.6 um |
 | TM2.bR | space beside TopMetal2 wider than 5 um over 50 um | no shapes on the layer | at least 5 um |
 
