@@ -9,6 +9,7 @@ PY     := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OPENBLAS_NUM_THREADS := 1
 
+comma      := ,
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES    := ac sp tran iip3 interstage model compression mode
 SCHEMATICS := $(wildcard xschem/*.sch)
@@ -70,7 +71,7 @@ extract: layout
 	$(PY) layout/coupling.py build/extracted/lna_core_pcells.spice
 
 # ---------------------------------------------------------------- own checks
-.PHONY: rules crossings headroom en-cycle tradeoff esd
+.PHONY: rules crossings headroom en-cycle tradeoff esd safe-input
 
 CROSSINGS_OUT ?= build/crossings
 
@@ -104,6 +105,17 @@ tradeoff: extract
 esd: setup
 	signoff sim benches/crossings.toml esd --schematic --corner tt --samples 0 --out build/esd
 	@cat build/esd/spec/table.md
+
+# The largest safe tone of each mode from the kit's limits, on the
+# extraction, one ngspice run a corner; about a minute a level.
+SAFE_CORNERS := tt,ff_cold,ss_high_cold
+
+safe-input: extract
+	signoff sim benches/crossings.toml safe_input --corner $(SAFE_CORNERS) --samples 0 -j 3 --out build/safe_input
+	@for corner in $(subst $(comma), ,$(SAFE_CORNERS)); do \
+	    cat build/safe_input/spec/safe_input/$$corner/safe_input.txt || exit 1; \
+	done
+	@cat build/safe_input/spec/table.md
 
 clean:
 	rm -rf build
