@@ -9,16 +9,18 @@ gazlna datasheet
 
 gazlna is a low-noise amplifier hard block for the 2.40 to 2.48 GHz band
 of an IEEE 802.15.4 receiver. It is an inductively degenerated cascode of
-thin-oxide NMOS (sg13_lv_nmos with rfmode = 1) that draws 0.877 mA from
-1.2 V (1.05 mW, extracted, section 9) and drives the sources of a passive mixer's
+thin-oxide NMOS (sg13_lv_nmos with rfmode = 1) that draws 0.863 mA from
+1.2 V (1.04 mW, extracted, section 9) and drives the sources of a passive mixer's
 four switches through a coupling capacitor. A series inductor Lm between
 the drain of the input device and the source of the cascode forms a pi
 with two cap_cmim capacitors and resonates just above the band, so the
 cascode adds little noise. The bias is a replica of the input device at
 1/9.6 and of the cascode at 1/12, fed by a reference mirror and held off
 by the enable pin, which is made of transistors. This third edition
-describes the low-current release. Its figure of merit, gain in dB over
-(NF in dB less 1) times power in mW, is 10.6 at tt on the extraction,
+describes the low-current release with the match over coil tolerance,
+the tank and the safe input of the fourth release. Its figure of merit,
+gain in dB over (NF in dB less 1) times power in mW, is 10.75 at tt on
+the extraction,
 against 6.6 for the optimized LNA of the reference paper (section 4). The
 kit's 2 kV ESD diodes sit at rfin (section 15).
 
@@ -29,7 +31,7 @@ five steering units, whose drains are on vdd, take their place in low
 gain. The width that conducts at s2, the current of M1 and the input
 match therefore stay nearly the same in both modes, while the share of the
 signal current that reaches the tank falls to that of the main unit. The
-step is 14.5 to 15.1 dB on the extraction (section 10).
+step is 13.9 to 14.6 dB on the extraction (section 10).
 
 The four coils are lumped models with Q = 10 at 2.44 GHz and lie outside
 the drawn core (lna_core). Every other part is a device of the kit:
@@ -82,7 +84,7 @@ right edges, with iref, en, hg, vdd and vss in Metal4 on its left edge.
    * - hg
      - input
      - gain select, CMOS level. vdd selects high gain and vss low gain
-       (14.5 to 15.1 dB less on the extraction). hg has no pull-up or
+       (13.9 to 14.6 dB less on the extraction). hg has no pull-up or
        pull-down of its own.
    * - vdd
      - supply
@@ -182,7 +184,7 @@ The figures of this datasheet hold under the conditions below.
      - ohm
    * - coils Lg, Ls, Lm, Ld (Q = 10 at 2.44 GHz)
      -
-     - 12.0, 1.1, 7, 4
+     - 11.0, 1.95, 7, 4.8
      -
      - nH
 
@@ -214,18 +216,20 @@ Two definitions of gain are used, and every gain figure of the tables
 names its own. The ac, tran, mode and en_cycle benches give the voltage
 gain from rfin to rfout, v(rfout)/v(rfin). The compression bench gives
 v(rfout) over the available source voltage, half the EMF, so it reads
-lower where Re(Zin) is below 50 ohm. In low gain at tt on the extraction,
-where Re(Zin) is 45.9 ohm, the ac bench gives 6.34 dB and the compression
-bench 6.05 dB at -30 dBm, and in high gain 20.84 and 20.98 dB.
+higher where Re(Zin) is above 50 ohm and lower where it is below. At tt on
+the extraction, where Re(Zin) is 54.7 ohm in high gain and 55.2 ohm in low
+gain, the ac bench gives 23.30 dB and the compression bench 23.81 dB at
+-30 dBm in high gain, and 9.40 and 9.84 dB in low gain.
 
 The figure of merit is set beside the reference paper's below, from the
 sign-off run. The trade-off bench (``make tradeoff``, on the extraction at
 tt) sweeps the reference current from 5 to 20 uA. The plot after the
 table shows noise figure and gain against supply power for the sizes of
-the second release and for this release, from the same bench. The second
-release reached a figure of merit of 5.7 at most, and this release reaches
-11.1 at 0.77 mW, where its noise figure at tt is 3.30 dB. The nominal
-10 uA gives 10.6 with 2.88 dB.
+the second and third releases and for this circuit, from the same bench.
+The second release reached a figure of merit of 5.7 at most and the third
+11.13 at 0.77 mW. This circuit reaches 11.21 at 0.757 mW (7.1 uA), where
+its noise figure at tt is 3.61 dB, and the nominal 10 uA gives 10.75 with
+3.09 dB.
 
 .. include:: datasheet_merit.rst
 
@@ -255,22 +259,35 @@ ones.
 
 .. image:: plots/nf_gain.png
 
+The coils are lumped models; in silicon each may lie 10 % off. The coils
+bench of the sign-off run sets Lg, Ls, Lm and Ld at 0.9 or 1.1 times their
+values in all 16 combinations, and the table "Coil tolerance on the
+extracted layout" of section 4 gives its figures in both modes at every
+corner. S11 from 2.40 to 2.48 GHz stays at -8.19 dB or below in high gain
+and -8.62 dB or below in low gain (rows s11_coils and s11_coils_low, at
+most -8 dB; the design target of -9 dB is met at ff_cold in both modes
+and in low gain at tt and ss_hot only). With nominal coils the high-gain
+gain tilts by -0.74 to 1.29 dB across the band, and over the combinations
+it spans 17.76 to 25.56 dB across the band and the corners. The worst
+noise figure over the combinations is 4.16 dB, at ss_hot.
+
 6 Noise
 =======
 
 The noise factor (F - 1) splits by contributor as below on the schematic,
 in both modes. On the extraction the groups take the flat names of the
 written-back netlist, and less than 1e-14 of F - 1 falls under other. At
-tt in high gain the extraction gives 0.40 for the match (Lg, Ls, Cin and
-the ESD pair), 0.038 for the gate resistance, 0.21 for M1, 0.087 for the
-cascode group, 0.050 for the high-gain units, 0.079 for the load, 0.041
-for the bias and 0.034 for lna_step with the bench's hg resistor, 0.94 in
-all. The design budget of this release is 3.0 dB at tt.
+tt in high gain the extraction gives 0.38 for the match (Lg, Ls, Cin, Cex
+and the ESD pair), 0.028 for the gate resistance, 0.19 for M1, 0.12 for
+the cascode group, 0.12 for the high-gain units, 0.096 for the load, 0.0027
+for the mixer fixture at rfout, 0.035 for the bias and 0.072 for lna_step
+with the bench's hg resistor, 1.04 in all. The design budget of the third
+release, 3.0 dB at tt, is missed by 0.09 dB (section 14).
 
 .. include:: datasheet_noise.rst
 
 With 100 fF more at rfin for the bond pad and its wiring, the noise
-figure at tt is 2.93 dB on the extraction (ac bench, nf_pad_db), 0.05 dB
+figure at tt is 3.14 dB on the extraction (ac bench, nf_pad_db), 0.05 dB
 above the block alone.
 
 7 Linearity
@@ -287,13 +304,14 @@ hold beyond that.
 
 .. image:: plots/two_tone.png
 
-On the extraction the bench gives an IIP3 of -2.66 dBm in high gain and
--7.85 dBm in low gain at tt, and the model -10.50 dBm in high gain. The
-model takes gm and gm3 of M1 from a DC sweep at its bias and leaves out
-the feedback of Ls, the terms above the third order and the output
-conductance. The bench's IM3 slope is 3.91 on the extraction, which shows
-terms above the third order at -27 dBm, and the 7.8 dB gap between the
-two was not traced.
+On the extraction the bench gives an IIP3 of -2.51 dBm in high gain and
+-6.98 dBm in low gain at tt, and the model -9.30 dBm in high gain and
+-8.71 dBm in low gain. The model takes gm and gm3 of M1 from a DC sweep at
+its bias and leaves out the feedback of Ls, the terms above the third
+order, the drain side and the output conductance. The bench's IM3 slope
+between -35 and -27 dBm is 2.22 on the extraction. The 6.8 dB gap in high
+gain was not traced in this release; the model is not used for the
+linearity records until it is.
 
 The compression bench steps one tone from -30 to -5 dBm in 2.5 dB levels
 in both modes. The plot below shows the gain and the least VDS of M1 at
@@ -305,9 +323,9 @@ each level on the extraction, and section 10.5 gives the figures.
 ===========
 
 Rollett K and abs(delta) from 0.1 to 10 GHz in high gain are shown below
-on the extraction. K is at least 5.99 and abs(delta) at most 0.986 at
-every corner in high gain, and K is at least 53.7 and abs(delta) at most
-0.986 in low gain, so the amplifier is unconditionally stable over that
+on the extraction. K is at least 7.81 and abs(delta) at most 0.985 at
+every corner in high gain, and K is at least 66.6 and abs(delta) at most
+0.985 in low gain, so the amplifier is unconditionally stable over that
 range in both modes.
 
 .. image:: plots/stability.png
@@ -316,11 +334,11 @@ range in both modes.
 ===========================
 
 The figures below are from the extracted sign-off run of section 14 (ac
-and tran benches, row idd_spread). At tt the block draws 0.877 mA
-(1.056 mW in the tran bench, 1.053 mW at the ac bench's operating point),
+and tran benches, row idd_spread). At tt the block draws 0.863 mA
+(1.039 mW in the tran bench, 1.036 mW at the ac bench's operating point),
 of which 110.7 uA is bias, and the supply power in low gain is the same
-within 0.03 %. Over 30 mismatch samples at tt the supply current spreads
-by 3.9 % (sigma over the mean). After en rises the supply current and vb2
+within 0.05 %. Over 30 mismatch samples at tt the supply current spreads
+by 3.8 % (sigma over the mean). After en rises the supply current and vb2
 settle within 0.38 us at tt in both modes and within 0.36 to 0.48 us at
 the other corners. With en low the block draws at most 0.010 uA with iref
 at the reference's supply, with hg driven or held at vdd/2 through
@@ -344,33 +362,33 @@ bench (both against v(rfin)), and Re(Zin) at 2.44 GHz in both modes.
      - Re(Zin) high / low, extracted (ohm)
      - Re(Zin) high / low, schematic (ohm)
    * - tt
-     - 14.51
-     - 15.13
-     - 50.8 / 45.9
-     - 54.7 / 47.9
+     - 13.90
+     - 14.97
+     - 54.7 / 55.2
+     - 66.3 / 61.5
    * - ss_cold
-     - 15.06
-     - 15.78
-     - 54.5 / 52.7
-     - 59.3 / 54.7
-   * - ss_hot
-     - 14.63
-     - 15.15
-     - 48.9 / 48.1
-     - 54.5 / 50.6
-   * - ff_cold
-     - 14.53
+     - 14.64
      - 15.19
-     - 51.0 / 44.3
-     - 53.4 / 45.5
+     - 54.1 / 60.2
+     - 64.8 / 67.4
+   * - ss_hot
+     - 14.35
+     - 14.68
+     - 49.0 / 55.2
+     - 59.0 / 62.7
+   * - ff_cold
+     - 13.90
+     - 15.16
+     - 61.8 / 55.1
+     - 70.4 / 60.5
 
 The cascode units are contacted at their strip ends, so only 31.6 fF of
 wiring remains between d2 and s2, most of it inside the kit's PCells, and
-the extraction loses 0.5 to 0.7 dB of step against the schematic
+the extraction loses 0.3 to 1.3 dB of step against the schematic
 (doc/design_notes.rst, section 8.6). The load at s2 differs between the
-modes, so Re(Zin) is 0.8 to 6.7 ohm lower in low gain on the extraction,
-over the 5 ohm target at tt and ff_cold. S11 is -14.1 dB or below in both
-modes at every corner.
+modes, so Re(Zin) of the two modes differs by 0.5 to 6.7 ohm on the
+extraction, over the 5 ohm target at ss_cold, ss_hot and ff_cold. S11
+with nominal coils is -14.5 dB or below in both modes at every corner.
 
 10.2 Noise in low gain
 ----------------------
@@ -378,10 +396,10 @@ modes at every corner.
 In high gain the high impedance at s2 hides the noise of the cascode. In
 low gain the main and steering units share M1's signal current, and their
 partition noise reaches the tank. On the extraction at tt the cascode
-group (mostly the main unit) gives 2.01 of F - 1 in low gain, the steering
-units 0.14, the high-gain units 0.03 and the load 2.70, against 0.087,
-0.0005, 0.050 and 0.079 in high gain. The low-gain noise figure is 7.14 to
-9.53 dB on the extraction and 7.42 to 9.69 dB on the schematic. A larger
+group (mostly the main unit) gives 3.09 of F - 1 in low gain, the steering
+units 0.15, the high-gain units 0.04 and the load 3.31, against 0.12,
+0.0006, 0.12 and 0.096 in high gain. The low-gain noise figure is 8.13 to
+10.53 dB on the extraction and 8.60 to 10.87 dB on the schematic. A larger
 step raises it by about 0.7 dB a dB, because the main unit's share of the
 width falls.
 
@@ -403,27 +421,27 @@ edges on the extraction.
    * - gain within 0.5 dB of its final value (us)
      - 0.010
      - 0.011
-     - 0.015
-     - 0.007
+     - 0.014
+     - 0.008
    * - largest move of vb2 (%)
      - 8.7
-     - 8.1
+     - 8.0
      - 7.7
      - 10.0
    * - largest move of s2 (%)
-     - 20.8
-     - 23.8
-     - 21.4
-     - 22.5
+     - 21.5
+     - 23.1
+     - 21.2
+     - 22.7
    * - supply-current overshoot (%)
      - 33.9
      - 28.8
-     - 24.4
-     - 49.0
+     - 24.1
+     - 50.7
 
 The pull-downs of lna_step are weak (about 10 uA), so the outgoing group
 keeps conducting until the incoming one takes over (doc/design_notes.rst,
-section 1.21). s2 still moves by 21 to 24 % at an edge, while the gain
+section 1.21). s2 still moves by 21 to 23 % at an edge, while the gain
 settles within 15 ns.
 
 10.4 hg while en is low
@@ -436,16 +454,18 @@ bench holds hg at vdd/2 through 1 Gohm with en low, where the block draws
 en_cycle bench (``make en-cycle``, outside CI) starts in high gain, takes
 en low at 50 ns, takes hg low at 150 ns and en high again at 250 ns. On the
 extraction the block wakes in low gain. The step from before en fell to
-after en rose is 15.1 dB at tt and 15.4 dB at ss_hot. The gain settles
-within 0.5 dB 0.23 us after en rises at tt and 0.27 us at ss_hot, and
-while en is low the block draws 0.093 uA at tt and 0.106 uA at ss_hot.
+after en rose is 14.55 dB at tt and 14.74 dB at ss_hot. The gain settles
+within 0.5 dB 0.25 us after en rises at tt and 0.28 us at ss_hot, and
+while en is low the block draws 0.099 uA at tt and 0.117 uA at ss_hot.
 
 10.5 Compression
 ----------------
 
-The low-gain mode cuts the swing that reaches the mixer and the baseband.
-It does not protect the amplifier's own input and does not raise its
-compression point or IIP3, because steering leaves M1 and d1 as they are.
+The low-gain mode cuts the swing that reaches the mixer and the baseband
+and at d2. Steering leaves M1 and d1 as they are, so it does not raise the
+IIP3 (section 7). Its input 1 dB point lies 1.4 to 2.2 dB above the
+high-gain one; at -15 dBm at tt the least VDS of the M2 units is 0.14 V
+in high gain against 0.56 V in low gain.
 The input 1 dB compression point on the extraction is given below, against
 the available source power, with the gain drop at -20 dBm (against the
 available source voltage) and the tables of section 4.
@@ -459,29 +479,45 @@ available source voltage) and the tables of section 4.
      - ss_hot
      - ff_cold
    * - input 1 dB point, high gain (dBm)
-     - -13.9
-     - -15.8
-     - -14.8
-     - -13.0
-   * - input 1 dB point, low gain (dBm)
-     - -14.2
+     - -14.7
      - -16.3
      - -15.5
-     - -12.7
+     - -13.8
+   * - input 1 dB point, low gain (dBm)
+     - -12.6
+     - -14.9
+     - -14.1
+     - -11.6
    * - gain drop at -20 dBm, high / low gain (dB)
-     - 0.00 / 0.00
-     - 0.04 / 0.11
-     - -0.05 / 0.05
-     - 0.14 / 0.02
+     - 0.07 / 0.19
+     - 0.06 / 0.21
+     - 0.05 / 0.16
+     - 0.09 / 0.28
    * - peak swing at rfout at -20 dBm, low gain (V)
-     - 0.066
-     - 0.075
-     - 0.071
-     - 0.061
+     - 0.098
+     - 0.093
+     - 0.087
+     - 0.090
+   * - peak V(d2) up to -20 dBm, high / low gain (V)
+     - 1.69 / 1.30
+     - 1.56 / 1.17
+     - 1.51 / 1.17
+     - 1.81 / 1.41
+   * - least VDS of the M2 units up to -20 dBm, high / low gain (V)
+     - 0.39 / 0.68
+     - 0.33 / 0.63
+     - 0.36 / 0.62
+     - 0.47 / 0.73
+
+The peak of V(d2) is the VDB of the main and high-gain units, whose bulk
+is on vss; it passes the kit's 1.6 V below -20 dBm in high gain at tt and
+ff_cold while the gain has hardly dropped, so the compression point does
+not show that limit. Section 15.1 gives the largest safe input of each
+mode.
 
 .. image:: plots/compression.png
 
-The IIP3 in low gain is -7.85 dBm at tt against -2.66 dBm in high gain
+The IIP3 in low gain is -6.98 dBm at tt against -2.51 dBm in high gain
 (section 7).
 
 11 Interstage inductor
@@ -489,7 +525,8 @@ The IIP3 in low gain is -7.85 dBm at tt against -2.66 dBm in high gain
 
 The table below compares the chosen pi with a plain cascode (no Lm, Cd1
 or Cs2, Lg and Ls matched again), from scripts/lm_sweep.py on the
-schematic with the estimated wire loads, in high gain. The ablation with
+schematic with the estimated wire loads, in high gain, in the working tree
+on this circuit. The ablation with
 Lm shorted and the pi capacitors in place found no match for Zin = 50 ohm
 within the script's 12 Newton steps on this release's sizes, so it has no
 row (doc/design_notes.rst, section 1.34).
@@ -503,19 +540,19 @@ row (doc/design_notes.rst, section 1.34).
      - NF at ss_hot (dB)
      - gain at ss_hot (dB)
    * - chosen pi, Lm = 7 nH
-     - 3.097
-     - 20.06
-     - 3.652
-     - 20.84
+     - 3.088
+     - 23.62
+     - 3.636
+     - 23.98
    * - plain cascode
-     - 3.428
-     - 20.59
-     - 4.056
-     - 21.35
+     - 3.209
+     - 24.61
+     - 3.809
+     - 23.16
 
-Against the plain cascode the resonant Lm gains 0.33 dB of noise figure
-at tt and 0.40 dB at ss_hot at 0.8 mA, where the cascode's noise weighs
-more than at the second release's current.
+Against the plain cascode the resonant Lm gains 0.12 dB of noise figure
+at tt and 0.17 dB at ss_hot at 0.8 mA, against 0.33 and 0.40 dB on the
+third release's circuit, whose match had no Cex.
 
 12 Layout
 =========
@@ -542,16 +579,16 @@ come from its own ``.sp`` run at the same corner, cut from the same
 netlist as the whole amplifier, so the model and the transistors are
 compared on one view. It runs every block once in each mode, with hg held
 as in the whole amplifier that it is compared with. Its noise figure
-agrees with the whole amplifier's within 0.0032 dB from 2.3 to
-2.6 GHz in high gain and within 0.0094 dB in low gain at every
+agrees with the whole amplifier's within 0.0037 dB from 2.3 to
+2.6 GHz in high gain and within 0.0080 dB in low gain at every
 corner on the extraction, against the 0.5 dB of the rows model_nf and
 model_nf_low. It gives IIP3 from a DC sweep of M1 and the voltage gain of
-the input match, and it draws the two-tone curves of section 7. In low
-gain at tt it gives -10.48 dBm against -7.85 dBm from the iip3 bench,
-2.6 dB below it, where in high gain it lies 7.8 dB below (-10.50 against
--2.66 dBm). The model holds only M1's cubic term, which the step leaves as
-it is, so its IIP3 hardly moves with the mode, while the bench's falls by
-5.2 dB in low gain. The cause of either gap was not traced. The model tables of
+the input match, and it draws the two-tone curves of section 7. At tt it
+gives -9.30 dBm in high gain and -8.71 dBm in low gain, against -2.51 and
+-6.98 dBm from the iip3 bench. The model holds only M1's cubic term, which
+the step leaves as it is, so its IIP3 hardly moves with the mode, while
+the bench's falls by 4.5 dB in low gain. The cause of either gap was not
+traced in this release. The model tables of
 section 4 give its figures in both modes. doc/design_notes.rst (section 7)
 gives its equations and what each leaves out.
 
@@ -570,39 +607,49 @@ The figures of this datasheet come from the runs below.
    * - view
      - run
    * - extracted
-     - ``signoff run signoff/gazlna.toml`` in ``.ci/run`` on a clean clone
-       of commit 311e6d6, verdict SIGNOFF PASS
+     - ``signoff run signoff/gazlna.toml`` in ``make signoff`` in the
+       working tree on the circuit of commit fcfdca9, verdict SIGNOFF PASS
    * - schematic
      - ``signoff sim signoff/gazlna.toml --schematic`` in ``make datasheet``
-       in the same clone, after that run
+       in the same tree, after that run
    * - model
      - the model bench in both runs
    * - layout
-     - ``signoff run signoff/lna_core.toml`` in the same ``.ci/run``,
+     - ``signoff run signoff/lna_core.toml`` in the same ``make signoff``,
        verdict SIGNOFF PASS
    * - trade-off
-     - ``make tradeoff`` in the same clone, on the extraction
+     - ``make tradeoff`` in the same tree, on the extraction
    * - Touchstone, LEF, symbols
      - ``make views``, ``make layout`` and ``make symbols`` in the same
-       ``.ci/run``
-   * - en_cycle, esd, crossings, interstage sweep
-     - ``make en-cycle``, ``make esd``, ``make crossings`` and
-       scripts/lm_sweep.py on the same circuit, in the working tree
+       tree
+   * - safe input, en_cycle, crossings
+     - ``make safe-input``, ``make en-cycle`` and ``make crossings`` on the
+       same circuit, in the same tree
+   * - interstage sweep
+     - ``make lm-sweep`` and scripts/lm_sweep.py --corner ss_hot on the
+       same circuit, in the same tree
+   * - esd
+     - ``make esd`` on the third release's circuit (Lg 12.0 nH, Ls 1.1 nH,
+       Ld 4 nH, no Cex), not run again
 
 Planted faults show that the sign-off catches slips. F1 returns Ls to vdd
-and fails s11 at every corner. F2 writes Lg as 120 nH and fails nf at
+and fails s11 at every corner. F2 writes Lg as 110 nH and fails nf at
 every corner. F4 ties the core's hg to en, so the block never leaves high
 gain, and fails the step row on the ac bench. F3 draws two Metal4 tracks
 0.2 um apart, which the kit's DRC deck and layout/rules.py both catch.
 
 signoff/pending lists what is not met. No row of the specification and no
 own row is missed. The kit's DRC deck does not flag the wide-line space
-rules, so layout/rules.py stands in for it. Four design targets are
-missed: abs(delta) from 1 to 10 GHz (0.952 to 0.954 in high gain against
-0.9, with the row's limit of 1 holding), the step at ss_cold (15.06 dB
-against 13 to 15 dB), the gap of Re(Zin) between the modes (6.70 ohm at
-ff_cold and 4.85 ohm at tt against 5 ohm) and S11 with Lg 10 % off
-(-9.35 dB at ss_hot against -12 dB).
+rules, so layout/rules.py stands in for it, and the own row gain_lv_lower
+stands in for signoff's statistic on the minimum row gain_lv. Six design
+targets are missed: the noise figure at tt (3.09 dB against 3.0 dB), S11
+over the coil combinations (-8.19 dB at worst
+against -9 dB, with the rows' -8 dB holding), the spread of the input
+loop's centre reactance (19.1 ohm against 8 ohm), the gain's tilt across
+the band (1.29 dB at ff_cold against 1 dB), abs(delta) from 1 to 10 GHz
+(0.960 at most in high gain against 0.9, with the row's limit of 1
+holding) and the gap of Re(Zin) between the modes (6.69 ohm at ff_cold
+against 5 ohm).
 
 15 Strong input and ESD
 =======================
@@ -616,8 +663,10 @@ and its wiring, S11 is -20.1 dB and the noise figure 2.93 dB at tt on the
 extraction.
 
 The diodes do not clamp a strong in-band signal. ``make esd`` (schematic,
-tt, high gain) drives +5 and +10 dBm available at 2.44 GHz for 100 ns and
-gives the peaks below over the last 20 ns.
+tt, high gain, run on the third release, whose input had Lg 12.0 nH and no
+Cex; not run again on this circuit, since it takes about 30 minutes)
+drives +5 and +10 dBm available at 2.44 GHz for 100 ns and gives the peaks
+below over the last 20 ns.
 
 .. list-table::
    :header-rows: 1
@@ -635,13 +684,56 @@ gives the peaks below over the last 20 ns.
      - 3.90
      - 0.65 / 9.83
 
-M1's gate swings about 1.8 times the EMF's amplitude about its 0.47 V
-bias, because the input network resonates. No voltage rating of the
-thin-oxide device could be read from the kit's documents on this machine,
-so the largest safe input is given against the 1.32 V top of the supply
-range: the peak VGS of M1 stays within it up to about -3 dBm available,
-estimated from the +5 dBm run by the linear gate swing, not simulated at
-that level.
+15.1 Safe input
+---------------
+
+The kit's parameter file for the thin-oxide MOS (sg13g2_moslv_parm.lib in
+the kit's ngspice models) sets VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX
+and VSB_MAX of sg13_lv_nmos to 1.6 V. ngspice prints no safe-operating-area
+warning for these devices, so ``make safe-input`` measures the peaks from
+the waveforms: one tone at 2.44 GHz from 50 ohm into the whole amplifier
+with the mixer load, on the extraction, with the level bisected from -40
+to +6 dBm available until the safe and the first failing level lie 1 dB
+apart, in each mode. Every terminal pair of M1 and of the main, high-gain
+and steering units of M2 is held to the limit that the script reads from
+that file. The table below gives the run in the working tree on this
+circuit, at tt, ff_cold and the slow process at the top of the supply and
+the cold end (1.32 V, -20 C), where the gain is highest at the highest
+supply. The whole target took 451 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest safe input, high gain
+     - first failure above it
+     - largest safe input, low gain
+     - first failure above it
+   * - tt
+     - -22 dBm
+     - -21 dBm, VDB of M2's main unit 1.641 V
+     - -3 dBm
+     - -2 dBm, VGD of M1 1.638 V
+   * - ff_cold
+     - -25 dBm
+     - -24 dBm, VDB of M2's main unit 1.623 V
+     - -8 dBm
+     - -7 dBm, VDB of M2's main unit 1.611 V
+   * - ss, 1.32 V, -20 C
+     - -26 dBm
+     - -25 dBm, VDB of M2's main unit 1.606 V
+     - -6 dBm
+     - -5 dBm undecided, VDB of M2's main unit 1.5997 V within the run's
+       0.0032 V of uncertainty
+
+In high gain d2, which sits at vdd through Ld and swings above it, sets
+the limit: the main and high-gain units have their bulk on vss, so their
+VDB is V(d2). Above -26 dBm available the low-gain mode must be selected.
+In low gain the block is safe up to -8 dBm at all three corners; at tt the
+limit moves to M1's gate-drain pair at -2 dBm. The ESD diodes at rfin do
+not limit these swings, and the diode to vdd protects against a discharge
+only through the pad ring's supply clamp, which the integrator must
+provide. gazlna claims no ESD rating of its own.
 
 16 Views
 ========
@@ -696,8 +788,9 @@ view is edited by hand except the sources and the symbols.
        ss_cold, ss_hot and ff_cold
      - ``make views``
      - tests/test_views.py: the noise figure at 50 ohm from each file's
-       noise parameters within 0.05 dB of the ac bench's nf at the same
-       corner and mode
+       noise parameters within 0.01 dB of the ac bench's noise figure of
+       gazlna alone (nf_block_db, the mixer fixture's share of F - 1 left
+       out) at the same corner and mode
    * - model
      - gazlna/model.py and gazlna/model_bench.py
      - the model bench of ``signoff run signoff/gazlna.toml``
@@ -751,9 +844,12 @@ kept in the repository.
 
 .. include:: datasheet_views.rst
 
-The noise figure at 50 ohm from the files lies 0.0025 to 0.0054 dB below
-the ac bench's nf in high gain and 0.029 to 0.045 dB below in low gain,
+The noise figure at 50 ohm from the files lies 0.004 to 0.008 dB below
+the ac bench's nf in high gain and 0.038 to 0.057 dB below in low gain,
 because the ac bench carries the mixer fixture's switches on rfout and the
 views do not. The switches' noise counts for more in low gain, where the
-block's own gain is lower.
+block's own gain is lower. With the fixture's share of F - 1 left out
+(nf_block_db and nf_block_low_db of the ac bench) the bench and the files
+agree within 0.0001 dB at every corner in both modes (doc/design_notes.rst,
+1.43).
 

@@ -359,7 +359,7 @@ table, and comment lines are skipped. A test now writes the compression
 table with the bench's own writer and reads it back.
 
 1.28 Layout script on the resized core
--------------------------------------
+--------------------------------------
 
 The first extraction of the resized core stopped twice in
 layout/lna_core.py. The script required Cex, which the new input leaves
@@ -474,30 +474,107 @@ have run a wire over the RF nodes on TopMetal1. layout/lef.py now adds one
 obstruction over the whole block on TopMetal2. Via layers carry no
 obstruction.
 
+1.38 Match narrow over coil tolerance
+-------------------------------------
+
+With every coil at 0.9 or 1.1 times its value, the third release's match
+reached -6.23 dB at ss_hot in high gain and -7.35 dB in low gain (coils
+bench on the extraction of commit a20b12b, section 9.1), past the row's
+-8 dB. The input loop has a Q near 2, its centre reactance at 2.44 GHz
+spread over 21.8 ohm across the corners and modes, and Lg, Ls and Lm all
+low moved it further at ss_hot. A 0.05 pF Cex from g1 to ls lowers the
+loop's Q, and Lg 11.0 nH with Ls 1.95 nH recentres it; the worst case
+is now -8.19 dB (ss_hot, high gain) and -8.62 dB (ss_cold, low gain)
+(section 9.2).
+
+1.39 Lm lowered moved the high-gain reactance
+---------------------------------------------
+
+Lowering Lm to 6.6 nH was tried to take Re(Zin)'s dependence on Lm down
+through the pi (candidate C, section 9.2). It moved the high-gain centre
+reactance to -13.4 ohm at tt, and the worst S11 over the coil
+combinations fell to -7.63 dB at tt and -7.50 dB at ss_hot, with an NF
+of 4.42 dB over the combinations at ss_hot against the 4.3 dB target.
+Lm stays at 7 nH.
+
+1.40 Tank tuned into the band
+-----------------------------
+
+Ld 5.2 nH, the value that makes the gain flat across the band, pulled
+Re(Zin) down to about 38 ohm through Cgd1 and the cascode and put the
+interstage resonance at 2.44 GHz at ss_cold, below the interstage row's
+2.45 GHz. The tank stays detuned above the band, with Ld 4.8 nH and
+Rdeq 2.0 kohm (section 9.3).
+
+1.41 Cex of 0.1 pF
+------------------
+
+A 0.1 pF Cex brought the worst S11 over the coil combinations to
+-9.71 dB, past the -9 dB target, but the figure of merit fell to about 8
+at tt, below the target of 10, because the larger input capacitance cuts
+the gain and raises the noise figure. Cex is 0.05 pF (section 9.2).
+
+1.42 Safe-input run stopped at +6 dBm
+-------------------------------------
+
+The first ``make safe-input`` stopped at its first level, +6 dBm in high
+gain, at every corner: ngspice gave "timestep too small" at Lg's inner
+node at 4.19 ns (tt), while the ESD pair and M1's gate junctions swing
+hard. With reltol = 1e-4 the run finished in 311 s; with the largest step
+cut from 5 ps to 1 ps it finished in 48 s, so gazlna/safe_input.py now
+steps at 1 ps at every level.
+
+1.43 Touchstone check against the bench with the mixer
+------------------------------------------------------
+
+tests/test_views.py held the noise figure at 50 ohm of each Touchstone
+view, gazlna alone, to the ac bench's nf within 0.05 dB, while the ac bench
+carries the mixer fixture at rfout. On the fourth-release circuit the low-
+gain views lay 0.052 dB (ss_cold) and 0.057 dB (ss_hot) below the bench
+and the check failed. The gap is the fixture's own noise: with the
+fixture's share of F - 1 taken out, the bench's figure agreed with the
+view within 0.0001 dB at every corner in both modes (computed from the
+ac bench's noise raw files of the sign-off run of section 9). The ac bench
+now groups the fixture as mixer, apart from the load, and prints
+nf_block_db and nf_block_low_db, the noise figure of gazlna alone, and the
+test holds the views to those within 0.01 dB.
+
 2 Budget misses
 ===============
 
 The following targets of the design budget are missed and are listed in
 signoff/pending. No limit of the specification and no own row is missed.
-The figures are from the sign-off run (extracted, one device a PCell)
-named in section 8 unless named otherwise.
+The figures are from the sign-off run named in section 9 (``make
+signoff`` on the extraction, one device a PCell) unless named otherwise.
 
-- abs(delta) from 1 to 10 GHz is 0.952 to 0.954 in high gain and 0.963 to
-  0.966 in low gain at the four corners, and 0.947 to 0.957 at the
-  crossings (section 8.9), against 0.9. It is largest at 10 GHz, where the
-  output is almost a pure reactance. The row's limit of 1 holds.
-- The gain step is 14.51 to 15.06 dB at the four corners, so 0.06 dB over
-  the 13 to 15 dB target at ss_cold, and 13.66 to 15.46 dB at the
-  crossings. One unit fewer in each group gives 13.11 dB at tt and
-  13.21 dB at ss_hot (section 8.5), which leaves the slow corners and the
-  crossings with Lm low near 13 dB, so the count stays. The row's 12 to
-  18 dB holds.
-- S11 with Lg 10 % off reaches -9.35 dB at ss_hot in high gain (Lg low)
-  and -10.4 dB at tt in low gain (Lg high), against -12 dB in both modes
-  (section 8.3). The row's -8 dB holds.
-- Re(Zin) of the two modes differs by 4.85 ohm at tt and 6.70 ohm at
-  ff_cold, against 5 ohm. Three attempts are recorded in section 8.6.
-  S11 stays at -14.1 dB or below in both modes at every corner.
+- S11 over the 16 coil combinations reaches -8.33 dB at tt, -8.69 dB at
+  ss_cold and -8.19 dB at ss_hot in high gain and -8.62 dB at ss_cold in
+  low gain, against the -9 dB target (section 9.6 of the architecture).
+  The recorded attempts of section 9.2 gave -8.26 dB at tt (A),
+  -8.15 dB at tt (B), -7.50 dB at ss_hot (C), -8.26 dB at tt (E) and
+  -9.71 dB with a 0.1 pF Cex, which met the target at a figure of merit
+  near 8, below its target of 10. The rows s11_coils and s11_coils_low
+  (-8 dB) hold.
+- The centre reactance of the input loop at 2.44 GHz spreads over
+  19.1 ohm across the corners and modes (-8.94 ohm at tt in high gain to
+  +10.13 ohm at ss_cold in low gain), against 8 ohm; the third release
+  spread over 21.8 ohm.
+- The gain's tilt from 2.40 to 2.48 GHz with nominal coils is 1.10 dB at
+  tt and 1.29 dB at ff_cold in high gain, against 1 dB.
+- abs(delta) from 1 to 10 GHz is 0.958 to 0.960 in high gain and 0.970
+  to 0.972 in low gain at the four corners (read from the sp bench's raw
+  files of the sign-off run by scripts/crossings.py's largest_delta_in),
+  against 0.9. It is largest at 10 GHz, where the output is almost a pure
+  reactance. The row's limit of 1 holds.
+- The noise figure at tt in high gain is 3.09 dB against the third
+  release's 3.0 dB target (2.88 dB in that release). The Cex, Lg and Ls
+  that hold the match over the coil combinations and the new tank cost
+  it (section 9.2); the figure of merit rose from 10.56 to 10.75, and the
+  ss_hot targets hold (3.67 dB nominal, 3.83 dB mean plus 3 sigma).
+- Re(Zin) of the two modes differs by 6.09 ohm at ss_cold, 6.24 ohm at
+  ss_hot and 6.69 ohm at ff_cold (0.47 ohm at tt), against 5 ohm. Three
+  attempts are recorded in section 8.6. S11 with nominal coils stays at
+  -14.5 dB or below in both modes at every corner.
 
 The gain from rfin to d1 is 5.8 at tt on the extraction (ac bench,
 gain_d1). It is reported only, because the rows re_zin and k hold what its
@@ -1484,4 +1561,388 @@ Over 30 samples at ss_hot the gain is 21.11 dB (mean less 3 sigma) and
 the noise figure 3.57 dB (mean plus 3 sigma). ``make en-cycle`` (hg taken
 low while en is low) woke the block in low gain with a step of 15.14 dB
 at tt and 15.36 dB at ss_hot, drawing 0.093 and 0.106 uA while en was
+low.
+
+9 Fourth release: match over coil tolerance, tank and safe input
+================================================================
+
+The figures of this section come from ``make signoff`` in the working
+tree on the circuit of commit fcfdca9 (both configurations SIGNOFF PASS,
+lna_core simulated from its extraction written back as one device a
+PCell), unless a paragraph names another run. Combinations of the coils
+are written as four digits for Lg, Ls, Lm and Ld, 9 for 0.9 times the
+nominal value and 1 for 1.1 times; the coils bench reads the nominal
+values from the netlist with ``.csparam``.
+
+9.1 Coil tolerance of the third release
+---------------------------------------
+
+The coils bench (benches/coils.sp, gazlna/coils.py) was run first on the
+third-release circuit: ``signoff sim signoff/gazlna.toml coils --corner
+tt,ss_cold,ss_hot,ff_cold`` on the extraction of commit a20b12b, in a
+separate worktree. The worst S11 is taken over 2.40, 2.44 and 2.48 GHz
+and the 16 combinations, the noise figure and least gain over the
+combinations (high gain), and the centre reactance, Re(Zin) and tilt
+(gain at 2.48 GHz less that at 2.40 GHz) with nominal coils.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst S11, high gain (dB)
+     - worst S11, low gain (dB)
+     - centre X, high / low (ohm)
+     - Re(Zin), high / low (ohm)
+     - worst NF, high gain (dB)
+     - least gain, high gain (dB)
+     - tilt, high gain (dB)
+   * - tt
+     - -8.01 (9991)
+     - -8.13 (9999)
+     - -2.4 / 5.1
+     - 50.8 / 45.9
+     - 3.20
+     - 15.51 (1119)
+     - 0.89
+   * - ss_cold
+     - -8.68 (9991)
+     - -8.29 (1919)
+     - 1.9 / 12.0
+     - 54.5 / 52.7
+     - 2.72
+     - 16.09 (1119)
+     - 0.86
+   * - ss_hot
+     - -6.23 (9991)
+     - -7.35 (9999)
+     - -9.8 / 0.0
+     - 48.9 / 48.1
+     - 3.79
+     - 16.20 (1119)
+     - 1.43
+   * - ff_cold
+     - -8.59 (1919)
+     - -7.70 (1919)
+     - 6.7 / 11.2
+     - 51.0 / 44.3
+     - 2.68
+     - 14.71 (1119)
+     - 0.25
+
+s11_coils misses -8 dB at ss_hot, and s11_coils_low at tt, ss_hot and
+ff_cold. The centre reactance spreads over 21.8 ohm, from -9.8 ohm at
+ss_hot in high gain to +12.0 ohm at ss_cold in low gain, and the least
+gain lies below the 17 dB target at every corner, with Ld 10 % high
+(detuned further) and Lg, Ls and Lm high.
+
+9.2 Match candidates
+--------------------
+
+Each candidate was run through the coils bench on the extraction in the
+working tree, which prints the worst S11 over the combinations, the
+centre reactances and the NF at every corner it is run at. The figures
+recorded for each are given below; where a corner was not run or a figure
+not recorded, the table says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - change from the third release
+     - worst S11 over the combinations (dB)
+     - other figures
+   * - A
+     - Cex 0.05 pF from g1 to ls, Lg 11.0 nH (was 12.0), Ls 1.95 nH
+       (was 1.1), Ld 5.0 nH (was 4.0)
+     - -8.26, at tt
+     - figure of merit 10.75 at tt; least gain 16.65 to 16.77 dB at the
+       slow corners; interstage resonance 2.462 GHz at ss_cold
+   * - B
+     - A with Rdeq 2.0 kohm (was 1.6)
+     - -8.15 / -9.85 at tt, -8.25 / -10.16 at ss_hot (high / low)
+     - figure of merit 11.03 at tt; least gain 19.61 dB at tt; NF 3.66
+       nominal and 4.15 dB worst at ss_hot; tilt 1.26 dB at ff_cold
+   * - C
+     - A with Lm 6.6 nH (was 7)
+     - -7.63 at tt, -7.50 at ss_hot
+     - centre reactance -13.4 ohm at tt in high gain; worst NF 4.42 dB
+       at ss_hot
+   * - D (chosen)
+     - B with Ld 4.8 nH
+     - -8.33 / -9.77 at tt, -8.69 / -8.62 at ss_cold, -8.19 / -10.16 at
+       ss_hot, -9.13 / -9.20 at ff_cold
+     - section 9.3
+   * - E
+     - B with Cs2 24 (the pi's capacitor at s2 larger)
+     - -8.26 at tt
+     - centre reactance -11.3 ohm at tt in high gain; figure of merit
+       10.70 at tt
+   * - Cex 0.1 pF
+     - Cex 0.1 pF with Lg and Ls retuned
+     - -9.71
+     - figure of merit near 8 at tt (note 1.41)
+   * - Ld 5.2 nH
+     - the tank tuned to the band
+     - not recorded
+     - Re(Zin) near 38 ohm; interstage resonance 2.44 GHz at ss_cold
+       (note 1.40)
+
+The Cex of 0.05 pF lowers the loop's Q, so the same reactance error costs
+less return loss, and Lg and Ls recentre the loop with it in place. The
+chosen circuit's noise figure at tt is 3.09 dB against 2.88 dB for the
+third release (coils bench runs of sections 9.1 and 9.2). Lowering Lm (C) and
+enlarging the pi's capacitor at s2 (E) both moved the high-gain centre
+reactance away from the low-gain one, so the pi was left as it was. A
+0.1 pF Cex alone reached the -9 dB target, at a figure of merit near 8;
+with the figure of merit held at 10 or more, no candidate reached -9 dB,
+which agrees with the loop model of the architecture's section 9.1 (about
+-10 dB with a figure of merit near 9.3). D won over B, which had the
+higher figure of merit (11.03 against 10.75), because Ld 4.8 nH keeps the
+interstage resonance at 2.477 GHz at ss_cold against B's Ld 5.0 nH with
+2.462 GHz, nearer the row's 2.45 GHz, and keeps Re(Zin) at 49.0 ohm or
+more in high gain at every corner, with the least gain over the
+combinations still at 17.76 dB or more.
+
+The chosen circuit on the sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst S11, high gain (dB)
+     - worst S11, low gain (dB)
+     - centre X, high / low (ohm)
+     - Re(Zin), high / low (ohm)
+     - worst NF, high gain (dB)
+     - least gain, high gain (dB)
+     - tilt, high gain (dB)
+   * - tt
+     - -8.33 (9991)
+     - -9.77 (1919)
+     - -8.9 / 2.8
+     - 54.7 / 55.2
+     - 3.53
+     - 18.74 (9199)
+     - 1.10
+   * - ss_cold
+     - -8.69 (1911)
+     - -8.62 (1911)
+     - 1.3 / 10.1
+     - 54.1 / 60.2
+     - 3.02
+     - 17.90 (1111)
+     - -0.74
+   * - ss_hot
+     - -8.19 (9991)
+     - -10.16 (1119)
+     - -5.9 / 1.8
+     - 49.0 / 55.2
+     - 4.16
+     - 17.76 (1111)
+     - -0.28
+   * - ff_cold
+     - -9.13 (9191)
+     - -9.20 (1919)
+     - -5.0 / 4.9
+     - 61.8 / 55.1
+     - 2.98
+     - 17.92 (1119)
+     - 1.29
+
+s11_coils and s11_coils_low hold -8 dB at every corner; the -9 dB target
+is met at ff_cold in both modes and at tt and ss_hot in low gain only
+(section 2). The NF over the combinations at ss_hot is 4.16 dB, within
+the 4.3 dB target. The centre reactance spreads over 19.1 ohm against the
+8 ohm target (section 2).
+
+9.3 Tank and gain
+-----------------
+
+The tank stays detuned above the band, as the architecture's section 9.2
+allows: a detuned tank lowers the gain without adding noise, while a
+tuned one needs a smaller Rdeq and pulls Re(Zin) down (note 1.40). With
+Ld 4.8 nH, Ct 0.6 pF and Rdeq 2.0 kohm the gain with nominal coils is
+22.6 to 23.3 dB at 2.44 GHz at the four corners, the least gain over the
+combinations 17.76 dB (ss_hot), against 14.71 dB in the third release,
+and the tilt -0.74 to 1.29 dB. The tilt misses the 1 dB target at tt
+(1.10 dB) and ff_cold (1.29 dB); Ld 5.0 nH (B) gave 1.26 dB at
+ff_cold, and the flat gain of Ld 5.2 nH came with the costs of note
+1.40. The NF at ss_hot
+is 3.67 dB nominal and 4.16 dB at worst over the combinations.
+
+The figure of merit at tt is 10.75 (fom row, 1.036 mW operating point;
+the tran bench gives 1.039 mW), within the target of 10 and below the
+aim of 11. ``make tradeoff`` on the extraction in the working tree gives
+11.21 at 7.07 uA (0.757 mW, NF 3.61 dB) as its best and 10.75 at the
+nominal 10 uA, against 11.13 and 10.56 for the third release (commit
+a20b12b, doc/data/tradeoff_third_release.csv); the datasheet plots both.
+
+9.4 Compression and the swing at d2
+-----------------------------------
+
+The compression bench prints the peak of V(d2) and the least VDS of the
+M2 units at every level. Up to -20 dBm in high gain V(d2) peaks at 1.69 V
+at tt, 1.56 V at ss_cold, 1.51 V at ss_hot and 1.81 V at ff_cold, and the
+least VDS of M2 is 0.39, 0.33, 0.36 and 0.47 V; in low gain V(d2) peaks
+at 1.17 to 1.41 V. drop20 is 0.045 to 0.092 dB in high gain and 0.16 to
+0.28 dB in low gain, within the 0.5 dB target. The input 1 dB point is
+-16.3 to -13.8 dBm in high gain and -14.9 to -11.6 dBm in low gain. The
+gain drop is small where V(d2) already passes the kit's 1.6 V, so the
+compression point does not show d2's limit, and the safe input of
+section 9.5 is set by it.
+
+9.5 Statistic of gain_lv
+------------------------
+
+In the third release's sign-off run signoff printed 22.16 dB (ss_cold)
+and 21.91 dB (ss_hot) for gain_lv, the mean plus three sigma of its 30
+samples, while the mean less three sigma was 21.67 and 21.11 dB. In the
+sign-off run of this section signoff 1.6c printed two figures for each
+corner, 23.03 and 23.65 dB at ss_cold and 22.51 and 23.22 dB at ss_hot,
+and judged the row on the lower. The mean less three sigma computed here
+from the 30 samples' run logs (gain_db, sample standard deviation) is
+23.03 and 22.51 dB, the same. The own row gain_lv_lower (gain_neg_db,
+mean plus three sigma at most -9 dB) prints -23.03 and -22.51 dB. The
+pending row gain_lv_statistic stays, with what was seen in both runs.
+
+9.6 Safe input
+--------------
+
+``make safe-input`` (gazlna/safe_input.py) ran on the extraction in the
+working tree on the circuit of commit fcfdca9, at tt, ff_cold and the slow
+process at 1.32 V and -20 C (ss_high_cold), in 451 s of wall time for the
+whole target, three corners on three cores beside other runs (12 to 14
+levels a corner, 22 to 42 s a level). Each level drives one tone at
+2.44 GHz from 50 ohm with the mixer load, ramped over 5 ns, and takes the
+peaks of every terminal pair of M1 and of the main, high-gain and steering
+units of M2 over cycles 24 to 36; the limits (VGS_MAX to VSB_MAX of the
+sg13_lv_nmos card, 1.6 V each) are read from the kit's
+sg13g2_moslv_parm.lib under PDK_ROOT. The bisection runs +6 dBm first,
+then halves the range from -40 dBm until the safe and the failing level
+lie 1 dB apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - high gain: safe / first failing level
+     - pair that fails first, peak
+     - low gain: safe / first failing level
+     - pair that fails first, peak
+   * - tt
+     - -22 / -21 dBm
+     - VDB of M2's main unit, 1.641 V
+     - -3 / -2 dBm
+     - VGD of M1, 1.638 V
+   * - ff_cold
+     - -25 / -24 dBm
+     - VDB of M2's main unit, 1.623 V
+     - -8 / -7 dBm
+     - VDB of M2's main unit, 1.611 V
+   * - ss, 1.32 V, -20 C
+     - -26 / -25 dBm
+     - VDB of M2's main unit, 1.606 V
+     - -6 / -5 dBm (undecided)
+     - VDB of M2's main unit, 1.5997 V, within the run's 0.0032 V of
+       uncertainty
+
+At +6 dBm every corner fails first at VGD of M1 (3.37 V at tt in high
+gain). In high gain d2 sets the limit at every corner, as finding W8 of
+the review expected; the bulk of the main and high-gain units is on vss,
+so VDB is V(d2). Low gain must be selected above -26 dBm available, and
+it holds to -8 dBm at the three corners. The standard's largest input of
+-20 dBm, which finding W8 of the review names, therefore needs low gain
+at every corner. The first run
+of the target stopped at +6 dBm (note 1.42).
+
+9.7 Crossings of the fourth release
+-----------------------------------
+
+``make crossings`` printed the table below in the working tree on the
+circuit of commit fcfdca9, on the extraction, in both modes. abs(delta)
+from 0.1 to 10 GHz is 0.9802 to 0.9856 in both modes at every crossing.
+Every locked and own row holds; the misses are of the delta budget only.
+The step now lies within its 13 to 15 dB target at every crossing (13.33
+to 14.99 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain (dB)
+     - NF (dB)
+     - S11 (dB)
+     - abs(delta) 1 to 10 GHz
+     - step (dB)
+     - nf_low (dB)
+     - S11 low gain (dB)
+   * - ss_rhigh_cold
+     - 22.34
+     - 2.73
+     - -15.3
+     - 0.9567 (budget)
+     - 13.68
+     - 8.26
+     - -20.9
+   * - ss_rhigh_hot
+     - 21.50
+     - 3.74
+     - -12.4
+     - 0.9540 (budget)
+     - 13.33
+     - 9.89
+     - -15.0
+   * - ff_low_hot
+     - 22.94
+     - 3.55
+     - -15.7
+     - 0.9573 (budget)
+     - 13.75
+     - 10.04
+     - -20.9
+   * - ff_high_hot
+     - 23.34
+     - 3.48
+     - -16.5
+     - 0.9594 (budget)
+     - 13.90
+     - 9.86
+     - -19.0
+   * - tt_passives_bcs
+     - 21.80
+     - 3.20
+     - -15.3
+     - 0.9543 (budget)
+     - 13.68
+     - 9.15
+     - -20.2
+   * - tt_passives_wcs
+     - 23.83
+     - 3.02
+     - -20.4
+     - 0.9623 (budget)
+     - 14.58
+     - 9.46
+     - -15.6
+   * - ss_hot, Lm 7 nH less 10 %
+     - 22.40
+     - 3.91
+     - -12.8
+     - 0.9583 (budget)
+     - 13.36
+     - 10.40
+     - -17.2
+   * - ss_hot, Lm 7 nH plus 10 %
+     - 22.29
+     - 3.64
+     - -17.7
+     - 0.9583 (budget)
+     - 14.99
+     - 11.09
+     - -14.4
+
+Over 30 samples at ss_hot the gain is 22.51 dB (mean less 3 sigma) and
+the noise figure 3.83 dB (mean plus 3 sigma). ``make en-cycle`` (hg taken
+low while en is low) woke the block in low gain with a step of 14.55 dB
+at tt and 14.74 dB at ss_hot, drawing 0.099 and 0.117 uA while en was
 low.

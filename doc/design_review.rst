@@ -377,3 +377,83 @@ named in the README, unless a row says otherwise.
      - ``make esd`` (schematic transient at tt, +5 and +10 dBm, outside
        CI): peak VGS of M1 2.51 and 3.89 V, diode currents up to 9.8 mA
        (doc/design_notes.rst 8.8).
+   * - W1
+     - Every coil at 0.9 or 1.1 times its value, 16 combinations, on the
+       extraction of the third release: worst S11 from 2.40 to 2.48 GHz
+       -8.01 dB at tt and -6.23 dB at ss_hot in high gain, -7.35 dB at
+       ss_hot in low gain.
+     - can block s11 in silicon
+     - Cex 0.05 pF from g1 to ls, Lg 11.0 nH, Ls 1.95 nH; candidates A to
+       E recorded (doc/design_notes.rst 9.2).
+     - Own rows s11_coils and s11_coils_low at every corner on the
+       extraction (coils bench, benches/coils.sp and gazlna/coils.py,
+       coil values read with ``.csparam``): -8.19 dB at worst in high gain
+       and -8.62 dB in low gain; ``tests/test_coils.py`` on a stub deck.
+       The -9 dB target is missed (signoff/pending, budget_s11_coils).
+   * - W3
+     - The safe input was extrapolated from one run against the top of
+       the supply, where the kit's parameter file sets 1.6 V on every
+       terminal pair.
+     - misleads
+     - gazlna/safe_input.py reads the limits from the kit's
+       sg13g2_moslv_parm.lib under PDK_ROOT and brackets the largest safe
+       tone of each mode within 1 dB.
+     - ``make safe-input`` (extraction, tt, ff_cold and ss at 1.32 V and
+       -20 C, outside CI; doc/design_notes.rst 9.6);
+       ``tests/test_safe_input.py`` on a typed parameter file and stub
+       waveforms.
+   * - W4
+     - The gain rose by about 1.3 dB for every 0.2 nH of Ld and tilted
+       upward across the band at every corner.
+     - costs margin (gain spread)
+     - Tank chosen from the least gain over the coil combinations, the
+       tilt and the NF at ss_hot: Ld 4.8 nH, Rdeq 2.0 kohm, detuned above
+       the band (doc/design_notes.rst 9.3).
+     - Coils bench at every corner: least gain 17.76 dB or more (was
+       14.71 dB), tilt -0.74 to 1.29 dB; the 1 dB tilt target is missed
+       at tt and ff_cold (signoff/pending, budget_tilt).
+   * - W5
+     - README section 4 and the drc_wide_space reason did not follow
+       ``make rules``; ``make lm-sweep`` ended with an error when any
+       point found no match.
+     - misleads
+     - The figures follow the run; unmatched points are printed and the
+       target fails only where the chosen point or a file is missing.
+     - ``make rules`` in CI runs layout/rules_table.py against README
+       section 4 (``tests/test_rules_table.py``);
+       ``tests/test_lm_sweep.py``.
+   * - W7
+     - The centre reactance of the input loop spread from -10 to +6 ohm
+       over the corners and modes; a -10 dB target would cost the figure
+       of merit.
+     - budget conflict
+     - Target -9 dB with the rows at -8 dB; the spread is a budget line
+       of 8 ohm; figure of merit at least 10.
+     - Coils bench (x_centre_ohm, x_centre_low_ohm): 19.1 ohm of spread,
+       missed (signoff/pending, budget_x_spread); fom row 10.75 at tt.
+   * - W8
+     - d2 swings above the supply and the main and high-gain units have
+       their bulk on vss, so VDB = V(d2) passes 1.6 V near -22 dBm in
+       high gain.
+     - misleads by about 22 dB
+     - The safe input of each mode is given from every terminal pair of
+       M1 and of every M2 unit, with the level above which low gain must
+       be selected.
+     - ``make safe-input``; the compression bench prints the peak of
+       V(d2) and the least VDS of M2 at every level in both modes
+       (``tests/test_post.py``).
+   * - W9
+     - The tank resonated near 2.78 GHz; the compression point did not
+       show d2's limit.
+     - wrong claim; costs margin on drop20
+     - Tank chosen as in W4; V(d2) and M2's VDS printed.
+     - Coils bench and compression bench at every corner: drop20 0.045
+       to 0.092 dB (doc/design_notes.rst 9.4).
+   * - W11
+     - signoff's statistic "3sigma" printed the mean plus three sigma for
+       the minimum row gain_lv.
+     - the row cannot fail where it should (tool)
+     - 'tool:' row gain_lv_statistic in signoff/pending; own row
+       gain_lv_lower on the negated gain.
+     - gain_lv_lower at ss_cold and ss_hot over the same 30 samples:
+       -23.03 and -22.51 dB (doc/design_notes.rst 9.5).

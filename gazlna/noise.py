@@ -37,7 +37,7 @@ DEFAULT_GROUPS = (
     ("load",      r"\.xdut\.xld\."),
     ("load",      r"\.xdut\.xcore\.xtank[._]"),
     ("load",      r"\.xdut\.xwire[^.]*\."),
-    ("load",      r"\.xmixer\."),
+    ("mixer",     r"\.xmixer\."),
     ("bias",      r"\.xdut\.xcore\.xbias[._]"),
     ("bias",      r"\.xdut\.xcore\.xinput[._]xrb\."),
     ("bias",      r"\.xref\."),
@@ -52,7 +52,8 @@ DEFAULT_SUBPARTS = (
     ("gate",      r"\.xdut\.xcore\.xinput[._]xm1_\d+\.[^.]*_rgate$"),
 )
 
-DEFAULT_ORDER = ("match", "gate", "input", "cascode", "high_gain", "steering", "load", "bias", "step")
+DEFAULT_ORDER = ("match", "gate", "input", "cascode", "high_gain", "steering", "load", "mixer", "bias",
+                 "step")
 
 
 # ---------------------------------------------------------------- noise figure

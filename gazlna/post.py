@@ -116,6 +116,9 @@ def post_ac(folder):
         figures[f"nf{mode}_db"] = result.nf_db
         for group, share in result.shares.items():
             figures[f"nf{mode}_share_{group}"] = share
+        # gazlna alone, without the mixer fixture's own noise: the figure
+        # that its Touchstone view must give at 50 ohm
+        figures[f"nf_block{mode}_db"] = float(10.0 * np.log10(result.factor - result.shares["mixer"]))
 
     path = folder / AC_PAD_RAW
     vectors, _ = read_raw(path)

@@ -71,7 +71,10 @@ MODES       = ("high", "low")
 # uncertainty stays within its limit.
 RAMP        = 5e-9                     # s
 WINDOW      = (24 / F_RF, 36 / F_RF)   # s
-TIME_STEP   = 5e-12                    # s, largest step, 82 points a cycle
+# With a largest step of 5 ps the run at +6 dBm stopped on the extraction at
+# tt ("timestep too small" at Lg's inner node, 4.19 ns); 1 ps carries it
+# through in 48 s.
+TIME_STEP   = 1e-12                    # s, largest step, 410 points a cycle
 
 RUN_OPTIONS = "option reltol=1e-3"
 

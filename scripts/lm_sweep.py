@@ -223,6 +223,7 @@ def failures(rows, chosen_nh):
 def print_table(rows, chosen_nh):
     columns = ("lm_nh", "lg_nh", "ls_nh", "re_zin", "gain_d1", "gain_db", "nf_db",
                "share_match", "share_gate", "share_input", "share_cascode", "share_high_gain", "share_load",
+               "share_mixer",
                "share_bias")
     print("  ".join(f"{name:>13}" for name in columns))
     for row in rows:

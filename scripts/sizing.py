@@ -190,7 +190,8 @@ def point(out, width, current):
             continue
         shares = noise.shares
         row.update(coil=shares["match"], gate=shares["gate"], channel=shares["input"],
-                   cascode=shares["cascode"] + shares["high_gain"] + shares["steering"], load=shares["load"],
+                   cascode=shares["cascode"] + shares["high_gain"] + shares["steering"],
+                   load=shares["load"] + shares["mixer"],
                    bias=shares["bias"] + shares["step"] + shares["other"],
                    f_minus_1=noise.factor - 1)
         c_t = 1 / (OMEGA ** 2 * (lg + ls))

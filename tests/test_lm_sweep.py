@@ -20,7 +20,7 @@ def matched(lm_nh):
     return {"lm_nh": lm_nh, "lg_nh": 12.0, "ls_nh": 1.1, "re_zin": 50.0, "gain_d1": 5.0,
             "gain_db": 20.0, "nf_db": 3.1, "share_match": 0.4, "share_gate": 0.03,
             "share_input": 0.2, "share_cascode": 0.08, "share_high_gain": 0.05,
-            "share_load": 0.08, "share_bias": 0.04}
+            "share_load": 0.08, "share_mixer": 0.002, "share_bias": 0.04}
 
 
 def unmatched(lm_nh):

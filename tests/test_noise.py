@@ -111,7 +111,7 @@ def test_shares_add_up_and_stray_device_goes_to_other():
     assert sum(result.shares.values()) == pytest.approx(result.factor - 1, rel=1e-12)
     assert list(result.shares) == list(DEFAULT_ORDER) + [OTHER]
     expected = {"match": 1.0, "gate": 1.0, "input": 3.0, "cascode": 0.5, "high_gain": 0.0, "steering": 0.0,
-                "load": 2.25, "bias": 0.125, "step": 0.0, OTHER: 0.75}
+                "load": 2.0, "mixer": 0.25, "bias": 0.125, "step": 0.0, OTHER: 0.75}
     for group, value in expected.items():
         assert result.shares[group] == pytest.approx(value * 1e-18 * scale, rel=1e-12), group
     assert result.members[OTHER] == ["onoise_r.xdut.xcore.xunknown.r1"]
@@ -243,6 +243,6 @@ def test_default_groups_on_kit_devices(kit_noise_run):
     assert result.shares[OTHER] == pytest.approx(stray / gain2 / KTRS, rel=1e-9)
     assert sorted(result.members["match"]) == ["onoise_r.xdut.xlg.r1", "onoise_r.xdut.xls.r1"]
     assert "onoise_r.xdut.xlm.r1" in result.members["cascode"]
-    assert {"onoise_r.xmixer.r1", "onoise_r.xdut.xwire1.r1",
-            "onoise_r.xdut.xld.r1"} <= set(result.members["load"])
+    assert {"onoise_r.xdut.xwire1.r1", "onoise_r.xdut.xld.r1"} <= set(result.members["load"])
+    assert result.members["mixer"] == ["onoise_r.xmixer.r1"]
     assert {"onoise_r.xref.r1", "onoise_n.xdut.xcore.xinput.xrb.nr1"} <= set(result.members["bias"])

@@ -11,9 +11,11 @@ import pytest
 from conftest import IIP3_EMF, IIP3_LEVELS, NUMBER, run_deck, run_post, write_raw
 from gazlna.spectrum import available_dbm
 
-GROUPS     = ["match", "gate", "input", "cascode", "high_gain", "steering", "load", "bias", "step", "other"]
+GROUPS     = ["match", "gate", "input", "cascode", "high_gain", "steering", "load", "mixer", "bias", "step",
+              "other"]
 NF_FIGURES = ["nf_db"] + [f"nf_share_{group}" for group in GROUPS]
 NF_LOW     = ["nf_low_db"] + [f"nf_low_share_{group}" for group in GROUPS]
+AC_FIGURES = NF_FIGURES + ["nf_block_db"] + NF_LOW + ["nf_block_low_db", "nf_pad_db", "fom"]
 
 
 def assert_clean(code, lines, figures, names):
@@ -49,8 +51,9 @@ def ac_folder(run, folder):
 
 def test_ac(pad_noise_run, tmp_path):
     code, lines, figures = run_post("ac", ac_folder(pad_noise_run, tmp_path))
-    assert_clean(code, lines, figures, NF_FIGURES + NF_LOW + ["nf_pad_db", "fom"])
+    assert_clean(code, lines, figures, AC_FIGURES)
     assert figures["nf_pad_db"] == figures["nf_db"]
+    assert figures["nf_block_db"] == pytest.approx(figures["nf_db"], abs=1e-4)   # no mixer in the stub
     assert figures["fom"] == pytest.approx(AC_GAIN / ((figures["nf_db"] - 1) * AC_POWER), rel=1e-4)
     for names in (NF_FIGURES, NF_LOW):
         assert figures[names[0]] == pytest.approx(3.0103, abs=0.02)
@@ -60,9 +63,13 @@ def test_ac(pad_noise_run, tmp_path):
 
 def test_ac_on_kit_devices(kit_noise_run, tmp_path):
     code, lines, figures = run_post("ac", ac_folder(kit_noise_run, tmp_path))
-    assert_clean(code, lines, figures, NF_FIGURES + NF_LOW + ["nf_pad_db", "fom"])
+    assert_clean(code, lines, figures, AC_FIGURES)
     factor = 10 ** (figures["nf_db"] / 10)
     assert sum(figures[name] for name in NF_FIGURES[1:]) == pytest.approx(factor - 1, rel=1e-4)
+    # the mixer fixture's own noise is the whole gap between the two figures
+    assert figures["nf_share_mixer"] > 0
+    block = 10 ** (figures["nf_block_db"] / 10)
+    assert factor - block == pytest.approx(figures["nf_share_mixer"], rel=1e-3)
     assert figures["nf_low_db"] == figures["nf_db"]
 
 

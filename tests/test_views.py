@@ -2,7 +2,7 @@
 # test_views.py: Touchstone views written and read back
 # ----------------------------------------------------------------------------
 
-import csv
+import re
 
 import numpy as np
 import pytest
@@ -13,8 +13,9 @@ from gazlna import MeasurementError
 from gazlna import views
 
 SIGNOFF_VALUES = REPO / "build" / "signoff" / "gazlna" / "spec" / "values.csv"
+SIGNOFF_AC     = REPO / "build" / "signoff" / "gazlna" / "spec" / "ac"
 VIEWS          = REPO / "build" / "views"
-NF_AGREEMENT   = 0.05            # dB, Touchstone NF at 50 ohm against the ac bench
+NF_AGREEMENT   = 0.01            # dB, Touchstone NF at 50 ohm against the ac bench without the mixer
 
 
 def pad_network(tmp_path, temp):
@@ -91,13 +92,25 @@ def test_collect_fails_on_a_missing_corner(tmp_path):
 # Run by make views, after the sign-off run whose ac bench they are held to.
 
 def ac_noise_figures():
+    """The ac bench's NF of gazlna alone (nf_block_db, nf_block_low_db) at every corner.
+
+    The ac bench carries the mixer fixture at rfout, whose own noise the
+    Touchstone view of gazlna alone does not hold, so the view is held to the
+    bench's figure with the fixture's share of F - 1 left out.
+    """
     if not SIGNOFF_VALUES.is_file():
         pytest.fail(f"{SIGNOFF_VALUES} not found: run make signoff before make views")
     figures = {}
-    with open(SIGNOFF_VALUES, newline="") as table:
-        for row in csv.DictReader(table):
-            if row["row"] in ("nf", "nf_low"):
-                figures[(row["row"], row["where"])] = float(row["value"])
+    for corner in views.CORNERS:
+        log = SIGNOFF_AC / corner / "post.log"
+        if not log.is_file():
+            pytest.fail(f"{log} not found: run make signoff before make views")
+        text = log.read_text()
+        for mode, name in (("high", "nf_block_db"), ("low", "nf_block_low_db")):
+            match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
+            if not match:
+                pytest.fail(f"{log}: {name} was not printed")
+            figures[(mode, corner)] = float(match.group(1))
     return figures
 
 
@@ -113,5 +126,5 @@ def test_view_agrees_with_the_ac_bench(corner, mode):
     assert network.noise_freq.f[0] == pytest.approx(2.3e9)
     assert network.noise_freq.f[-1] == pytest.approx(2.6e9)
 
-    ac = ac_noise_figures()[("nf" if mode == "high" else "nf_low", corner)]
+    ac = ac_noise_figures()[(mode, corner)]
     assert nf50_db(network) == pytest.approx(ac, abs=NF_AGREEMENT)
