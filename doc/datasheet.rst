@@ -235,6 +235,18 @@ its noise figure at tt is 3.61 dB, and the nominal 10 uA gives 10.75 with
 
 .. image:: plots/tradeoff.png
 
+gain_lv, the gain at 1.08 V on the slow process, is a minimum row judged
+as the mean less three sigma of 30 mismatch samples. In the sign-off run
+of section 14 signoff printed two figures for it at each corner, the mean
+less and the mean plus three sigma (23.03 and 23.65 dB at ss_cold, 22.51
+and 23.22 dB at ss_hot), and judged the row on the lower; in the third
+release's run it printed only the mean plus three sigma. The own row
+gain_lv_lower holds the same samples' gain times -1 to at most -9 dB as
+the mean plus three sigma, -23.03 dB at ss_cold and -22.51 dB at ss_hot,
+which is the mean less three sigma of the gain with its sign changed, and
+stands in for the locked row's statistic (signoff/pending,
+gain_lv_statistic).
+
 .. include:: datasheet_results.rst
 
 5 Frequency response
