@@ -3,8 +3,24 @@
 # ----------------------------------------------------------------------------
 
 
+from pathlib import Path
+
+
 class MeasurementError(Exception):
     """A figure could not be measured from the simulation output."""
+
+
+def run_list(path):
+    """[(line number, line, fields)] of a bench's run list, blank and comment lines left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: run list not found")
+    entries = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if fields and not fields[0].startswith(("#", "*")):
+            entries.append((number, line, fields))
+    return entries
 
 
 def print_figures(measure):

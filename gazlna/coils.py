@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gazlna import MeasurementError
+from gazlna import MeasurementError, run_list
 from gazlna.noise import at_frequency, noise_figure_db
 from gazlna.rawfile import need, read_raw
 
@@ -32,14 +32,8 @@ COMBOS    = len(FACTORS) ** len(COILS)
 def read_runs(folder):
     """{hg: [(index, factors)]} from the run list; run 0 holds the nominal coils."""
     path = Path(folder) / RUNS
-    if not path.is_file():
-        raise MeasurementError(f"{path}: run list not found")
-
     runs = {hg: [] for hg in MODES}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields or fields[0].startswith(("#", "*")):
-            continue
+    for number, line, fields in run_list(path):
         try:
             if len(fields) != 2 + 2 * len(COILS):
                 raise ValueError

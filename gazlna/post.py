@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gazlna import MeasurementError, coils, print_figures, views
+from gazlna import MeasurementError, coils, print_figures, run_list, views
 from gazlna.noise import noise_breakdown
 from gazlna.rawfile import need, read_raw
 from gazlna.spectrum import (gain_db, im3_slope, peak_swing, phasor, running_mean,
@@ -333,14 +333,8 @@ def post_compression(folder):
 def compression_runs(folder):
     """(index, level in dBm, EMF amplitude in V) of each run, by hg level."""
     path = folder / COMP_RUNS
-    if not path.is_file():
-        raise MeasurementError(f"{path}: run list not found")
-
     runs = {hg: [] for hg in MODES}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields or fields[0].startswith(("#", "*")):
-            continue
+    for number, line, fields in run_list(path):
         try:
             hg, level, emf = int(fields[0]), float(fields[1]), float(fields[2])
         except (ValueError, IndexError):
@@ -651,10 +645,7 @@ def iip3_levels(folder):
     levels = {}
     path = folder / IIP3_LEVELS
     if path.is_file():
-        for number, line in enumerate(path.read_text().splitlines(), start=1):
-            fields = line.split()
-            if not fields or fields[0].startswith(("#", "*")):
-                continue
+        for number, line, fields in run_list(path):
             if len(fields) != 2 or fields[0].lower() not in ("lo", "hi"):
                 raise MeasurementError(f"{path}:{number}: expected 'lo A' or 'hi A', got {line!r}")
             try:

@@ -14,10 +14,10 @@ from pathlib import Path
 import numpy as np
 
 from gazlna import MeasurementError, print_figures
-from gazlna.model_bench import corner_settings, deck, run, supplies, top_file
+from gazlna.model_bench import NUMBER, corner_settings, deck, run, supplies, top_file
 from gazlna.netlist import read_subckts
 from gazlna.rawfile import need, read_raw
-from gazlna.spectrum import window_mean, window_points
+from gazlna.spectrum import source_emf, window_mean, window_points
 
 # ---------------------------------------------------------------- circuit
 
@@ -48,8 +48,6 @@ PAIRS = {"vgs": ("g", "s", "VGS_MAX"),
          "vdb": ("d", "b", "VDB_MAX"),
          "vsb": ("s", "b", "VSB_MAX")}
 WORDS = {"d": "drain", "g": "gate", "s": "source", "b": "bulk"}
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # ---------------------------------------------------------------- levels
 
@@ -317,11 +315,6 @@ class Level:
         if margin >= self.uncertainty:
             return "safe"
         return "breaks" if margin < -self.uncertainty else "undecided"
-
-
-def source_emf(level_dbm, rs=RS):
-    """EMF amplitude that makes level_dbm available from rs."""
-    return math.sqrt(8.0 * rs * 1e-3 * 10.0 ** (level_dbm / 10.0))
 
 
 def pair_peak(time, first, second, t0, t1):

@@ -106,6 +106,11 @@ def available_dbm(emf, rs=RS_SOURCE):
     return float(10.0 * np.log10(emf ** 2 / (8.0 * rs) / 1e-3))
 
 
+def source_emf(level_dbm, rs=RS_SOURCE):
+    """EMF amplitude that makes level_dbm available from rs, the inverse of available_dbm."""
+    return float(np.sqrt(8.0 * rs * 1e-3 * 10.0 ** (level_dbm / 10.0)))
+
+
 def two_tone(time, v_out, f1, f2, t0, t1, emf, rs=RS_SOURCE):
     """IIP3 from the output of a two-tone run with EMF amplitude emf per tone."""
     if not f1 < f2:
