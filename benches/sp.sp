@@ -45,6 +45,11 @@ op
 let v_rfout_op = v(rfout)
 print v_rfout_op
 
+* hg level of high gain
+* Kept in a variable, because the control language does not evaluate
+* {vdd} in alter and a new op starts a new plot.
+set hg_high = $&v(hg0)
+
 sp lin 991 0.1g 10g
 write sp.raw all
 
@@ -55,7 +60,7 @@ sp lin 991 0.1g 10g
 write sp_low.raw all
 
 * high gain with the pad
-alter vhg dc = {vdd}
+alter vhg dc = $hg_high
 alter cpad = 100f
 op
 sp lin 991 0.1g 10g

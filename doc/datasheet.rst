@@ -299,8 +299,9 @@ release, 3.0 dB at tt, is missed by 0.09 dB (section 14).
 .. include:: datasheet_noise.rst
 
 With 100 fF more at rfin for the bond pad and its wiring, the noise
-figure at tt is 3.14 dB on the extraction (ac bench, nf_pad_db), 0.05 dB
-above the block alone.
+figure in high gain at tt is 3.14 dB on the extraction (ac bench,
+nf_pad_db, in the clean-clone run of section 14), 0.05 dB above the block
+alone.
 
 7 Linearity
 ===========
@@ -621,6 +622,10 @@ The figures of this datasheet come from the runs below.
    * - extracted
      - ``signoff run signoff/gazlna.toml`` in ``make signoff`` in the
        working tree on the circuit of commit fcfdca9, verdict SIGNOFF PASS
+   * - extracted, bond pad (sections 6 and 15)
+     - ``signoff run signoff/gazlna.toml`` in the clean-clone run of
+       ``.ci/run`` that README section 7 records, on the same circuit,
+       verdict SIGNOFF PASS
    * - schematic
      - ``signoff sim signoff/gazlna.toml --schematic`` in ``make datasheet``
        in the same tree, after that run
@@ -671,8 +676,10 @@ both with their pins in the kit's order VDD PAD VSS. They add about 55 fF
 at rfin, which the match absorbs. The diode to vdd protects only through
 the pad ring's supply clamp, which the integrator must provide. gazlna
 claims no ESD rating of its own. With 100 fF more at rfin for the bond pad
-and its wiring, S11 is -20.1 dB and the noise figure 2.93 dB at tt on the
-extraction.
+and its wiring, S11 from 2.40 to 2.48 GHz in high gain at tt is -14.7 dB
+at worst on the extraction (sp bench, s11_pad_db, in the clean-clone run
+of section 14), against -16.4 dB without the pad. The pad's noise figure
+is given in section 6.
 
 The diodes do not clamp a strong in-band signal. ``make esd`` (schematic,
 tt, high gain, run on the third release, whose input had Lg 12.0 nH and no

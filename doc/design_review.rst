@@ -457,3 +457,9 @@ named in the README, unless a row says otherwise.
        gain_lv_lower on the negated gain.
      - gain_lv_lower at ss_cold and ss_hot over the same 30 samples:
        -23.03 and -22.51 dB (doc/design_notes.rst 9.5).
+   * - W12
+     - The sp bench's pad run restored hg with ``{vdd}``, which ngspice's
+       control language leaves unevaluated, so it ran in low gain.
+     - wrong S11 in the documents
+     - A variable holds hg's level.
+     - ``post_sp`` refuses such a run (``tests/test_post.py``).

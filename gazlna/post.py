@@ -18,7 +18,7 @@ from gazlna.spectrum import (gain_db, im3_slope, peak_swing, phasor, running_mea
                              running_phasor, settle_time, two_tone, window_max, window_mean,
                              window_min)
 from gazlna.twoport import (delta_at_lowest, largest_delta, least_k, network,
-                            real_zin_at, worst_s11_db)
+                            real_zin_at, s21_db_at, worst_s11_db)
 
 # ---------------------------------------------------------------- files and vectors
 
@@ -147,6 +147,7 @@ def post_sp(folder):
         delta_l, delta_l_freq = largest_delta(low)
     pad = sp_network(folder / SP_PAD_RAW)
     with naming(folder / SP_PAD_RAW):
+        check_high_gain(ntw, low, pad)
         s11_pad, _ = worst_s11_db(pad)
     with naming(folder / SP_RAW):
         re_zin = real_zin_at(ntw, F_RF)
@@ -169,6 +170,20 @@ def post_sp(folder):
             "re_zin_sp":          re_zin,
             "re_zin_low_sp":      re_zin_low,
             "re_zin_gap_sp":      re_zin - re_zin_low}
+
+
+def check_high_gain(high, low, run, frequency=F_RF):
+    """Refuse a run whose |S21| is not nearer the high-gain run's than the low-gain run's.
+
+    The pad run restores hg in the deck's control language, which leaves a
+    source unchanged when it cannot evaluate the new value.
+    """
+    s21_high, s21_low, s21_run = (s21_db_at(ntw, frequency) for ntw in (high, low, run))
+    if not abs(s21_run - s21_high) < abs(s21_run - s21_low):
+        raise MeasurementError(
+            f"S21 at {frequency / 1e9:.4g} GHz is {s21_run:.3f} dB, not nearer the high-gain "
+            f"run's {s21_high:.3f} dB than the low-gain run's {s21_low:.3f} dB, "
+            f"so the run is not in high gain")
 
 
 def sp_network(path):

@@ -88,3 +88,10 @@ def real_zin_at(ntw, frequency, z0=50.0, tolerance=1e-6):
     index = at_frequency(ntw.f, frequency, "S-parameter sweep", tolerance)
     gamma = gamma_in_open(ntw)[index]
     return float(np.real(z0 * (1 + gamma) / (1 - gamma)))
+
+
+def s21_db_at(ntw, frequency, tolerance=1e-6):
+    """|S21| in dB at one frequency of the sweep."""
+    index = at_frequency(ntw.f, frequency, "S-parameter sweep", tolerance)
+    with np.errstate(divide="ignore"):
+        return float(20.0 * np.log10(np.abs(ntw.s[index, 1, 0])))

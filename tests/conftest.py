@@ -111,6 +111,17 @@ def pad_sp_bench_grid_run(tmp_path_factory):
     return run_deck("pad_sp_bench_grid.sp", tmp_path_factory.mktemp("pad_sp_bench_grid"))
 
 
+# The same pad at a voltage ratio of 8 (18.06 dB), about 15 dB below the
+# 3.01 dB pad, as a stand-in for the low-gain run.
+PAD_K_LOW = 8.0
+
+
+@pytest.fixture(scope="session")
+def pad_sp_bench_grid_low_run(tmp_path_factory):
+    return run_deck("pad_sp_bench_grid.sp", tmp_path_factory.mktemp("pad_sp_bench_grid_low"),
+                    replace=(("= {sqrt(2)}", f"= {{{PAD_K_LOW}}}"),))
+
+
 @pytest.fixture(scope="session")
 def tran_run(tmp_path_factory):
     return run_deck("tran_stub.sp", tmp_path_factory.mktemp("tran"))

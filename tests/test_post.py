@@ -8,7 +8,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import IIP3_EMF, IIP3_LEVELS, NUMBER, run_deck, run_post, write_raw
+from conftest import IIP3_EMF, IIP3_LEVELS, NUMBER, PAD_K_LOW, run_deck, run_post, write_raw
 from gazlna.spectrum import available_dbm
 
 GROUPS     = ["match", "gate", "input", "cascode", "high_gain", "steering", "load", "mixer", "bias", "step",
@@ -89,26 +89,62 @@ def test_ac_needs_the_low_gain_plot(pad_noise_run):
 
 # ---------------------------------------------------------------- sp
 
-def test_sp(pad_sp_bench_grid_run, tmp_path):
-    folder = both_modes(pad_sp_bench_grid_run, tmp_path, [("sp.raw", "sp_low.raw"), ("sp.raw", "sp_pad.raw")])
-    code, lines, figures = run_post("sp", folder)
-    assert_clean(code, lines, figures, ["s11_db", "s11_freq_ghz", "k_min", "k_freq_ghz",
-                                        "delta_max", "delta_freq_ghz", "delta_low",
-                                        "s11_low_db", "s11_low_freq_ghz", "k_low_min",
-                                        "k_low_freq_ghz", "delta_low_max",
-                                        "delta_low_freq_ghz", "s11_pad_db", "re_zin_sp",
-                                        "re_zin_low_sp", "re_zin_gap_sp"])
-    # With port 2 open the pad's input is ra + rb, 150 ohm.
-    assert figures["re_zin_sp"] == pytest.approx(150.0, rel=1e-4)
-    assert figures["re_zin_gap_sp"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["s11_pad_db"] == pytest.approx(-6.0206, abs=1e-3)
-    for mode in ("", "_low"):
-        assert figures[f"s11{mode}_db"] == pytest.approx(-6.0206, abs=1e-3)
+SP_FIGURES = ["s11_db", "s11_freq_ghz", "k_min", "k_freq_ghz", "delta_max", "delta_freq_ghz",
+              "delta_low", "s11_low_db", "s11_low_freq_ghz", "k_low_min", "k_low_freq_ghz",
+              "delta_low_max", "delta_low_freq_ghz", "s11_pad_db", "re_zin_sp",
+              "re_zin_low_sp", "re_zin_gap_sp"]
+
+
+def matched_pad(k):
+    """Re(Zin) with port 2 open, S11 in dB from it, Rollett K and |delta| of a
+    matched T pad of voltage ratio k."""
+    zin = 50 * (k - 1) / (k + 1) + 100 * k / (k * k - 1)
+    return zin, 20 * np.log10(abs(zin - 50) / (zin + 50)), (k * k + 1 / (k * k)) / 2, 1 / (k * k)
+
+
+def sp_folder(high, low, pad, folder):
+    """sp.raw, sp_low.raw and sp_pad.raw taken from three runs."""
+    for run, name in ((high, "sp.raw"), (low, "sp_low.raw"), (pad, "sp_pad.raw")):
+        shutil.copy(run / "sp.raw", folder / name)
+    return folder
+
+
+def test_sp(pad_sp_bench_grid_run, pad_sp_bench_grid_low_run, tmp_path):
+    run, low = pad_sp_bench_grid_run, pad_sp_bench_grid_low_run
+    code, lines, figures = run_post("sp", sp_folder(run, low, run, tmp_path))
+    assert_clean(code, lines, figures, SP_FIGURES)
+    zin, s11, k_factor, delta = matched_pad(np.sqrt(2.0))
+    zin_low, s11_low, k_low, delta_low = matched_pad(PAD_K_LOW)
+    # With port 2 open the 3.01 dB pad's input is ra + rb, 150 ohm.
+    assert zin == pytest.approx(150.0)
+    assert figures["re_zin_sp"] == pytest.approx(zin, rel=1e-4)
+    assert figures["re_zin_low_sp"] == pytest.approx(zin_low, rel=1e-4)
+    assert figures["re_zin_gap_sp"] == pytest.approx(zin - zin_low, rel=1e-4)
+    assert figures["s11_pad_db"] == pytest.approx(s11, abs=1e-3)
+    assert figures["s11_db"] == pytest.approx(s11, abs=1e-3)
+    assert figures["s11_low_db"] == pytest.approx(s11_low, abs=1e-3)
+    for mode, value in (("", k_factor), ("_low", k_low)):
         assert 2.40 <= figures[f"s11{mode}_freq_ghz"] <= 2.48
-        assert figures[f"k{mode}_min"] == pytest.approx(1.25, rel=1e-4)
-    assert figures["delta_max"] == pytest.approx(0.5, rel=1e-4)
-    assert figures["delta_low_max"] == pytest.approx(0.5, rel=1e-4)
-    assert figures["delta_low"] == pytest.approx(0.5, rel=1e-4)
+        assert figures[f"k{mode}_min"] == pytest.approx(value, rel=1e-4)
+    assert figures["delta_max"] == pytest.approx(delta, rel=1e-4)
+    assert figures["delta_low"] == pytest.approx(delta, rel=1e-4)
+    assert figures["delta_low_max"] == pytest.approx(delta_low, rel=1e-4)
+
+
+def test_sp_refuses_a_pad_run_in_low_gain(pad_sp_bench_grid_run, pad_sp_bench_grid_low_run,
+                                          tmp_path):
+    run, low = pad_sp_bench_grid_run, pad_sp_bench_grid_low_run
+    code, lines, _ = run_post("sp", sp_folder(run, low, low, tmp_path))
+    assert code == 1
+    assert lines[-1].startswith("Error:") and "sp_pad.raw" in lines[-1]
+    assert "not in high gain" in lines[-1]
+
+
+def test_sp_refuses_modes_of_equal_gain(pad_sp_bench_grid_run, tmp_path):
+    run = pad_sp_bench_grid_run
+    code, lines, _ = run_post("sp", sp_folder(run, run, run, tmp_path))
+    assert code == 1
+    assert lines[-1].startswith("Error:") and "not in high gain" in lines[-1]
 
 
 # ---------------------------------------------------------------- tran

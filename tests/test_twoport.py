@@ -8,7 +8,7 @@ import pytest
 from gazlna import MeasurementError
 from gazlna.rawfile import read_raw
 from gazlna.twoport import (delta, delta_at_lowest, gamma_in_open, largest_delta, least_k,
-                            network, rollett_k, worst_s11_db)
+                            network, rollett_k, s21_db_at, worst_s11_db)
 
 
 def one_point(s11, s12, s21, s22, freq=2.44e9):
@@ -119,6 +119,15 @@ def test_delta_at_lowest_frequency(freqs):
     value, freq = delta_at_lowest(ntw)
     assert freq == pytest.approx(0.1 * GHZ)
     assert value == pytest.approx(s11[freqs.index(0.1)].real)
+
+
+def test_s21_at_one_frequency():
+    # |S21| of 4 at 2.44 GHz is 12.04 dB, whatever its phase or its neighbours
+    s21 = np.array([1.0, 4.0j, 0.5], complex)
+    ntw = sweep([2.40, 2.44, 2.48], s21=s21)
+    assert s21_db_at(ntw, 2.44 * GHZ) == pytest.approx(20 * np.log10(4.0))
+    with pytest.raises(MeasurementError):
+        s21_db_at(ntw, 2.45 * GHZ)
 
 
 # ---------------------------------------------------------------- ngspice .sp

@@ -26,13 +26,13 @@ The blocks are listed in the next table. Every MOS of M1, M2 and their replicas 
 | block | file | contents | ports |
 |---|---|---|---|
 | coil | spice/coil.spice | L with series R = 2 pi 2.44 GHz L / 10 | a b (l) |
-| lna_input | spice/lna_input.spice | M1 (12 x 4 fingers, 192 um), Cin (3 pF), Rb (16 kohm), Cd1 (0.50 pF); no Cex | lg ls d1 vb1 vss |
+| lna_input | spice/lna_input.spice | M1 (12 x 4 fingers, 192 um), Cin (3 pF), Rb (16 kohm), Cd1 (0.50 pF), Cex (0.05 pF from g1 to ls) | lg ls d1 vb1 vss |
 | lna_cascode | spice/lna_cascode.spice | M2 as eleven units of 8 fingers (one main, five high-gain, five steering), Cs2 (0.95 pF), Cbyp (2.9 pF) | s2 d2 vb2 vbh vbl vdd vss |
-| lna_tank | spice/lna_tank.spice | Rdeq (1.6 kohm), Ct, Cc | d2 rfout vdd vss |
+| lna_tank | spice/lna_tank.spice | Rdeq (2.0 kohm, rppd 4 um by 30 um), Ct, Cc | d2 rfout vdd vss |
 | lna_bias | spice/lna_bias.spice | reference mirror (5 uA to each branch), replica of M1 at 1/9.6 (5 fingers, 83 uA) and of the six conducting units of M2 at 1/12 (4 fingers), 25 uA vb2 source and diode, start-up clamp, enable gates | iref en vb1 vb2 vdd vss |
 | lna_step | spice/lna_step.spice | NAND of hg and en, inverter, transmission gates from vb2 to vbh and vbl (120 um PMOS halves), pull-downs of the idle group | hg en vb2 vbh vbl vdd vss |
 | lna_core | spice/lna_core.spice | the five blocks; the drawn core | lg ls d1 s2 d2 rfout iref en hg vdd vss |
-| gazlna | spice/gazlna.spice | lna_core, the coils Lg = 12.0 nH, Ls = 1.1 nH, Lm = 7 nH, Ld = 4 nH, and the kit's diodevdd_2kv and diodevss_2kv at rfin (pins VDD PAD VSS) | rfin rfout iref en hg vdd vss |
+| gazlna | spice/gazlna.spice | lna_core, the coils Lg = 11.0 nH, Ls = 1.95 nH, Lm = 7 nH, Ld = 4.8 nH, and the kit's diodevdd_2kv and diodevss_2kv at rfin (pins VDD PAD VSS) | rfin rfout iref en hg vdd vss |
 
 The pins of gazlna are listed below.
 
@@ -131,7 +131,7 @@ s11_coils and s11_coils_low are the worst S11 from 2.40 to 2.48 GHz over the 16 
 
 The model_nf row compares the noise figure of the block-cascade model (section 7) with the whole amplifier's at each corner on the same view. The tran gain reads within 0.2 dB of the ac gain in high gain. The tran deck runs with chgtol = 1e-12 C (doc/design_notes.rst, section 1.25). The supply power of the ac bench's operating point and of the tran bench agree within 0.36 % at every corner (tran bench, power_agree_pct).
 
-Further figures of the same run follow. At tt the block draws 0.863 mA, of which 110.7 uA is bias. The wake-up after en rises is 0.38 us at tt in both modes and 0.36 to 0.48 us at the other corners. The input 1 dB compression point is -14.7 dBm at tt in high gain and -12.6 dBm in low gain (-16.3 and -14.9 dBm at ss_cold), and the peak swing at rfout at -20 dBm in low gain is 0.087 to 0.098 V. At an hg edge vb2 moves by 8.7 % at tt and 10.0 % at most, at ff_cold (mode bench, droop_vb2_pct). With 100 fF more at rfin for the bond pad, S11 is -21.0 dB and NF 3.14 dB at tt (ac and sp benches, s11_pad_db and nf_pad_db). The noise groups of the ac bench take the flat names of the extraction, on which `layout/merge_fingers.py --as-pcells` names every capacitor and resistor after its schematic instance, so "other" holds only the 1e15 ohm ties of floating nets, under 1e-14 of F - 1. At tt in high gain the match gives 0.38 of F - 1, the gate resistance 0.028, M1's channel 0.19, the cascode group 0.12, the high-gain units 0.12, the load 0.099, the bias 0.035 and lna_step with the bench's hg resistor 0.072. `make en-cycle`, run in the working tree on the extraction of the same circuit, takes hg low while en is low, and the block wakes in low gain with a step of 14.55 dB at tt and 14.74 dB at ss_hot.
+Further figures of the same run follow. At tt the block draws 0.863 mA, of which 110.7 uA is bias. The wake-up after en rises is 0.38 us at tt in both modes and 0.36 to 0.48 us at the other corners. The input 1 dB compression point is -14.7 dBm at tt in high gain and -12.6 dBm in low gain (-16.3 and -14.9 dBm at ss_cold), and the peak swing at rfout at -20 dBm in low gain is 0.087 to 0.098 V. At an hg edge vb2 moves by 8.7 % at tt and 10.0 % at most, at ff_cold (mode bench, droop_vb2_pct). With 100 fF more at rfin for the bond pad, in high gain at tt on the extraction, S11 from 2.40 to 2.48 GHz is -14.7 dB at worst (sp bench, s11_pad_db), against -16.4 dB without the pad, and NF is 3.14 dB (ac bench, nf_pad_db). These two figures come from the sign-off run of the clean-clone `.ci/run` of section 7. The noise groups of the ac bench take the flat names of the extraction, on which `layout/merge_fingers.py --as-pcells` names every capacitor and resistor after its schematic instance, so "other" holds only the 1e15 ohm ties of floating nets, under 1e-14 of F - 1. At tt in high gain the match gives 0.38 of F - 1, the gate resistance 0.028, M1's channel 0.19, the cascode group 0.12, the high-gain units 0.12, the load 0.099, the bias 0.035 and lna_step with the bench's hg resistor 0.072. `make en-cycle`, run in the working tree on the extraction of the same circuit, takes hg low while en is low, and the block wakes in low gain with a step of 14.55 dB at tt and 14.74 dB at ss_hot.
 
 The compression bench also prints the peak of V(d2) and the least VDS of the M2 units at every level in both modes, d2 - s2 for the main and high-gain units and vdd - s2 for the steering units. The main and high-gain units have their bulk on vss, so the peak of V(d2) is their largest VDB, against the kit's 1.6 V. The next table gives the high-gain levels around -20 dBm at tt from the same run.
 
@@ -221,8 +221,8 @@ The benches are plain ngspice decks in benches/, and the figures that need spect
 
 | bench | analysis | figures | time |
 |---|---|---|---|
-| ac | .op, .ac and .noise at 2.44 GHz in both modes, then high gain with 100 fF more at rfin | gain_db, nf_db, NF shares, power_mw, fom, VDS of M1, bias current, d(vb2)/d(vdd), Re(Zin) of both modes and their gap, nf_pad_db, s11_pad_db | 3 s |
-| sp | .sp from 0.1 to 10 GHz, port 2 at vdd/2, in both modes, then high gain with 100 fF more at rfin | s11_db (Gamma_in with port 2 open), k_min, delta_max, delta_low, their low-gain twins, s11_pad_db, Re(Zin) of both modes and their gap | 6 s |
+| ac | .op, .ac and .noise at 2.44 GHz in both modes, then high gain with 100 fF more at rfin | gain_db, nf_db, NF shares, power_mw, fom, VDS of M1, bias current, d(vb2)/d(vdd), Re(Zin) of both modes and their gap, nf_pad_db, s11_pad_db at 2.44 GHz | 3 s |
+| sp | .sp from 0.1 to 10 GHz, port 2 at vdd/2, in both modes, then high gain with 100 fF more at rfin | s11_db (Gamma_in with port 2 open), k_min, delta_max, delta_low, their low-gain twins, s11_pad_db (worst from 2.40 to 2.48 GHz), Re(Zin) of both modes and their gap | 6 s |
 | tran | en at 50 ns, -40 dBm tone at 2.44 GHz, 0.75 us, DFT over 0.6 to 0.75 us, in both modes, then the operating point with en low and hg at vdd/2 through 1 Gohm | gain_db, power_mw, wake_us and their low-gain twins, idd_off_ua, idd_off_hgmid_ua, power_op_mw and power_agree_pct from an enabled operating point | 86 s |
 | iip3 | two tones at -35 and -27 dBm in high gain and at -35 dBm in low gain, 0.2 us each, DFT over 0.1 to 0.2 us | iip3_dbm, iip3_low_dbm, im3_slope, swings at d1 and d2, vds_m1_min_v | 168 s |
 | compression | one tone from -30 to -5 dBm in 2.5 dB levels, both modes | drop20_db, drop20_low_db, p1db_dbm, p1db_low_dbm, least VDS of M1, swings at d1 and rfout, peak of V(d2) and least VDS of the M2 units at each level, and the largest peak of V(d2) and least VDS of M2 up to -20 dBm and over all levels | 178 s |
@@ -243,7 +243,7 @@ The model bench (gazlna/model_bench.py, equations in gazlna/model.py) cuts gazln
 
 Three planted circuit faults in spice/gazlna.spice are [[fault]] entries of signoff/gazlna.toml. F4 (tests/faults/f4_hg_to_en.patch) ties the core's hg to en, so the block never leaves high gain, and the step row catches it on the ac bench. F1 (tests/faults/f1_ls_to_vdd.patch) returns Ls to vdd, so M1 carries no current, and the sp bench fails s11 at every corner (-3.49 to -2.58 dB). F2 (tests/faults/f2_lg_decimal.patch) writes Lg as 110 nH in place of 11.0 nH, and the ac bench fails nf at every corner (21.2 to 23.9 dB). A slip inside lna_core's schematic does not reach the benches, because the drawn wiring does not follow the netlist. signoff then refuses the extraction as not of that cell, and LVS in signoff/lna_core.toml judges the slip.
 
-The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the peak of V(d2) and the least VDS of the M2 units of the compression bench, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the rule table of section 4 against the rule script's output (one figure off, garbled tables and output), the pass or fail of the interstage sweep (an unmatched point elsewhere, an unmatched chosen point, a missing file), the finger merge against ngspice, the naming of extracted capacitors and resistors after their schematic instances with unmatched and ambiguous ones refused, the noise groups on schematic and flat instance names, the coupling script at its 2 fF limit, just over it and on missing nets and garbled lines, the trade-off bench's figure of merit on a resistive pad, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables, noise shares, gain definitions, trade-off plot and figure-of-merit table, the Touchstone writer on the same pad read back at two temperatures, the LEF generator on GDS files written by the tests (a port with no label or no metal under it refused), the xschem symbols against the `.subckt` ports with a swapped-pin copy that must fail, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
+The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, the sp post step's refusal of a pad run whose S21 is not nearer the high-gain run's than the low-gain run's, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the peak of V(d2) and the least VDS of the M2 units of the compression bench, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the rule table of section 4 against the rule script's output (one figure off, garbled tables and output), the pass or fail of the interstage sweep (an unmatched point elsewhere, an unmatched chosen point, a missing file), the finger merge against ngspice, the naming of extracted capacitors and resistors after their schematic instances with unmatched and ambiguous ones refused, the noise groups on schematic and flat instance names, the coupling script at its 2 fF limit, just over it and on missing nets and garbled lines, the trade-off bench's figure of merit on a resistive pad, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables, noise shares, gain definitions, trade-off plot and figure-of-merit table, the Touchstone writer on the same pad read back at two temperatures, the LEF generator on GDS files written by the tests (a port with no label or no metal under it refused), the xschem symbols against the `.subckt` ports with a swapped-pin copy that must fail, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
 
 The whole of `.ci/run` on a clean clone took 9.96 minutes (597 s) on 8 cores, with an empty HOME and ../shared beside it (commit 96fd27b: the xschem netlists, 472 pytest cases, both configurations SIGNOFF PASS with the lef check passed, F1 to F4 caught, then the eight Touchstone files and their 8 read-back cases); its values.csv equals that of the run of section 3 in every row. In that run the wall time of the compression bench at ss_cold was 270 s, with other benches running beside it, within its CPU budget of 300 s a corner. Earlier runs took 7.9 minutes (commit 311e6d6), 6.5 minutes (commit e6974ee) and 9.0 minutes (commit 3c961cf).
 
