@@ -245,6 +245,6 @@ Three planted circuit faults in spice/gazlna.spice are [[fault]] entries of sign
 
 The pytest cases in tests/ check the measurement code against known answers: the noise figure of a matched 3.01 dB pad at 16.85 C and at 85 C from ngspice, Rollett K and delta of hand-built S-matrices, the sp post step's refusal of a pad run whose S21 is not nearer the high-gain run's than the low-gain run's, IIP3 of a synthetic cubic, DFT gain on an uneven time grid, the peak of V(d2) and the least VDS of the M2 units of the compression bench, the tran and iip3 windows, the rule script on GDS files written by the tests (a tie at 19 and 21 um, wide lines at the limit and 10 nm inside it in both orders), the rule table of section 4 against the rule script's output (one figure off, garbled tables and output), the pass or fail of the interstage sweep (an unmatched point elsewhere, an unmatched chosen point, a missing file), the finger merge against ngspice, the naming of extracted capacitors and resistors after their schematic instances with unmatched and ambiguous ones refused, the noise groups on schematic and flat instance names, the coupling script at its 2 fF limit, just over it and on missing nets and garbled lines, the trade-off bench's figure of merit on a resistive pad, the block cut of a small gazlna in both views, the model's noise figure of a pad at two temperatures from ngspice's `.sp` noise, Friis in both orders, the gate drive against a nodal solution, gm3 and IIP3 of a synthetic cubic, the datasheet tables, noise shares, gain definitions, trade-off plot and figure-of-merit table, the Touchstone writer on the same pad read back at two temperatures, the LEF generator on GDS files written by the tests (a port with no label or no metal under it refused), the xschem symbols against the `.subckt` ports with a swapped-pin copy that must fail, every pick of a worst value in both orders, and missing or garbled raw, GDS, netlist and values files.
 
-The whole of `.ci/run` on a clean clone took 9.96 minutes (597 s) on 8 cores, with an empty HOME and ../shared beside it (commit 96fd27b: the xschem netlists, 472 pytest cases, both configurations SIGNOFF PASS with the lef check passed, F1 to F4 caught, then the eight Touchstone files and their 8 read-back cases); its values.csv equals that of the run of section 3 in every row. In that run the wall time of the compression bench at ss_cold was 270 s, with other benches running beside it, within its CPU budget of 300 s a corner. Earlier runs took 7.9 minutes (commit 311e6d6), 6.5 minutes (commit e6974ee) and 9.0 minutes (commit 3c961cf).
+The whole of `.ci/run` on a clean clone took 12.4 minutes (742 s) on 8 cores, with an empty HOME and ../shared beside it (commit 0a06612: the xschem netlists, 475 pytest cases, both configurations SIGNOFF PASS with the lef check passed, F1 to F4 caught, then the eight Touchstone files and their 8 read-back cases). Each of the 97 figures of the table of section 3 equals its row in that run's values.csv at the precision printed, and its sign-off run gives the bond-pad figures of section 3. In that run the wall time of the compression bench at ss_cold was 351 s, with other benches running beside it; its CPU time was not measured. Earlier runs took 9.96 minutes (commit 96fd27b), 7.9 minutes (commit 311e6d6), 6.5 minutes (commit e6974ee) and 9.0 minutes (commit 3c961cf).
 
 doc/design_review.rst lists the findings of the design reviews with the test or run that covers each. doc/design_notes.rst keeps the design failures met so far, the extracted view and the crossings. signoff/pending lists what is not met: two tool items (the kit's DRC deck on the wide-line spaces, and signoff's 3sigma statistic on the minimum row gain_lv, which printed the wrong side in the third release's run and the right one in this run, with gain_lv_lower standing in) and six budget misses (the noise figure at tt, 3.09 dB against 3.0 dB, S11 over the coil combinations against -9 dB, the spread of the input loop's centre reactance, the gain's tilt at tt and ff_cold, abs(delta) from 1 to 10 GHz, and the gap of Re(Zin) between the modes). doc/datasheet.rst is the datasheet, with every row at every corner for the extracted, schematic and model views, and its plots in doc/plots/.
